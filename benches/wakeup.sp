@@ -1,0 +1,42 @@
+* wake-up from power-down with a 6.5 GHz tone
+.include cells/biphase_modulator.spice
+.include benches/include/fixture.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/include/npn_probes.inc
+
+Xsup vdda vssa vddd vssd vdda_ext supplies
+Xiref iref vdda_ext iref_source
+Xdut rfin outp outn pol mute en iref vdda vssa vddd vssd biphase_modulator
+
+* enable rises at 5 ns
+Vpol pol_in 0 {vddd}
+Vmute mute_in 0 0
+Ven en_in 0 pulse(0 {vddd} 5n 50p 50p 1 2)
+Xdpol pol_in pol vddd logic_driver
+Xdmute mute_in mute vddd logic_driver
+Xden en_in en vddd logic_driver
+
+* -20 dBm available at 6.5 GHz, 63.2 mV peak EMF
+Vs vs vssa sin(0 63.2m 6.5g)
+Rs vs rfin 50
+Xpad1 rfin vssa pad
+
+* 100 ohm differential load
+Rload outp outn 100
+Xpad2 outp vssa pad
+Xpad3 outn vssa pad
+
+.save v(vs) v(vssa) v(outp) v(outn) v(en)
+.control
+set wr_vecnames
+set wr_singlescale
+set filetype=ascii
+tran 2p 45n 0 2p
+write wakeup.raw
+linearize
+let outd = v(outp) - v(outn)
+let vs = v(vs) - v(vssa)
+let en = v(en)
+wrdata wakeup.txt vs outd en
+.endc
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked by hand as a concrete
+case. The table gives the fix that went into the circuit and the bench row that
+covers it. A second review of the plan added cases S1 to S4, which are listed
+after the first table with their state.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The common-emitter converter device (T10) with its emitter near ground
+       sat above the 1.5 V collector-emitter limit at 2.625 V, and more on the
+       negative lobe of a large pulse.
+     - T10 is biased apart from the input node by a replica and has its own
+       coupling capacitor. A cascode (T10c) on the common-base bias line takes
+       the collector swing, so T10 stays near 0.7 V and the cascode matches T9.
+       The loads share a common-mode resistor that drops about 0.4 V.
+     - ``vce_limit`` (active, 2.625 V, every corner);
+       ``vce_at_compression``
+   * - R2
+     - serious
+     - The gain budget gave Sds21 of 0 dB before peaking, and a 10 GHz
+       degeneration zero pushed it over the 0 dB limit.
+     - Converter gain +3 dB (35 ohm loads), degeneration zero near 15 GHz
+       (180 ohm with about 40 fF).
+     - ``sds21_min``, ``sds21_max`` (sparam, 3 corners by 3 temperatures)
+   * - R3
+     - serious
+     - The budget ignored 28.5 ohm of emitter resistance per emitter and the
+       2.25 mA high-injection knee.
+     - Two emitters for the quad and lower pair, four for the converter,
+       six for the followers.
+     - ``sds21_min``; ``emitter_current`` (project row)
+   * - R4
+     - moderate
+     - At 2 mA a branch the converter was fully modulated by the burst and cut
+       off at -5 dBm.
+     - 4 mA a branch.
+     - ``pulse_correlation``; ``input_p1db`` (stretch)
+   * - R5
+     - serious
+     - A rail-to-rail drive of the threshold pair reverse-biased the off
+       junction beyond BVEBO.
+     - The pair's driven base swings a few hundred millivolts about a fixed
+       level set by dividers on the switched rail.
+     - ``reverse_vbe_active`` (project row)
+   * - R6
+     - serious
+     - Clamping bases while emitters kept their charge left up to 1.8 V of
+       reverse VEB after each burst.
+     - Outputs, quad emitters, lower-pair emitters and converter emitter
+       nodes are clamped by the same ``pd`` line as the bases.
+     - ``reverse_vbe_powerdown`` (project row); ``powerdown_bases_low``
+   * - R7
+     - moderate
+     - The slow-corner level table left out the bond-wire drop and the signal
+       swing, so the lower-pair tails saturated on each lobe.
+     - The lower-pair bases are set by a VBE multiplier from VSSA, which
+       raises them when cold.
+     - ``pulse_correlation`` and ``function`` at slow
+   * - R8
+     - serious
+     - Shunting IREF to ground in power-down still drew its current from a
+       real reference on VDDA.
+     - IREF is opened by a series switch. The benches feed it from an
+       sg13_hv_pmos mirror on VDDA, counted in the supply current.
+     - ``powerdown_current``
+   * - R9
+     - moderate
+     - The header for the loads needed a gate of several picofarads that a
+       lone level shifter could not swing in time.
+     - Tapered driver. Measured leakage of sg13_hv_pmos was far below the
+       estimate, so every collector load now sits on the switched rail
+       (see S2).
+     - ``wake_up``; ``powerdown_current``
+   * - R10
+     - moderate
+     - cap_cmim has no bottom-plate terminal, so coupling and peaking
+       capacitors were simulated without their substrate capacitance.
+     - Each schematic adds 7 aF/um² of bottom-plate capacitance by hand.
+     - ``s11``, ``sds21_min``, ``sds21_max``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - State
+     - Covered by
+   * - S1
+     - MUTE released on a clock count can switch the quad inside an impulse,
+       and POL may not have been latched since the request.
+     - Not built yet. The controller must release MUTE only in a
+       strobe-marked gap with POL latched, and mute in a gap before EN falls.
+     - Listed in ``signoff/pending`` under the controller
+   * - S2
+     - At wake-up the followers (collectors on VDDA) conduct with VCE near
+       2.6 V while their bases and outputs rise from 0 V.
+     - Fixed. Every collector load, the followers included, is on the
+       switched rail, so collectors rise with their bases.
+     - ``vce_at_wakeup`` (project row, from the EN edge on)
+   * - S3
+     - An attenuator fed from VDDA into a clamped base draws static current in
+       power-down, depending on POL and MUTE.
+     - Fixed. The threshold switch's dividers hang from the switched rail,
+       which is 0 V in power-down.
+     - ``powerdown_current``, taken as the worst of the four POL and MUTE
+       states
+   * - S4
+     - Strobe has no timing contract, so a polarity latched late reaches the
+       quad during the next impulse.
+     - Not built yet for the controller. The delay from the POL pin to the
+       quad drive is measured now at every corner.
+     - ``pol_delay`` (project row); controller listed in
+       ``signoff/pending``

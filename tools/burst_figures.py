@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# burst polarity and pulse correlation
+
+import argparse
+
+import numpy as np
+
+from waveforms import ToolError, figure, progress, read_table, resample, run
+
+
+def main():
+    parser = argparse.ArgumentParser(description="count the output pulses of right polarity and their correlation")
+    parser.add_argument("--table", required=True, help="wrdata table with time, vs, outd, pol")
+    parser.add_argument("--first", type=float, required=True, help="centre of the first pulse, s")
+    parser.add_argument("--period", type=float, required=True, help="pulse spacing, s")
+    parser.add_argument("--count", type=int, required=True, help="number of pulses")
+    parser.add_argument("--max-delay", type=float, default=1e-9, help="largest output delay searched, s")
+    parser.add_argument("--step", type=float, default=1e-12, help="resampling step, s")
+    args = parser.parse_args()
+    if args.period <= 0 or args.count < 1 or args.max_delay < 0 or args.step <= 0:
+        raise ToolError("--period and --step must be positive, --count at least 1, --max-delay not negative")
+
+    table = read_table(args.table, ["time", "vs", "outd", "pol"])
+    time = table["time"]
+
+    # polarity threshold
+    pol_high = table["pol"].max()
+    if pol_high < 0.1:
+        raise ToolError(f"pol never rises above 0.1 V (max {pol_high:.3g} V), its threshold is undefined")
+    threshold = pol_high / 2
+
+    # check coverage of every window
+    start = args.first - args.period / 2
+    stop = args.first + (args.count - 1) * args.period + args.period / 2 + args.max_delay
+    if start < time[0] or stop > time[-1]:
+        raise ToolError(f"the pulse windows span {start:.4g} to {stop:.4g} s, the table covers {time[0]:.4g} to {time[-1]:.4g} s")
+
+    width = round(args.period / args.step)
+    delays = round(args.max_delay / args.step)
+    right = 0
+    correlations = []
+    for pulse in range(args.count):
+        centre = args.first + pulse * args.period
+        sign = 1 if np.interp(centre, time, table["pol"]) > threshold else -1
+
+        # template and delayed output windows
+        grid = centre - args.period / 2 + args.step * np.arange(width + delays)
+        template = resample(time, table["vs"], grid[:width], f"pulse {pulse}")
+        output = resample(time, table["outd"], grid, f"pulse {pulse}")
+        template_energy = np.sum(template ** 2)
+        squares = np.concatenate([[0], np.cumsum(output ** 2)])
+        output_energy = squares[width:] - squares[:-width]
+        if template_energy == 0:
+            raise ToolError(f"vs is flat in the window of pulse {pulse}")
+        if np.any(output_energy <= 0):
+            raise ToolError(f"outd is flat in the window of pulse {pulse}")
+
+        # normalised correlation over delay
+        correlation = np.correlate(output, template, "valid") / np.sqrt(template_energy * output_energy)
+        signed = sign * correlation
+        best = np.argmax(signed)
+        value = signed[best]
+        if value > np.max(-signed) and value > 0.5:
+            right += 1
+        correlations.append(value)
+        progress(f"pulse {pulse:2d} sign {sign:+d} corr {value:.4f} delay {best * args.step * 1e12:.0f} ps")
+
+    figure("pulses_right", right, "{:d}")
+    figure("corr_min", min(correlations), "{:.4f}")
+
+
+if __name__ == "__main__":
+    run(main)
