@@ -8,6 +8,9 @@ Xsup vdda vssa vddd vssd vdda_ext supplies
 Xiref iref vdda_ext iref_source
 Xdut rfin outp outn pol mute en iref vdda vssa vddd vssd biphase_modulator
 
+* power-down start, hinted because the operating point search fails at fast without it
+.nodeset v(xdut.pd)={vdd} v(xdut.vsw)=0 v(xdut.vbias)=0 v(iref)={vdd}
+
 * enable rises at 5 ns
 Vpol pol_in 0 {vddd}
 Vmute mute_in 0 0

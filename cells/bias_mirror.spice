@@ -6,8 +6,8 @@ XMenbn enb en vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p 
 XMenbp enb en vddd vddd sg13_lv_pmos w=1.68u l=0.13u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u ; minimum inverter
 
 * level shifter, no static current
-XMlsan shifta en vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; outpulls pull-up at 1.08 V gate
-XMlsbn shiftb enb vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; outpulls pull-up at 1.08 V gate
+XMlsan shifta en vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; overpowers the pull-up at a 1.08 V gate
+XMlsbn shiftb enb vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; overpowers the pull-up at a 1.08 V gate
 XMlsap shifta shiftb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled pull-up
 XMlsbp shiftb shifta vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled pull-up
 
@@ -38,12 +38,11 @@ Cckbottom kick vssa 0.467f ; bottom plate
 
 * reference with beta helper
 XMswitch helperb pd iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; small drop at slow
-Xrseries helperb refc vssa rppd w=1u l=15.2u ; keeps reference VCE below 1.5 V
-Xqref refc vbias refe vssa npn13G2 Nx=1
+Xrseries helperb refc vssa rppd w=1u l=25u ; 6.5 kohm, drops 0.65 V so the reference stays below 1.5 V VCE when cold
+Xqref refc vbias refe vssa npn13G2 Nx=1 ; reference, one emitter at the 0.1 mA of IREF
 Xremit refe vssa vssa rppd w=1u l=11.36u ; 3.0 kohm
-Xqhelp helperc helperb vbias vssa npn13G2 Nx=1
-Xrcoll vdda helperc vssa rppd w=1u l=22.7u ; helper VCE
-Xcres helperc vssa cap_cmim w=36.5u l=36.5u ; charge for wake
+Xqhelp helperc helperb vbias vssa npn13G2 Nx=1 ; beta helper, feeds every tail base
+Xrcoll vsw helperc vssa rppd w=1u l=22.7u ; 5.9 kohm from the switched rail, holds helper VCE near 0.6 V
 Xrpull vbias vssa vssa rppd w=0.5u l=52u ; 40 uA keeps helper on
 
 * clamps

@@ -2,50 +2,50 @@
 .subckt gilbert_core inp inn qp qn outp outn vsw vbias pd vssa
 
 * input coupling, 160 MHz corner with the base bias resistors
-XCcp b5 inp cap_cmim w=26e-6 l=26e-6
-Ccp_bot inp vssa 5f
-XCcn b6 inn cap_cmim w=26e-6 l=26e-6
-Ccn_bot inn vssa 5f
-XRbp vbl b5 vssa rppd w=1e-6 l=3.4e-6
-XRbn vbl b6 vssa rppd w=1e-6 l=3.4e-6
+XCcp b5 inp cap_cmim w=26e-6 l=26e-6 ; 1 pF, corner 180 MHz with the 0.9 kohm feed
+Ccp_bot inp vssa 5f ; bottom plate on the converter side
+XCcn b6 inn cap_cmim w=26e-6 l=26e-6 ; 1 pF, corner 180 MHz with the 0.9 kohm feed
+Ccn_bot inn vssa 5f ; bottom plate on the converter side
+XRbp vbl b5 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, far above the 70 ohm converter load
+XRbn vbl b6 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, far above the 70 ohm converter load
 
 * lower-pair base bias, a VBE multiplier so the tails keep headroom cold
-XRfeed vsw vbl vssa rppd w=1e-6 l=8e-6
-XQm cm vbm vssa vssa npn13G2 Nx=1
-XRcm vbl cm vssa rppd w=1e-6 l=4.2e-6
-XRm1 vbl vbm vssa rppd w=1e-6 l=26e-6
-XRm2 vbm vssa vssa rppd w=1e-6 l=32e-6
-XCbl vbl vssa cap_cmim w=26e-6 l=26e-6
+XRfeed vsw vbl vssa rppd w=1e-6 l=8e-6 ; 2.1 kohm from the switched rail, 0.4 mA into the multiplier
+XQm cm vbm vssa vssa npn13G2 Nx=1 ; multiplier device, one emitter at 0.3 mA
+XRcm vbl cm vssa rppd w=1e-6 l=4.2e-6 ; 1.1 kohm, keeps Qm below 1.5 V VCE when cold
+XRm1 vbl vbm vssa rppd w=1e-6 l=26e-6 ; 6.8 kohm over 8.3 kohm sets vbl to 1.8 VBE
+XRm2 vbm vssa vssa rppd w=1e-6 l=32e-6 ; 8.3 kohm, 0.1 mA through the divider
+XCbl vbl vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, holds vbl against the base current at RF
 
 * lower pair with split tails
-XQ5 c5 b5 e5 vssa npn13G2 Nx=2
-XQ6 c6 b6 e6 vssa npn13G2 Nx=2
-XQ5t e5 vbias e5t vssa npn13G2 Nx=2
-XQ6t e6 vbias e6t vssa npn13G2 Nx=2
-XR5t e5t vssa vssa rsil w=2e-6 l=14.9e-6
-XR6t e6t vssa vssa rsil w=2e-6 l=14.9e-6
+XQ5 c5 b5 e5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
+XQ6 c6 b6 e6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
+XQ5t e5 vbias e5t vssa npn13G2 Nx=2 ; 2 emitters, mirrors vbias to 2.9 mA
+XQ6t e6 vbias e6t vssa npn13G2 Nx=2 ; 2 emitters, mirrors vbias to 2.9 mA
+XR5t e5t vssa vssa rsil w=2e-6 l=14.9e-6 ; 54 ohm, sets the tail ratio to vbias
+XR6t e6t vssa vssa rsil w=2e-6 l=14.9e-6 ; 54 ohm, sets the tail ratio to vbias
 
 * degeneration and peaking, zero near 15 GHz
-XRdeg e5 e6 vssa rsil w=1e-6 l=24e-6
-XC1 e5 e6 cap_cmim w=5e-6 l=5e-6
-C1_bot e6 vssa 0.3f
+XRdeg e5 e6 vssa rsil w=1e-6 l=24e-6 ; 173 ohm, sets the core gain near -1 dB
+XC1 e5 e6 cap_cmim w=5e-6 l=5e-6 ; 38 fF, zero near 24 GHz with Rdeg
+C1_bot e6 vssa 0.3f ; bottom plate
 
 * switching quad
-XQ1 outp qn c5 vssa npn13G2 Nx=2
-XQ2 outn qp c5 vssa npn13G2 Nx=2
-XQ3 outp qp c6 vssa npn13G2 Nx=2
-XQ4 outn qn c6 vssa npn13G2 Nx=2
+XQ1 outp qn c5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XQ2 outn qp c5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XQ3 outp qp c6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XQ4 outn qn c6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
 
 * loads
-XRLp vsw outp vssa rsil w=2e-6 l=27e-6
-XRLn vsw outn vssa rsil w=2e-6 l=27e-6
+XRLp vsw outp vssa rsil w=2e-6 l=27e-6 ; 97 ohm, 0.28 V drop at 2.9 mA
+XRLn vsw outn vssa rsil w=2e-6 l=27e-6 ; 97 ohm, 0.28 V drop at 2.9 mA
 
 * power-down clamps
-XMc1 vbl pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
-XMc2 c5 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
-XMc3 c6 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
-XMc4 e5 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
-XMc5 e6 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
+XMc1 vbl pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; discharges Cbl within the power-down edge
+XMc2 c5 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc3 c6 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc4 e5 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc5 e6 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 
 * wire load estimates
 Cw1 b5 vssa 5f

@@ -2,44 +2,46 @@
 .subckt input_converter in outp outn vsw vbias pd vssa
 
 * input coupling, 400 MHz corner with the 50 ohm source and match
-XCin xin in cap_cmim w=52e-6 l=52e-6
-Cin_bot in vssa 19f
+XCin xin in cap_cmim w=52e-6 l=52e-6 ; 4.1 pF, 0.1 dB loss at 3.1 GHz into the 50 ohm match
+Cin_bot in vssa 19f ; bottom plate to substrate
 
 * common-base branch (T9)
-XR11 xin e9 vssa rsil w=4e-6 l=16e-6
-XQ9 outp vcb e9 vssa npn13G2 Nx=4
-XQ9t e9 vbias e9t vssa npn13G2 Nx=4
-XR9t e9t vssa vssa rsil w=2e-6 l=11e-6
+XR11 xin e9 vssa rsil w=4e-6 l=16e-6 ; 29 ohm in series with 1/gm of T9 for the input match
+XQ9 outp vcb e9 vssa npn13G2 Nx=4 ; 4 emitters, 1.1 mA each at 4.4 mA
+XQ9t e9 vbias e9t vssa npn13G2 Nx=4 ; 4 emitters, mirrors vbias to 4.4 mA
+XR9t e9t vssa vssa rsil w=2e-6 l=11e-6 ; 40 ohm, sets the tail ratio to vbias
 
 * common-emitter branch (T10) with cascode
-XQ10 c10 b10 e10 vssa npn13G2 Nx=4
-XR12 e10 vssa vssa rsil w=4e-6 l=16e-6
-XQ10c outn vcb c10 vssa npn13G2 Nx=4
+XQ10 c10 b10 e10 vssa npn13G2 Nx=4 ; 4 emitters, same density as T9
+XR12 e10 vssa vssa rsil w=4e-6 l=16e-6 ; 29 ohm, matches T10 transconductance to T9
+XQ10c outn vcb c10 vssa npn13G2 Nx=4 ; cascode, holds T10 near 0.7 V VCE and removes its Miller load
 
 * T10 base coupling and replica bias
-XC10 b10 xin cap_cmim w=26e-6 l=26e-6
-C10_bot xin vssa 5f
-XR10b vrep b10 vssa rppd w=1e-6 l=3.4e-6
-XQrep vrep vrep erep vssa npn13G2 Nx=1
-XRrep erep vssa vssa rsil w=1e-6 l=95e-6
-XRfeed vsw vrep vssa rppd w=1e-6 l=19e-6
+XC10 b10 xin cap_cmim w=26e-6 l=26e-6 ; 1 pF, passes 3.1 GHz into the 0.9 kohm bias feed
+C10_bot xin vssa 5f ; bottom plate on the input side
+XR10b vrep b10 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, isolates the replica from the signal
+XQrep vrep vrep erep vssa npn13G2 Nx=1 ; replica of T10 at a quarter of its area
+XRrep erep vssa vssa rsil w=1e-6 l=95e-6 ; 0.7 kohm, replica current near 0.27 mA
+XRfeed vsw vrep vssa rppd w=1e-6 l=19e-6 ; 4.9 kohm from the switched rail, no static path in power-down
 
 * loads, common-mode drop cancels no signal
-XRcm vsw cm vssa rsil w=6e-6 l=40e-6
-XRcp cm outp vssa rsil w=4e-6 l=19.5e-6
-XRcn cm outn vssa rsil w=4e-6 l=19.5e-6
+XRcm vsw cm vssa rsil w=6e-6 l=40e-6 ; 48 ohm common-mode drop, keeps T9 and T10c below 1.5 V VCE at 2.625 V
+XRcp cm outp vssa rsil w=4e-6 l=19.5e-6 ; 35 ohm differential load, +3 dB into the core
+XRcn cm outn vssa rsil w=4e-6 l=19.5e-6 ; 35 ohm differential load, +3 dB into the core
 
 * common-base and cascode base bias
-XRvt vsw vcb vssa rppd w=1e-6 l=6.2e-6
-XRvb vcb vssa vssa rppd w=1e-6 l=16e-6
-XCcb vcb vssa cap_cmim w=26e-6 l=26e-6
+XRvt vsw vcb vssa rppd w=1e-6 l=6.2e-6 ; 1.6 kohm, puts vcb at 0.72 of vsw
+XRvb vcb vssa vssa rppd w=1e-6 l=16e-6 ; 4.2 kohm, divider current 0.4 mA
+XCcb vcb vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, grounds the common base above 0.2 GHz
+XCct vcb vsw cap_cmim w=41e-6 l=41e-6 ; 2.5 pF, compensates the divider so vcb follows vsw at wake-up
+Cct_bot vsw vssa 12f ; bottom plate on the decoupled rail
 
 * power-down clamps
-XMc1 vcb pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6
-XMc2 vrep pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
-XMc3 b10 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
-XMc4 xin pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
-XMc5 c10 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6
+XMc1 vcb pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; discharges Ccb within the power-down edge
+XMc2 vrep pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc3 b10 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc4 xin pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc5 c10 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 
 * wire load estimates
 Cw1 xin vssa 5f

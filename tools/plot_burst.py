@@ -18,9 +18,12 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    with open(args.table) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(args.table, skiprows=1)
+    try:
+        with open(args.table) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(args.table, skiprows=1)
+    except OSError as error:
+        sys.exit(f"plot_burst: cannot read {args.table}: {error.strerror}")
     column = {name: data[:, index] for index, name in enumerate(names)}
     for name in ("time", "vs", "outd", "pol"):
         if name not in column:
