@@ -19,8 +19,8 @@ Xdpol pol_in pol vddd logic_driver
 Xdmute mute_in mute vddd logic_driver
 Xden en_in en vddd logic_driver
 
-* -20 dBm available at 6.5 GHz, 63.2 mV peak EMF
-Vs vs vssa sin(0 63.2m 6.5g)
+* -20 dBm available at 6.5 GHz, 63.2 mV peak EMF, from 1 ns so the first time steps start from DC
+Vs vs vssa sin(0 63.2m 6.5g 1n)
 Rs vs rfin 50
 Xpad1 rfin vssa pad
 

@@ -9,12 +9,12 @@ Ccn_bot inn vssa 5f ; bottom plate on the converter side
 XRbp vbl b5 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, far above the 70 ohm converter load
 XRbn vbl b6 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, far above the 70 ohm converter load
 
-* lower-pair base bias, a VBE multiplier so the tails keep headroom cold
-XRfeed vsw vbl vssa rppd w=1e-6 l=8e-6 ; 2.1 kohm from the switched rail, 0.4 mA into the multiplier
-XQm cm vbm vssa vssa npn13G2 Nx=1 ; multiplier device, one emitter at 0.3 mA
-XRcm vbl cm vssa rppd w=1e-6 l=4.2e-6 ; 1.1 kohm, keeps Qm below 1.5 V VCE when cold
-XRm1 vbl vbm vssa rppd w=1e-6 l=26e-6 ; 6.8 kohm over 8.3 kohm sets vbl to 1.8 VBE
-XRm2 vbm vssa vssa rppd w=1e-6 l=32e-6 ; 8.3 kohm, 0.1 mA through the divider
+* lower-pair base bias, a VBE multiplier blended with the rail so the level holds over temperature
+XRfeed vsw vbl vssa rppd w=1e-6 l=7.3e-6 ; 1.9 kohm, with Rx puts 0.35 of vsw into vbl
+XRx vbl vm vssa rppd w=1e-6 l=3.85e-6 ; 1.0 kohm, the multiplier's share is 0.65
+XQm vm vbm vssa vssa npn13G2 Nx=1 ; multiplier device, 0.35 mA, VCE is only 1.3 VBE
+XRm1 vm vbm vssa rppd w=1e-6 l=9.6e-6 ; 2.5 kohm over 8.2 kohm sets vm to 1.3 VBE
+XRm2 vbm vssa vssa rppd w=1e-6 l=31.5e-6 ; 8.2 kohm, 0.1 mA through the divider
 XCbl vbl vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, holds vbl against the base current at RF
 
 * lower pair with split tails
@@ -37,8 +37,9 @@ XQ3 outp qp c6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
 XQ4 outn qn c6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
 
 * loads
-XRLp vsw outp vssa rsil w=2e-6 l=27e-6 ; 97 ohm, 0.28 V drop at 2.9 mA
-XRLn vsw outn vssa rsil w=2e-6 l=27e-6 ; 97 ohm, 0.28 V drop at 2.9 mA
+XRLc vsw ltop vssa rsil w=6e-6 l=7e-6 ; 8.4 ohm common-mode drop, splits the follower headroom between follower and tail
+XRLp ltop outp vssa rsil w=2e-6 l=27e-6 ; 97 ohm, 0.28 V drop at 2.9 mA
+XRLn ltop outn vssa rsil w=2e-6 l=27e-6 ; 97 ohm, 0.28 V drop at 2.9 mA
 
 * power-down clamps
 XMc1 vbl pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; discharges Cbl within the power-down edge

@@ -25,15 +25,16 @@ XRrep erep vssa vssa rsil w=1e-6 l=95e-6 ; 0.7 kohm, replica current near 0.27 m
 XRfeed vsw vrep vssa rppd w=1e-6 l=19e-6 ; 4.9 kohm from the switched rail, no static path in power-down
 
 * loads, common-mode drop cancels no signal
-XRcm vsw cm vssa rsil w=6e-6 l=40e-6 ; 48 ohm common-mode drop, keeps T9 and T10c below 1.5 V VCE at 2.625 V
+XRcm vsw cm vssa rsil w=6e-6 l=50e-6 ; 60 ohm common-mode drop, keeps T9 and T10c below 1.5 V VCE at 2.625 V
 XRcp cm outp vssa rsil w=4e-6 l=19.5e-6 ; 35 ohm differential load, +3 dB into the core
 XRcn cm outn vssa rsil w=4e-6 l=19.5e-6 ; 35 ohm differential load, +3 dB into the core
 
-* common-base and cascode base bias
-XRvt vsw vcb vssa rppd w=1e-6 l=6.2e-6 ; 1.6 kohm, puts vcb at 0.72 of vsw
-XRvb vcb vssa vssa rppd w=1e-6 l=16e-6 ; 4.2 kohm, divider current 0.4 mA
+* common-base and cascode base bias, two VBE so the emitters sit one VBE up at every corner
+XRvt vsw vcb vssa rppd w=1e-6 l=10e-6 ; 2.6 kohm, 0.3 mA into the diodes
+XQd1 vcb vcb vd vssa npn13G2 Nx=1 ; diode, tracks the VBE of T9 and T10c
+XQd2 vd vd vssa vssa npn13G2 Nx=1 ; diode
 XCcb vcb vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, grounds the common base above 0.2 GHz
-XCct vcb vsw cap_cmim w=41e-6 l=41e-6 ; 2.5 pF, compensates the divider so vcb follows vsw at wake-up
+XCct vcb vsw cap_cmim w=41e-6 l=41e-6 ; 2.5 pF, lifts vcb with vsw at wake-up until the diodes take it
 Cct_bot vsw vssa 12f ; bottom plate on the decoupled rail
 
 * power-down clamps
@@ -42,6 +43,7 @@ XMc2 vrep pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.
 XMc3 b10 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 XMc4 xin pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 XMc5 c10 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc6 vd pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 
 * wire load estimates
 Cw1 xin vssa 5f

@@ -1,17 +1,19 @@
 * threshold switch
 .subckt threshold_switch pol mute qp qn vsw vbias pd vddd vssa
 
-* loads, 0.32 V of quad drive at 0.8 mA
-XRqp vsw qp vssa rppd w=2e-6 l=2.8e-6 ; 390 ohm, 0.29 V of quad drive at 0.75 mA
-XRqn vsw qn vssa rppd w=2e-6 l=2.8e-6 ; 390 ohm, 0.29 V of quad drive at 0.75 mA
+* loads, 0.29 V of quad drive below a common 0.15 V drop
+XRqc vsw qtop vssa rppd w=4e-6 l=3.1e-6 ; 200 ohm, lowers the quad emitters so the lower pair stays below 1.5 V VCE
+XCqc qtop vsw cap_cmim w=26e-6 l=26e-6 ; 1 pF to the rail, so the quad drive rises with the quad collectors at wake-up
+Cqc_bot vsw vssa 5f ; bottom plate on the decoupled rail
+XRqp qtop qp vssa rppd w=2e-6 l=2.8e-6 ; 390 ohm, 0.29 V of quad drive at 0.75 mA
+XRqn qtop qn vssa rppd w=2e-6 l=2.8e-6 ; 390 ohm, 0.29 V of quad drive at 0.75 mA
 
 * polarity pair, POL high pulls bp below vref so qp rises
 XQ7 qp bp s1 vssa npn13G2 Nx=1 ; one emitter, 0.75 mA is far below the knee
 XQ8 qn vref s1 vssa npn13G2 Nx=1 ; one emitter, 0.75 mA is far below the knee
 
-* balance pair, both bases on vref
-XQ7m qp vref s2 vssa npn13G2 Nx=1 ; matches Q7 so the muted loads stay balanced
-XQ8m qn vref s2 vssa npn13G2 Nx=1 ; matches Q8 so the muted loads stay balanced
+* balance device, takes the tail current past both loads so the muted drive is exactly balanced
+XQb qtop vref s2 vssa npn13G2 Nx=1 ; one emitter, keeps the 0.15 V common drop when muted
 
 * tails, MUTE picks which one runs
 XQta s1 ba ea vssa npn13G2 Nx=1 ; polarity tail, 0.75 mA from vbias

@@ -27,15 +27,18 @@ First review
      - T10 is biased apart from the input node by a replica and has its own
        coupling capacitor. A cascode (T10c) on the common-base bias line takes
        the collector swing, so T10 stays near 0.7 V and the cascode matches T9.
-       The loads share a common-mode resistor that drops about 0.4 V.
+       The loads share a common-mode resistor that drops about 0.5 V, and the
+       common base sits two VBE up, so the emitters hold their level over
+       temperature.
      - ``vce_limit`` (active, 2.625 V, every corner);
        ``vce_at_compression``
    * - R2
      - serious
      - The gain budget gave Sds21 of 0 dB before peaking, and a 10 GHz
        degeneration zero pushed it over the 0 dB limit.
-     - Converter gain +3 dB (35 ohm loads), degeneration zero near 15 GHz
-       (180 ohm with about 40 fF).
+     - Converter gain +3 dB (35 ohm loads). The degeneration is 173 ohm with
+       38 fF, which puts the zero near 24 GHz rather than 15 GHz, because the
+       response already rises by 0.3 dB across the band at tt.
      - ``sds21_min``, ``sds21_max`` (sparam, 3 corners by 3 temperatures)
    * - R3
      - serious
@@ -68,8 +71,9 @@ First review
      - moderate
      - The slow-corner level table left out the bond-wire drop and the signal
        swing, so the lower-pair tails saturated on each lobe.
-     - The lower-pair bases are set by a VBE multiplier from VSSA, which
-       raises them when cold.
+     - The lower-pair bias blends a 1.3 VBE multiplier with 0.35 of the
+       switched rail, which holds it near 1.5 V at every corner, so the tails
+       keep their headroom when cold.
      - ``pulse_correlation`` and ``function`` at slow
    * - R8
      - serious
@@ -113,8 +117,10 @@ Second review
    * - S2
      - At wake-up the followers (collectors on VDDA) conduct with VCE near
        2.6 V while their bases and outputs rise from 0 V.
-     - Fixed. Every collector load, the followers included, is on the
-       switched rail, so collectors rise with their bases.
+     - Fixed. Every collector load, the followers and the beta helper
+       included, is on the switched rail, and capacitors to the rail lift
+       the common-base bias, the threshold reference and the quad drive with
+       it, so collectors and bases rise together.
      - ``vce_at_wakeup`` (project row, from the EN edge on)
    * - S3
      - An attenuator fed from VDDA into a clamped base draws static current in

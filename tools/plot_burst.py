@@ -30,18 +30,26 @@ def main():
             sys.exit(f"plot_burst: column {name} missing in {args.table}")
     time_ns = column["time"] * 1e9
 
-    # draw the first four pulses and the whole burst
-    figure, (zoom, whole) = plt.subplots(2, 1, figsize=(8, 6))
-    window = (time_ns > 23) & (time_ns < 42)
-    zoom.plot(time_ns[window], column["vs"][window] / 2 * 1e3, label="input, available (EMF/2)")
-    zoom.plot(time_ns[window], column["outd"][window] * 1e3, label="output, differential")
-    zoom.plot(time_ns[window], column["pol"][window] * 100, label="POL x 100", linestyle=":")
-    zoom.set_ylabel("mV")
-    zoom.legend(loc="upper right", fontsize=8)
-    zoom.set_title("Burst at tt: 6.5 GHz monocycles, 5 ns apart, alternating POL")
-    whole.plot(time_ns, column["outd"] * 1e3, linewidth=0.6)
+    # draw one pulse of each sign and the whole burst
+    figure = plt.figure(figsize=(8, 6))
+    grid = figure.add_gridspec(2, 2)
+    for index, (centre, sign) in enumerate(((25.0, "POL = 1"), (30.0, "POL = 0"))):
+        axes = figure.add_subplot(grid[0, index])
+        window = np.abs(time_ns - centre - 0.05) < 0.25
+        axes.plot(time_ns[window], column["vs"][window] / 2 * 1e3, label="input, available (EMF/2)")
+        axes.plot(time_ns[window], column["outd"][window] * 1e3, label="output, differential")
+        axes.set_title(f"pulse at {centre:g} ns, {sign}", fontsize=10)
+        axes.set_xlabel("time (ns)")
+        axes.set_ylabel("mV")
+        if index == 0:
+            axes.legend(loc="upper left", fontsize=7)
+    whole = figure.add_subplot(grid[1, :])
+    whole.plot(time_ns, column["outd"] * 1e3, linewidth=0.6, label="output, differential")
+    whole.plot(time_ns, column["pol"] * 100, linestyle=":", label="POL x 100")
     whole.set_xlabel("time (ns)")
-    whole.set_ylabel("output (mV)")
+    whole.set_ylabel("mV")
+    whole.set_title("20-pulse burst at tt, 5 ns apart, POL alternating in the gaps", fontsize=10)
+    whole.legend(loc="lower right", fontsize=7)
     figure.text(0.01, 0.01, args.run, fontsize=7)
     figure.tight_layout()
     figure.savefig(args.png, dpi=90)

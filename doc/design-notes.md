@@ -13,3 +13,22 @@ The first sparam run gave S11 of -9.5 dB in the band. The input port's return wa
 
 ## VBE multiplier above the collector-emitter limit
 The lower-pair bias is a VBE multiplier whose output sits at about 1.6 V when cold. Its transistor had its collector on that node, so its VCE was 1.61 V at the slow corner with 2.625 V. A 1.1 kohm resistor now feeds the collector from the output node, which leaves the output level and its low impedance as they were and takes VCE down to 1.28 V.
+
+## Beta helper and common-base stage above 1.5 V at wake-up
+The first wakeup run with the vce_at_wakeup row (tt, 2.625 V) gave 2.70 V in the bias mirror's beta helper. Its collector hung from VDDA with a reservoir capacitor that stayed charged in power-down, while its emitter (vbias) started from the clamp at 0 V. The helper's collector resistor now hangs from the switched rail and the reservoir is gone. The next run gave 2.44 V in T9: the common-base bias vcb came from a divider with a 1 ns filter, so vcb lagged the 1 ns rise of the switched rail and T9 charged the 4 pF input capacitor with its emitter near 0 V. A capacitor from the rail to vcb now lifts vcb with the rail, and the reference divider of the threshold switch got the same treatment. The slow corner then gave 1.5003 V in the reference transistor, whose series resistor was raised from 4.0 to 6.5 kohm. The row is met at every corner (1.38 V at slow, 2.625 V, in the bias run below).
+
+## No operating point in power-down at fast
+The wakeup bench at fast stopped with "Transient op failed, timestep too small", every node voltage NaN, after gmin and source stepping had failed. Changing itl1, itl6, gmin, rshunt or abstol did not help, and whether the transient fallback succeeded depended on capacitor values. A `.nodeset` of the power-down levels of pd, vsw, vbias and IREF in the bench lets the first Newton step start near the answer, and the run then converges at every corner.
+
+## Collector-emitter stress at the +5 dBm compression step
+The first full run missed the project's vce_at_compression row with 1.631 V in the converter's common-base tail at fast and 2.625 V. The common-base bias was a fixed fraction of the rail and the lower-pair bias a 1.8 VBE multiplier, so both emitter levels rose by about 0.4 V from slow to fast and the +5 dBm lobes added 0.5 V on top. Three changes were needed:
+
+1. vcb now comes from two diode-connected npn13G2, so the converter emitters sit one VBE up at every corner, and the converter's common-mode resistor went from 48 to 60 ohm. The lower-pair bias is a 1.3 VBE multiplier blended with 0.35 of the rail, which holds it near 1.5 V over temperature. Result: 1.543 V, now in the lower pair (T6) at fast.
+2. A common 200 ohm resistor lowers the quad drive by 0.15 V, and a 17 ohm common-mode resistor lowers the core outputs for the follower tails. Result: 1.429 V at fast and 1.505 V at slow, now in a follower, because the outputs had become too low when cold.
+3. The core's common-mode resistor went to 8.4 ohm, which splits the follower headroom between follower and tail. Result: 1.449 V at slow, 1.441 V at fast, 1.373 V at tt, all at 2.625 V.
+
+## Mute depth lost to mismatch
+Muting first steered the tail into a second pair whose collectors shared the quad-drive loads. Without mismatch the muted output was 145 dB down. With the fixed-seed mismatch samples, though, it was only 8.0 dB down in the worst sample at fast, because the pair and load mismatch left up to about 15 mV on the quad drive. The balance current now bypasses the loads through one transistor from the loads' common node, so both quad bases sit at the same node and only the quad's own mismatch is left. The worst sample at fast is now 17.9 dB down. That is still short of the project's 20 dB mute row, which is judged without mismatch, so it stays on the open list.
+
+## Open-base diode in power-down
+The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.
