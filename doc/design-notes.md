@@ -28,7 +28,7 @@ The first full run missed the project's vce_at_compression row with 1.631 V in t
 3. The core's common-mode resistor went to 8.4 ohm, which splits the follower headroom between follower and tail. Result: 1.449 V at slow, 1.441 V at fast, 1.373 V at tt, all at 2.625 V.
 
 ## Mute depth lost to mismatch
-Muting first steered the tail into a second pair whose collectors shared the quad-drive loads. Without mismatch the muted output was 145 dB down. With the fixed-seed mismatch samples, though, it was only 8.0 dB down in the worst sample at fast, because the pair and load mismatch left up to about 15 mV on the quad drive. The balance current now bypasses the loads through one transistor from the loads' common node, so both quad bases sit at the same node and only the quad's own mismatch is left. The worst sample at fast is now 17.9 dB down. That is still short of the project's 20 dB mute row, which is judged without mismatch, so it stays on the open list.
+Muting first steered the tail into a second pair whose collectors shared the quad-drive loads. Without mismatch the muted output was 145 dB down. With the fixed-seed mismatch samples, though, it was only 8.0 dB down in the worst sample at fast, because the pair and load mismatch left up to about 15 mV on the quad drive. The balance current now bypasses the loads through one transistor from the loads' common node, so both quad bases sit at the same node and only the quad's own mismatch is left. In the full sign-off run the worst sample (slow, sample 5) is now 17.7 dB down. That is still short of the project's 20 dB mute row, which is judged without mismatch, so it stays on the open list.
 
 ## Open-base diode in power-down
 The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.

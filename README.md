@@ -1,0 +1,124 @@
+# jar-biphase-macro
+
+jar-biphase-macro is a BPSK modulator hard macro for impulse-radio UWB transmitters on IHP SG13G2. A double-balanced npn13G2 Gilbert cell passes each impulse from RFIN to the differential output either as it came or inverted, across 3.1 to 10.6 GHz. The polarity bit is applied in the gap between impulses, MUTE balances the quad drive so that nothing reaches the antenna driver while the bias settles, and EN powers the macro down between bursts with a defined wake-up time.
+
+This is release 0.1: every analog block is a hand-written transistor-level subcircuit, simulated at every corner. The model, the controller, the layout and the datasheet are not built yet (see [Open items](#open-items)).
+
+![Burst at tt](doc/burst_tt.png)
+
+## Block diagram
+
+```
+ VDDA ─bond─┬─ decap 50 pF
+            └─ header (sg13_hv_pmos) ── VDDA_SW ── every collector load and bias divider
+ RFIN ─pad─ Cin ─▶ input_converter ─Cc─▶ gilbert_core ─▶ output_buffer ─▶ OUTP/OUTN ─pad─ 100 Ω diff
+                   (CB T9 + CE T10)       lower pair + quad  (followers + tails)
+                                               ▲ QP/QN
+ POL, MUTE (1.2 V) ──────────────────▶ threshold_switch
+ EN (1.2 V), IREF ───────────────────▶ bias_mirror ──▶ vbias, header gate, pd clamps
+```
+
+| Block | File | Job |
+|---|---|---|
+| input_converter | `cells/input_converter.spice` | Splits the 50 Ω single-ended input into a differential current with a common-base (T9) and a cascoded common-emitter (T10) branch, 4.4 and 3.9 mA at tt |
+| gilbert_core | `cells/gilbert_core.spice` | Degenerated lower pair with split tails (2.9 mA each) and the switching quad on 97 Ω loads |
+| threshold_switch | `cells/threshold_switch.spice` | Turns POL into a 0.29 V quad drive about dividers on the switched rail, and balances the drive when MUTE is asserted |
+| output_buffer | `cells/output_buffer.spice` | Six-emitter followers with 3.6 mA tails into the 100 Ω differential load |
+| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header and the power-down clamps |
+| biphase_modulator | `cells/biphase_modulator.spice` | The five blocks, decoupling and the estimated wire loads between blocks |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | Single-ended impulse input, 50 Ω, AC-coupled inside the macro |
+| OUTP, OUTN | output | Differential output into 100 Ω, DC level 1.01 to 1.38 V over the corners |
+| POL | input, 1.2 V | 1 passes the impulse, 0 inverts it |
+| MUTE | input, 1.2 V | 1 balances the quad drive, so the output carries no signal |
+| EN | input, 1.2 V | 1 active, 0 power-down |
+| IREF | input | 100 µA reference current, opened by a series switch in power-down |
+| VDDA, VSSA | supply | 2.375 to 2.625 V analog supply |
+| VDDD, VSSD | supply | 1.08 to 1.32 V logic supply for the input inverters and level shifters |
+
+Change POL only in the gap between impulses. The delay from a POL edge at the pin to 90% of the new quad drive is at most 0.23 ns, so a POL edge placed 2.5 ns before an impulse leaves room for the driving logic's own delay.
+
+## Results
+
+Every figure below comes from one run, the full sign-off run `signoff run signoff/biphase.toml` on this tree on 2026-12-22 (verdict SIGNOFF OPEN), on the schematics with estimated wire loads. Each is the worst over the tt, slow and fast corners and every temperature and supply that the row names. Rows marked (project) are the project's own, beside the specification's.
+
+| Row | Limit | Worst | Where | State |
+|---|---|---|---|---|
+| sds21_min | at least -6 dB | -5.90 dB | slow, 85 °C | met |
+| sds21_max | at most 0 dB | -2.82 dB | slow, 85 °C | met |
+| phase_step | at most 10° | 0.62° | slow, 85 °C | met |
+| phase_step_mismatch (20 samples a corner) | at most 10° | 0.85° | slow, sample 5 | met |
+| s11 | at most -8 dB | -10.1 dB | fast, -40 °C | met |
+| stability (mu) | at least 1 | 1.46 | fast, -40 °C | met |
+| group_delay_variation (stretch) | at most 15 ps | 9.35 ps | fast | met |
+| function_typical | 20 pulses | 20 | tt | met |
+| function | 20 pulses | 20 | every corner | met |
+| pulse_correlation | at least 0.9 | 0.991 | fast | met |
+| input_p1db (stretch) | at least -5 dBm | -0.90 dBm | fast | met |
+| wake_up | at most 20 ns | 2.96 ns | slow | met |
+| powerdown_current | at most 1 µA | 0.067 µA | fast | met |
+| powerdown_bases_low | at most 100 mV | 0.04 mV | fast | met |
+| vce_limit | at most 1.5 V | 1.35 V | fast, 2.625 V | met |
+| active_power | at most 100 mW | 58.4 mW | tt | met |
+| model_agreement | at most 1 dB | none | | pending, model not built |
+| controller_bench, controller_reset | 0 | none | | pending, controller not built |
+| controller_slack, controller_violations | at least 0 ns, 0 | none | | pending, flow not built |
+| reverse_vbe_active (project) | at most 0.5 V | -0.04 V (no junction reversed) | fast | met |
+| reverse_vbe_powerdown (project) | at most 0.5 V | 0.37 V | fast | met |
+| emitter_current (project) | at most 2.25 mA | 1.83 mA | tt | met |
+| vce_at_compression (project) | at most 1.5 V | 1.449 V | slow, 2.625 V | met |
+| vce_at_wakeup (project) | at most 1.5 V | 1.379 V | slow, 2.625 V | met |
+| mute_depth (project) | at most -20 dB | -145 dB | fast | met |
+| pol_delay (project) | at most 1 ns | 0.23 ns | tt | met |
+
+The mute depth is judged without mismatch. With the sparam bench's fixed-seed mismatch samples, the worst sample reaches only -17.7 dB. That is listed as an open item.
+
+## Using it
+
+You need the `signoff` command, which this project uses to judge every figure, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff` means signed off. Until the open items are built, the full run ends in SIGNOFF OPEN.
+
+Run the main job, the 20-pulse burst at typical, and draw its input and output pulses into `doc/burst_tt.png`:
+
+```
+make burst
+```
+
+Run the tests, which are the unit tests of `tools/` followed by `signoff run` on every configuration in `signoff/`:
+
+```
+make test
+```
+
+While you work on one bench, run it at one corner:
+
+```
+signoff sim signoff/biphase.toml burst --corner tt
+```
+
+### Benches
+
+Every bench is a plain ngspice deck under `benches/` that includes the top cell and the shared fixture in `benches/include/fixture.spice`. The fixture holds 40 fF pads, 1 nH bond wires with a Q of 20 at 6.5 GHz, the 50 Ω source, the 100 Ω differential load, an sg13_hv_pmos IREF mirror on VDDA and the kit's sg13g2_buf_4 driving every logic input from VDDD. The npn13G2 probe lists in `benches/include/npn_probes.{json,inc}` are written by `tools/npn_probes.py` from the cells (`make probes`), and a unit test fails when they are out of date.
+
+| Bench | Stimulus | Runs at tt | Time at tt |
+|---|---|---|---|
+| sparam | AC 0.1 to 40 GHz, passing, inverting and muted | 3 temperatures and 20 mismatch samples | 9 s |
+| burst | 20 Gaussian monocycles (6.5 GHz, 100 mV peak into 50 Ω), 5 ns apart, POL alternating 2.5 ns after each | 1 | 94 s |
+| wakeup | 6.5 GHz tone at -20 dBm, EN rises at 5 ns | 2 (2.5 and 2.625 V) | 36 s |
+| powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 11 s |
+| active | four impulses with POL alternating | 2 (2.5 and 2.625 V) | 22 s |
+| compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 56 s |
+
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on an 8-core machine, with the runs of one bench in parallel. The whole `signoff run` took 3.0 minutes there.
+
+## Open items
+
+`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layouts of gilbert_core and threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch.
+
+## Documents
+
+- `doc/design_review.rst` holds the review of the plan, one row for each finding with its fix and the row that covers it.
+- `doc/design-notes.md` records each design failure met so far, with its cause and fix.
