@@ -15,7 +15,7 @@ The first sparam run gave S11 of -9.5 dB in the band. The input port's return wa
 The lower-pair bias is a VBE multiplier whose output sits at about 1.6 V when cold. Its transistor had its collector on that node, so its VCE was 1.61 V at the slow corner with 2.625 V. A 1.1 kohm resistor now feeds the collector from the output node, which leaves the output level and its low impedance as they were and takes VCE down to 1.28 V.
 
 ## Beta helper and common-base stage above 1.5 V at wake-up
-The first wakeup run with the vce_at_wakeup row (tt, 2.625 V) gave 2.70 V in the bias mirror's beta helper. Its collector hung from VDDA with a reservoir capacitor that stayed charged in power-down, while its emitter (vbias) started from the clamp at 0 V. The helper's collector resistor now hangs from the switched rail and the reservoir is gone. The next run gave 2.44 V in T9: the common-base bias vcb came from a divider with a 1 ns filter, so vcb lagged the 1 ns rise of the switched rail and T9 charged the 4 pF input capacitor with its emitter near 0 V. A capacitor from the rail to vcb now lifts vcb with the rail, and the reference divider of the threshold switch got the same treatment. The slow corner then gave 1.5003 V in the reference transistor, whose series resistor was raised from 4.0 to 6.5 kohm. The row is met at every corner (1.38 V at slow, 2.625 V, in the bias run below).
+The first wakeup run with the vce_at_wakeup row (tt, 2.625 V) gave 2.70 V in the bias mirror's beta helper. Its collector hung from VDDA with a reservoir capacitor that stayed charged in power-down, while its emitter (vbias) started from the clamp at 0 V. The helper's collector resistor now hangs from the switched rail and the reservoir is gone. The next run gave 2.44 V in T9: the common-base bias vcb came from a divider with a 1 ns filter, so vcb lagged the 1 ns rise of the switched rail and T9 charged the 4 pF input capacitor with its emitter near 0 V. A capacitor from the rail to vcb now lifts vcb with the rail, and the reference divider of the threshold switch got the same treatment. The slow corner then gave 1.5003 V in the reference transistor, whose series resistor was raised from 4.0 to 6.5 kohm. The row is now met at every corner, with 1.379 V at slow and 2.625 V in the full sign-off run named in the README.
 
 ## No operating point in power-down at fast
 The wakeup bench at fast stopped with "Transient op failed, timestep too small", every node voltage NaN, after gmin and source stepping had failed. Changing itl1, itl6, gmin, rshunt or abstol did not help, and whether the transient fallback succeeded depended on capacitor values. A `.nodeset` of the power-down levels of pd, vsw, vbias and IREF in the bench lets the first Newton step start near the answer, and the run then converges at every corner.
@@ -29,6 +29,12 @@ The first full run missed the project's vce_at_compression row with 1.631 V in t
 
 ## Mute depth lost to mismatch
 Muting first steered the tail into a second pair whose collectors shared the quad-drive loads. Without mismatch the muted output was 145 dB down. With the fixed-seed mismatch samples, though, it was only 8.0 dB down in the worst sample at fast, because the pair and load mismatch left up to about 15 mV on the quad drive. The balance current now bypasses the loads through one transistor from the loads' common node, so both quad bases sit at the same node and only the quad's own mismatch is left. In the full sign-off run the worst sample (slow, sample 5) is now 17.7 dB down. That is still short of the project's 20 dB mute row, which is judged without mismatch, so it stays on the open list.
+
+## Quad drive late at wake-up
+The 200 ohm common drop of the quad drive first had its 1 pF decoupling capacitor to VSSA. The next full run missed vce_at_wakeup with 1.94 V in the quad, because the quad bases, and so its emitters, lagged the collectors by the RC of that node while the rail rose. The capacitor now goes to the switched rail, and the quad's largest VCE at wake-up is under 1.3 V.
+
+## Time step too small at the start of the wakeup run
+With the quad-drive change the wakeup run at slow and 2.625 V stopped 45 fs into the transient, at the source node of the input tone, after a clean operating point. The tone now starts 1 ns into the run, so the first steps begin from DC, and every corner completes. EN still rises at 5 ns and wake_ns is measured from that edge.
 
 ## Open-base diode in power-down
 The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.
