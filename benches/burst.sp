@@ -1,7 +1,6 @@
 * impulse burst, alternating polarity
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Xsup vdda vssa vddd vssd vdda_ext supplies
 Xiref iref vdda_ext iref_source

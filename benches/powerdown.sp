@@ -1,7 +1,6 @@
 * power-down current and clamps in every control state
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/include/npn_probes.inc
 
 Xsup vdda vssa vddd vssd vdda_ext supplies

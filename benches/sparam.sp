@@ -1,7 +1,6 @@
 * s-parameters, single-ended in to differential out
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Xsup vdda vssa vddd vssd vdda_ext supplies
 Xiref iref vdda_ext iref_source
@@ -31,7 +30,10 @@ set wr_vecnames
 set wr_singlescale
 let vlogic = @vpol[dc]
 
-* polarity 1, port 1 then port 2
+* polarity 1, quad drive then port 1 and port 2
+op
+let drive1 = v(xdut.qp) - v(xdut.qn)
+set drive1 = $&drive1
 ac dec 50 1e8 4e10
 let s11 = 2*v(rfin) - 1
 let s21 = sqrt(2)*(v(outp) - v(outn))
@@ -43,6 +45,9 @@ let s22 = 2*(v(outp) - v(outn)) - 1
 
 * polarity 0
 alter vpol dc = 0
+op
+let drive0 = v(xdut.qn) - v(xdut.qp)
+set drive0 = $&drive0
 alter vp1 acmag = 1
 alter vp2 acmag = 0
 ac dec 50 1e8 4e10
@@ -87,5 +92,14 @@ wrdata sparam_off.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
 setplot ac5
 let depth = db(s21) - db(ac1.s21)
 meas ac mute_depth_db max depth from=3.1e9 to=10.6e9
+
+* gain difference between the states
+let state_gap = abs(db(ac1.s21) - db(ac3.s21))
+meas ac state_gain_difference_db max state_gap from=3.1e9 to=10.6e9
+
+* smaller quad drive of the two states
+let quad_drive_min = ($drive1 lt $drive0 ? $drive1 : $drive0)
+let quad_drive_min_mv = 1e3*quad_drive_min
+echo "quad_drive_min_mv = $&quad_drive_min_mv"
 .endc
 .end

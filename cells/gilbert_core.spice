@@ -22,19 +22,23 @@ XQ5 c5 b5 e5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
 XQ6 c6 b6 e6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
 XQ5t e5 vbias e5t vssa npn13G2 Nx=2 ; 2 emitters, mirrors vbias to 2.9 mA
 XQ6t e6 vbias e6t vssa npn13G2 Nx=2 ; 2 emitters, mirrors vbias to 2.9 mA
-XR5t e5t vssa vssa rsil w=2e-6 l=14.9e-6 ; 54 ohm, sets the tail ratio to vbias
-XR6t e6t vssa vssa rsil w=2e-6 l=14.9e-6 ; 54 ohm, sets the tail ratio to vbias
+XR5t e5t vssa vssa rppd w=5e-6 l=0.816e-6 ; 54 ohm, sets the tail ratio to vbias
+XR6t e6t vssa vssa rppd w=5e-6 l=0.816e-6 ; 54 ohm, sets the tail ratio to vbias
 
 * degeneration and peaking, zero near 15 GHz
 XRdeg e5 e6 vssa rsil w=1e-6 l=24e-6 ; 173 ohm, sets the core gain near -1 dB
 XC1 e5 e6 cap_cmim w=5e-6 l=5e-6 ; 38 fF, zero near 24 GHz with Rdeg
 C1_bot e6 vssa 0.3f ; bottom plate
 
-* switching quad
-XQ1 outp qn c5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XQ2 outn qp c5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XQ3 outp qp c6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XQ4 outn qn c6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+* switching quad, degenerated so its own area mismatch leaks less when muted
+XQ1 outp qn e1 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XQ2 outn qp e2 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XQ3 outp qp e3 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XQ4 outn qn e4 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
+XR1 e1 c5 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
+XR2 e2 c5 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
+XR3 e3 c6 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
+XR4 e4 c6 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
 
 * loads
 XRLc vsw ltop vssa rsil w=6e-6 l=7e-6 ; 8.4 ohm common-mode drop, splits the follower headroom between follower and tail

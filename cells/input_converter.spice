@@ -6,14 +6,14 @@ XCin xin in cap_cmim w=52e-6 l=52e-6 ; 4.1 pF, 0.1 dB loss at 3.1 GHz into the 5
 Cin_bot in vssa 19f ; bottom plate to substrate
 
 * common-base branch (T9)
-XR11 xin e9 vssa rsil w=4e-6 l=16e-6 ; 29 ohm in series with 1/gm of T9 for the input match
+XR11 xin e9 vssa rppd w=9.5e-6 l=0.834e-6 ; 29 ohm in series with 1/gm of T9 for the input match
 XQ9 outp vcb e9 vssa npn13G2 Nx=4 ; 4 emitters, 1.1 mA each at 4.4 mA
 XQ9t e9 vbias e9t vssa npn13G2 Nx=4 ; 4 emitters, mirrors vbias to 4.4 mA
-XR9t e9t vssa vssa rsil w=2e-6 l=11e-6 ; 40 ohm, sets the tail ratio to vbias
+XR9t e9t vssa vssa rppd w=6.5e-6 l=0.802e-6 ; 40 ohm, sets the tail ratio to vbias
 
 * common-emitter branch (T10) with cascode
 XQ10 c10 b10 e10 vssa npn13G2 Nx=4 ; 4 emitters, same density as T9
-XR12 e10 vssa vssa rsil w=4e-6 l=16e-6 ; 29 ohm, matches T10 transconductance to T9
+XR12 e10 vssa vssa rppd w=9.5e-6 l=0.834e-6 ; 29 ohm, matches T10 transconductance to T9
 XQ10c outn vcb c10 vssa npn13G2 Nx=4 ; cascode, holds T10 near 0.7 V VCE and removes its Miller load
 
 * T10 base coupling and replica bias
@@ -25,9 +25,9 @@ XRrep erep vssa vssa rsil w=1e-6 l=95e-6 ; 0.7 kohm, replica current near 0.27 m
 XRfeed vsw vrep vssa rppd w=1e-6 l=19e-6 ; 4.9 kohm from the switched rail, no static path in power-down
 
 * loads, common-mode drop cancels no signal
-XRcm vsw cm vssa rsil w=6e-6 l=50e-6 ; 60 ohm common-mode drop, keeps T9 and T10c below 1.5 V VCE at 2.625 V
-XRcp cm outp vssa rsil w=4e-6 l=19.5e-6 ; 35 ohm differential load, +3 dB into the core
-XRcn cm outn vssa rsil w=4e-6 l=19.5e-6 ; 35 ohm differential load, +3 dB into the core
+XRcm vsw cm vssa rppd w=5e-6 l=0.881e-6 ; 60 ohm common-mode drop, keeps T9 and T10c below 1.5 V VCE at 2.625 V
+XRcp cm outp vssa rppd w=8e-6 l=0.916e-6 ; 38.5 ohm differential load, +3 dB into the core
+XRcn cm outn vssa rppd w=8e-6 l=0.916e-6 ; 38.5 ohm differential load, +3 dB into the core
 
 * common-base and cascode base bias, two VBE so the emitters sit one VBE up at every corner
 XRvt vsw vcb vssa rppd w=1e-6 l=10e-6 ; 2.6 kohm, 0.3 mA into the diodes

@@ -5,8 +5,8 @@
 XRqc vsw qtop vssa rppd w=4e-6 l=3.1e-6 ; 200 ohm, lowers the quad emitters so the lower pair stays below 1.5 V VCE
 XCqc qtop vsw cap_cmim w=26e-6 l=26e-6 ; 1 pF to the rail, so the quad drive rises with the quad collectors at wake-up
 Cqc_bot vsw vssa 5f ; bottom plate on the decoupled rail
-XRqp qtop qp vssa rppd w=2e-6 l=2.8e-6 ; 390 ohm, 0.29 V of quad drive at 0.75 mA
-XRqn qtop qn vssa rppd w=2e-6 l=2.8e-6 ; 390 ohm, 0.29 V of quad drive at 0.75 mA
+XRqp qtop qp vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.33 V of quad drive at 0.72 mA
+XRqn qtop qn vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.33 V of quad drive at 0.72 mA
 
 * polarity pair, POL high pulls bp below vref so qp rises
 XQ7 qp bp s1 vssa npn13G2 Nx=1 ; one emitter, 0.75 mA is far below the knee
@@ -27,11 +27,20 @@ XMtb bb muteb vssa vssa sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps
 XMinvn muteb mute vssa vssa sg13_lv_nmos w=0.74e-6 l=0.13e-6 as=0.25e-12 ad=0.25e-12 ps=2.16e-6 pd=2.16e-6 ; minimum inverter
 XMinvp muteb mute vddd vddd sg13_lv_pmos w=1.12e-6 l=0.13e-6 as=0.38e-12 ad=0.38e-12 ps=2.92e-6 pd=2.92e-6 ; minimum inverter
 
-* polarity divider on the switched rail, 0.935 or 0.765 of vsw
-XRa vsw bp vssa rppd w=1e-6 l=12.2e-6 ; 3.2 kohm upper leg
-XRb bp vssa vssa rppd w=0.5e-6 l=89.6e-6 ; 46.6 kohm lower leg, bp at 0.935 of vsw with the switch open
-XRc bp dp vssa rppd w=1e-6 l=47.4e-6 ; 12.3 kohm, pulls bp to 0.765 of vsw with the switch closed
-XMp dp pol vssa vssa sg13_hv_nmos w=4e-6 l=0.45e-6 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 ; 4 um, 1.2 kohm on-resistance counted in Rc
+* POL onto the switched rail, so no logic-supply level or MOS resistance reaches the drive
+XMpinvn polb pol vssa vssa sg13_lv_nmos w=0.74e-6 l=0.13e-6 as=0.25e-12 ad=0.25e-12 ps=2.16e-6 pd=2.16e-6 ; minimum inverter
+XMpinvp polb pol vddd vddd sg13_lv_pmos w=1.12e-6 l=0.13e-6 as=0.38e-12 ad=0.38e-12 ps=2.92e-6 pd=2.92e-6 ; minimum inverter
+XMlsan lsa pol vssa vssa sg13_hv_nmos w=8e-6 l=0.45e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6 ; overpowers the pull-up at a 1.08 V gate
+XMlsbn lsb polb vssa vssa sg13_hv_nmos w=8e-6 l=0.45e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6 ; overpowers the pull-up at a 1.08 V gate
+XMlsap lsa lsb vsw vsw sg13_hv_pmos w=1.5e-6 l=0.45e-6 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6 ; weak cross-coupled pull-up
+XMlsbp lsb lsa vsw vsw sg13_hv_pmos w=1.5e-6 l=0.45e-6 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6 ; weak cross-coupled pull-up
+XMdrvn ls lsb vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; below 1% of Rc
+XMdrvp ls lsb vsw vsw sg13_hv_pmos w=4e-6 l=0.45e-6 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 ; below 1% of Rc
+
+* polarity divider, 0.935 or 0.765 of vsw as ls is at vsw or at VSSA
+XRa vsw bp vssa rppd w=0.5e-6 l=17.2e-6 ; 9.0 kohm upper leg
+XRb bp vssa vssa rppd w=0.5e-6 l=204e-6 ; 105 kohm lower leg
+XRc bp ls vssa rppd w=0.5e-6 l=77.6e-6 ; 40 kohm, the polarity step, 0.17 of vsw
 
 * reference divider, 0.85 of vsw
 XRr1 vsw vref vssa rppd w=1e-6 l=17e-6 ; 4.4 kohm upper leg

@@ -1,5 +1,4 @@
 * threshold switch testbench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * rail after the bond wires and header, tail bias from its reference
 Vsw vsw 0 {vdd-0.14}
