@@ -30,15 +30,23 @@ XRdeg e5 e6 vssa rsil w=1e-6 l=24e-6 ; 173 ohm, sets the core gain near -1 dB
 XC1 e5 e6 cap_cmim w=5e-6 l=5e-6 ; 38 fF, zero near 24 GHz with Rdeg
 C1_bot e6 vssa 0.3f ; bottom plate
 
-* switching quad, degenerated so its own area mismatch leaks less when muted
-XQ1 outp qn e1 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XQ2 outn qp e2 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XQ3 outp qp e3 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XQ4 outn qn e4 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each when steered
-XR1 e1 c5 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
-XR2 e2 c5 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
-XR3 e3 c6 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
-XR4 e4 c6 vssa rppd w=6.7e-6 l=0.5e-6 ; 30 ohm, halves the quad's own offset current
+* switching quad, each device in two halves for the common-centroid rows, degenerated so its own area mismatch leaks less when muted
+XQ1a outp qn e1a vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ1b outp qn e1b vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ2a outn qp e2a vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ2b outn qp e2b vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ3a outp qp e3a vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ3b outp qp e3b vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ4a outn qn e4a vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XQ4b outn qn e4b vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
+XR1a e1a c5 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR1b e1b c5 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR2a e2a c5 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR2b e2b c5 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR3a e3a c6 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR3b e3b c6 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR4a e4a c6 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
+XR4b e4b c6 vssa rppd w=3.35e-6 l=0.5e-6 ; 60 ohm, halves the offset current of the area mismatch
 
 * loads
 XRLc vsw ltop vssa rsil w=6e-6 l=7e-6 ; 8.4 ohm common-mode drop, splits the follower headroom between follower and tail
