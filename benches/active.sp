@@ -47,7 +47,7 @@ let low90 = 0.9*drive_low
 let high90 = 0.9*drive_high
 meas tran delay_fall trig v(pol) val=$&half fall=1 targ drive val=$&low90 fall=1
 meas tran delay_rise trig v(pol) val=$&half rise=1 targ drive val=$&high90 rise=1
-let pol_delay_ns = 1e9*(delay_fall > delay_rise ? delay_fall : delay_rise)
+let pol_delay_ns = 1e9*(delay_fall gt delay_rise ? delay_fall : delay_rise)
 echo "pol_delay_ns = $&pol_delay_ns"
 .endc
 .end

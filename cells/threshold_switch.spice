@@ -28,19 +28,20 @@ XMinvn muteb mute vssa vssa sg13_lv_nmos w=0.74e-6 l=0.13e-6 as=0.25e-12 ad=0.25
 XMinvp muteb mute vddd vddd sg13_lv_pmos w=1.12e-6 l=0.13e-6 as=0.38e-12 ad=0.38e-12 ps=2.92e-6 pd=2.92e-6 ; minimum inverter
 
 * POL onto the switched rail, so no logic-supply level or MOS resistance reaches the drive
-XMpinvn polb pol vssa vssa sg13_lv_nmos w=0.74e-6 l=0.13e-6 as=0.25e-12 ad=0.25e-12 ps=2.16e-6 pd=2.16e-6 ; minimum inverter
-XMpinvp polb pol vddd vddd sg13_lv_pmos w=1.12e-6 l=0.13e-6 as=0.38e-12 ad=0.38e-12 ps=2.92e-6 pd=2.92e-6 ; minimum inverter
-XMlsan lsa pol vssa vssa sg13_hv_nmos w=8e-6 l=0.45e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6 ; overpowers the pull-up at a 1.08 V gate
-XMlsbn lsb polb vssa vssa sg13_hv_nmos w=8e-6 l=0.45e-6 ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6 ; overpowers the pull-up at a 1.08 V gate
-XMlsap lsa lsb vsw vsw sg13_hv_pmos w=1.5e-6 l=0.45e-6 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6 ; weak cross-coupled pull-up
-XMlsbp lsb lsa vsw vsw sg13_hv_pmos w=1.5e-6 l=0.45e-6 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6 ; weak cross-coupled pull-up
-XMdrvn ls lsb vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; below 1% of Rc
-XMdrvp ls lsb vsw vsw sg13_hv_pmos w=4e-6 l=0.45e-6 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 ; below 1% of Rc
+XMpinvn polb pol vssa vssa sg13_lv_nmos w=2e-6 l=0.13e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; drives the wide shifter gate
+XMpinvp polb pol vddd vddd sg13_lv_pmos w=4e-6 l=0.13e-6 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6 ; drives the wide shifter gate
+XMlsan lsa pol vssa vssa sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=5.3e-12 ad=3.8e-12 ps=32.6e-6 pd=21.9e-6 ; wins the fight within 0.2 ns at a 1.08 V gate, cold
+XMlsbn lsb polb vssa vssa sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=5.3e-12 ad=3.8e-12 ps=32.6e-6 pd=21.9e-6 ; wins the fight within 0.2 ns at a 1.08 V gate, cold
+XMlsap lsa lsb vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; cross-coupled pull-up, a tenth of the pull-down
+XMlsbp lsb lsa vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; cross-coupled pull-up, a tenth of the pull-down
+XMdrvn ls lsb vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; light load on lsb, Rc draws under 10 uA
+XMdrvp ls lsb vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; light load on lsb, Rc draws under 10 uA
 
 * polarity divider, 0.935 or 0.765 of vsw as ls is at vsw or at VSSA
-XRa vsw bp vssa rppd w=0.5e-6 l=17.2e-6 ; 9.0 kohm upper leg
-XRb bp vssa vssa rppd w=0.5e-6 l=204e-6 ; 105 kohm lower leg
-XRc bp ls vssa rppd w=0.5e-6 l=77.6e-6 ; 40 kohm, the polarity step, 0.17 of vsw
+XRa vsw bp vssa rppd w=0.5e-6 l=8.49e-6 ; 4.5 kohm upper leg
+XRb bp vssa vssa rppd w=0.5e-6 l=101.9e-6 ; 52.5 kohm lower leg
+XRc bp ls vssa rppd w=0.5e-6 l=38.7e-6 ; 20 kohm, the polarity step, 0.17 of vsw
+XCc bp ls cap_cmim w=2e-6 l=2e-6 ; 6 fF across Rc, speeds the polarity step at bp
 
 * reference divider, 0.85 of vsw
 XRr1 vsw vref vssa rppd w=1e-6 l=17e-6 ; 4.4 kohm upper leg
