@@ -3,7 +3,7 @@
 CONFIG := signoff/biphase.toml
 PYTHON ?= python3
 
-.PHONY: all test unit signoff probes burst deps clean
+.PHONY: all test unit signoff probes burst deps clean crossings
 
 all: test
 
@@ -28,6 +28,21 @@ signoff:
 burst: deps
 	signoff sim $(CONFIG) burst --corner tt
 	$(PYTHON) tools/plot_burst.py build/signoff/biphase.sim.burst/spec/burst/tt/burst.txt doc/burst_tt.png
+
+# each whole-modulator bench once at every crossing of the ranges, outside CI
+CROSSING_CONFIG := crossings/biphase_crossings.toml
+CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high passives_high passives_low
+CROSSING_BENCHES := sparam active wakeup powerdown
+
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0"; \
+	  echo "$$command"; $$command > build/crossings/$${corner}__$$bench.log 2>&1; \
+	  cp build/signoff/biphase_crossings.sim.$$bench/spec/values.csv build/crossings/$${corner}__$$bench.csv || exit 1; \
+	  echo "$$command" > build/crossings/$${corner}__$$bench.cmd; \
+	done; done
+	$(PYTHON) tools/crossings_report.py --runs build/crossings --out doc/crossings_table.md
 
 clean:
 	rm -rf build
