@@ -136,3 +136,92 @@ Second review
        quad drive is measured now at every corner.
      - ``pol_delay`` (project row); controller listed in
        ``signoff/pending``
+
+Review of release 0.1
+---------------------
+
+The netlists and runs of release 0.1 were reviewed at every corner and at
+crossings of the ranges. Each finding below is repaired at its cause and kept
+as a row or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - State
+     - Covered by
+   * - V1
+     - serious
+     - The POL switch, an sg13_hv_nmos gated from VDDD, reached about
+       11 kohm at slow, 85 °C and 1.08 V, so the quad drive was 124 mV with
+       POL = 1 against 257 mV with POL = 0 and Sds21 differed by 2.5 dB
+       between the states.
+     - Fixed. POL is shifted onto the switched rail and drives the polarity
+       divider through a resistor from a rail inverter, so the drive is a
+       ratio of the rail times the tail current in the 460 ohm loads.
+     - ``quad_drive_min_mv`` and ``state_gain_difference_db`` (project rows,
+       sparam, every corner at -40, 27 and 85 °C); ``pol_delay``
+   * - V2
+     - serious
+     - EN low for 2 ns and high again made the beta helper conduct at
+       2.66 V collector-emitter.
+     - V2_STATE
+     - V2_COVER
+   * - V3
+     - moderate
+     - The gain was lowest cold (-5.35 dB at fast, 2.375 V and -40 °C),
+       because the converter's loads and match resistors and the tails'
+       emitter resistors were rsil.
+     - Fixed. Those resistors are rppd, and the converter loads were raised
+       to 38.5 ohm, so every corner and temperature on the schematic lies
+       between -4.2 and -3.0 dB.
+     - ``sds21_min``, ``sds21_max``; the crossings run (``doc/crossings.md``)
+   * - V4
+     - moderate
+     - The mute row read -145 dB without mismatch and -17.7 dB with it.
+     - Fixed. The quad's emitters are degenerated and each device is split
+       into two halves, which lowers the offset current of its area
+       mismatch. The worst sample is about 30 dB down.
+     - ``mute_depth`` (project row, 20 fixed-seed samples at every corner)
+   * - V5
+     - minor
+     - Each deck included the kit's standard cells by one machine's absolute
+       path.
+     - Fixed. The decks leave the kit's cells to signoff.
+     - Read in review
+   * - V6
+     - moderate
+     - The POL setup and hold time around an impulse is not characterised.
+     - Open, for the controller's release. The delay from the POL pin to the
+       quad drive is measured at every corner now.
+     - ``pol_delay``; listed in ``signoff/pending`` under the controller
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - State
+     - Covered by
+   * - W2
+     - serious
+     - The plan's clamp list left the converter's emitter nodes, behind the
+       4 pF input capacitor, charged above clamped bases in power-down.
+     - Held since release 0.1, which clamps those nodes and the threshold
+       pair's common emitters.
+     - ``reverse_vbe_powerdown`` (project row)
+   * - W4
+     - moderate
+     - The plan's diagram and level table still put the converter loads and
+       followers on VDDA, and sized the header for 6.8 mA.
+     - Fixed in the plan. The circuit has had every collector load on the
+       switched rail since release 0.1, with a 3.2 mm header.
+     - Read in review; ``vce_at_wakeup``

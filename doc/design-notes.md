@@ -38,3 +38,18 @@ With the quad-drive change the wakeup run at slow and 2.625 V stopped 45 fs into
 
 ## Open-base diode in power-down
 The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.
+
+## Quad drive set by the POL switch's on-resistance
+At slow, 85 °C and 1.08 V the POL switch of the threshold switch, an sg13_hv_nmos with its gate on VDDD, was about 11 kohm instead of the 1.2 kohm it was sized for. The quad drive was then 124 mV with POL = 1 against 257 mV with POL = 0, and Sds21 differed by 2.5 dB between the states. POL is now shifted onto the switched rail by a cross-coupled sg13_hv stage, and an inverter on the rail drives the polarity divider through a 20 kohm resistor. The divider levels are then ratios of the rail, and the inverter's on-resistance is under 1% of the resistor it drives. The sparam bench now prints the smaller quad drive of the two states and the largest gain difference between them. In the sparam runs at every corner the drive is at least 292 mV and the states differ by at most 0.01 dB.
+
+## Polarity delay over 1 ns with the new level shift
+With the first level shifter (8 um pull-downs against 1.5 um cross-coupled pull-ups) the active bench at slow gave 1.63 ns from the POL pin to 90% of the new quad drive at 2.625 V. At -40 °C and a 1.08 V gate the pull-down barely won its fight with the pull-up, which took 1.4 ns. The pull-downs are now 20 um, the pull-ups 2 um, and the rail inverter is sized for its light load. A 6 fF capacitor across the 20 kohm step resistor speeds the divider node. The slow corner now gives 0.65 ns.
+
+## Polarity delay took the faster edge
+The active deck chose the slower of the two POL edges with `>` inside a `let`, which ngspice's control language reads as an output redirection, so the figure was always the falling edge. The comparison is now written with `gt`, and the figure rose from 0.58 to 0.66 ns at tt before the level shifter was sped up. The same trap broke the first version of the quad-drive figure in the sparam deck, which now uses `lt`.
+
+## Gain falling when cold
+Sds21 was -4.9 dB at -40 °C and -3.3 dB at 85 °C at tt. The converter's loads and match resistors were rsil, whose resistance rises by about 39% from -40 to 85 °C against the fixed 50 ohm source and load, while the tails' rsil emitter resistors made the tail currents fall by about 20% over the same range. Moving only the tail resistors to rppd made the spread larger, and moving the converter loads alone reversed it. With the tail resistors, the converter loads (Rc, Rcm) and the match resistors (R11, R12) all rppd, Sds21 at tt moved by only 0.3 dB over temperature. The converter loads were then raised from 35 to 38.5 ohm to centre the gain. Every corner and temperature now lies between -4.2 and -3.0 dB on the schematic.
+
+## Mute depth set by the quad's area mismatch
+The kit's npn13G2 mismatch model draws one area factor a device with a sigma of 10%, whatever its emitter count, so a larger quad device does not help. With the quad's mismatch switched off in a test run the worst muted sample was 61 dB down, which shows that the quad alone set the 17.9 dB figure. Each quad device now has emitter degeneration, which lowers the offset current of a given area mismatch. With 20 ohm the worst sample at tt was 23.7 dB down, and with 40 ohm 27.7 dB, but the gain at 85 °C then fell by 0.5 dB because the quad no longer switched fully. With 30 ohm, and each quad device split into two halves for the common-centroid rows, each half with its own 60 ohm emitter resistor, the worst sample is 30.4 dB down at slow and 30.9 dB at tt.
