@@ -2,10 +2,10 @@
 .subckt biphase_modulator rfin outp outn pol mute en iref vdda vssa vddd vssd
 
 * blocks
-Xbias en iref vbias vsw pd vdda vddd vssa bias_mirror
+Xbias en iref vbias vsw pd railoff vdda vddd vssa bias_mirror
 Xconv rfin cp cn vsw vbias pd vssa input_converter
 Xcore cp cn qp qn op on vsw vbias pd vssa gilbert_core
-Xswitch pol mute qp qn vsw vbias pd vddd vssa threshold_switch
+Xswitch pol mute qp qn vsw vbias railoff vddd vssa threshold_switch
 Xbuf op on outp outn vsw vbias pd vssa output_buffer
 
 * analog decoupling, 50 pF so the bond-wire tank rings near 500 MHz with Q below 2
@@ -29,4 +29,5 @@ Cw5 op vssa 20f ; 200 um of Metal3 between blocks
 Cw6 on vssa 20f ; 200 um of Metal3 between blocks
 Cw7 vbias vssa 20f ; 200 um of Metal3 between blocks
 Cw8 pd vssa 20f ; 200 um of Metal3 between blocks
+Cw9 railoff vssa 20f ; 200 um of Metal3 between blocks
 .ends biphase_modulator

@@ -8,6 +8,26 @@ import numpy as np
 from waveforms import ToolError, figure, progress, read_table, resample, run
 
 
+def correlate_pulse(table, centre, period, max_delay, step, what, silent_ok=False):
+    # correlation and gain of the output against the source pulse, for each delay up to max_delay
+    width = round(period / step)
+    delays = round(max_delay / step)
+    grid = centre - period / 2 + step * np.arange(width + delays)
+    template = resample(table["time"], table["vs"], grid[:width], what)
+    output = resample(table["time"], table["outd"], grid, what)
+    template_energy = np.sum(template ** 2)
+    squares = np.concatenate([[0], np.cumsum(output ** 2)])
+    output_energy = squares[width:] - squares[:-width]
+    if template_energy == 0:
+        raise ToolError(f"vs is flat in the window of {what}")
+    if np.any(output_energy <= 0) and not silent_ok:
+        raise ToolError(f"outd is flat in the window of {what}")
+    products = np.correlate(output, template, "valid")
+    scale = np.sqrt(template_energy * np.maximum(output_energy, 0))
+    correlation = np.divide(products, scale, out=np.zeros_like(products), where=scale > 0)
+    return correlation, products / template_energy
+
+
 def main():
     parser = argparse.ArgumentParser(description="count the output pulses of right polarity and their correlation")
     parser.add_argument("--table", required=True, help="wrdata table with time, vs, outd, pol")
@@ -35,28 +55,12 @@ def main():
     if start < time[0] or stop > time[-1]:
         raise ToolError(f"the pulse windows span {start:.4g} to {stop:.4g} s, the table covers {time[0]:.4g} to {time[-1]:.4g} s")
 
-    width = round(args.period / args.step)
-    delays = round(args.max_delay / args.step)
     right = 0
     correlations = []
     for pulse in range(args.count):
         centre = args.first + pulse * args.period
         sign = 1 if np.interp(centre, time, table["pol"]) > threshold else -1
-
-        # template and delayed output windows
-        grid = centre - args.period / 2 + args.step * np.arange(width + delays)
-        template = resample(time, table["vs"], grid[:width], f"pulse {pulse}")
-        output = resample(time, table["outd"], grid, f"pulse {pulse}")
-        template_energy = np.sum(template ** 2)
-        squares = np.concatenate([[0], np.cumsum(output ** 2)])
-        output_energy = squares[width:] - squares[:-width]
-        if template_energy == 0:
-            raise ToolError(f"vs is flat in the window of pulse {pulse}")
-        if np.any(output_energy <= 0):
-            raise ToolError(f"outd is flat in the window of pulse {pulse}")
-
-        # normalised correlation over delay
-        correlation = np.correlate(output, template, "valid") / np.sqrt(template_energy * output_energy)
+        correlation, _ = correlate_pulse(table, centre, args.period, args.max_delay, args.step, f"pulse {pulse}")
         signed = sign * correlation
         best = np.argmax(signed)
         value = signed[best]

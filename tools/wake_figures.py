@@ -5,18 +5,16 @@ import argparse
 
 import numpy as np
 
-from waveforms import ToolError, figure, progress, read_table, resample, run, tone_step
+from waveforms import ToolError, crossings, figure, progress, read_table, resample, run, tone_step
 
 PERIODS = 2
 
 
 def rising_edge(time, values, threshold):
-    above = values >= threshold
-    edges = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(edges) == 0:
+    rising, _ = crossings(time, values, threshold)
+    if len(rising) == 0:
         raise ToolError(f"en never rises through {threshold} V")
-    index = edges[0]
-    return np.interp(threshold, values[index:index + 2], time[index:index + 2])
+    return rising[0]
 
 
 def main():

@@ -173,6 +173,17 @@ class RawFile:
             raise ToolError(f"{self.path} has no vector '{name}'") from None
 
 
+def crossings(time, values, threshold):
+    # rising and falling times through threshold, interpolated
+    above = values >= threshold
+    times = {}
+    for name, edges in (("rising", ~above[:-1] & above[1:]), ("falling", above[:-1] & ~above[1:])):
+        index = np.nonzero(edges)[0]
+        times[name] = time[index] + (threshold - values[index]) * (time[index + 1] - time[index]) / (
+            values[index + 1] - values[index])
+    return times["rising"], times["falling"]
+
+
 def resample(time, values, grid, what):
     if grid[0] < time[0] - 1e-15 or grid[-1] > time[-1] + 1e-15:
         raise ToolError(

@@ -13,6 +13,7 @@ TOOLS = {
                           []),
     "burst_figures.py": (["time", "vs", "outd", "pol"], ["--first", 5e-9, "--period", 5e-9, "--count", 4]),
     "wake_figures.py": (["time", "vs", "outd", "en"], ["--freq", 6.5e9, "--en-threshold", 0.6]),
+    "reenable_figures.py": (["time", "vs", "outd", "pol", "en"], ["--first", 5e-9, "--period", 5e-9]),
     "compression_figures.py": (["time", "vs", "outd"], ["--freq", 6e9, "--steps=-25:5:1", "--step-time", 2e-9,
                                                         "--start", 10e-9]),
 }

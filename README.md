@@ -111,12 +111,13 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 11 s |
 | active | four impulses with POL alternating | 2 (2.5 and 2.625 V) | 22 s |
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 56 s |
+| reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 58 s |
 
 The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on an 8-core machine, with the runs of one bench in parallel. The whole `signoff run` took 3.0 minutes there.
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layouts of gilbert_core and threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch.
+`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layouts of gilbert_core and threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch. The reenable bench is met at every corner, but a scan of EN pulses of 4.5 to 6.5 ns still stops the simulator while the rail drains (see the design notes).
 
 ## Documents
 

@@ -38,3 +38,16 @@ With the quad-drive change the wakeup run at slow and 2.625 V stopped 45 fs into
 
 ## Open-base diode in power-down
 The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.
+
+## Beta helper above 1.5 V after a short power-down
+The new reenable bench (tt, 2.5 V, EN low for 0.5, 2, 7 and 52 ns during a burst) first read 2.61 V in the bias mirror's beta helper 0.6 ns after a 2 ns EN pulse. pd clamped vbias, the helper's emitter, at once, while the slow header turn-off left the switched rail and the helper's collector charged, and the wake-up kick then drove the helper. The same run gave 1.95 V in T10c and 1.88 V in T9 inside a 7 ns pulse, because their bases were discharged slowly by the clamps while the tails were off and the rail stayed up, and 1.83 V in the follower tails after the 2 ns pulse. Power-down now runs in a fixed order. EN low turns the header off (railoff) and an sg13_hv_nmos drains the rail while the tails still run, so every emitter follows its base down. pd, and with it every clamp and the IREF switch, follows only once a detector on the rail reads below about 0.5 V. A pulse shorter than that leaves the bias untouched, and any longer one wakes from the drained state. The threshold switch's two emitter clamps take railoff, because the common emitter of whichever pair has its tail off has nothing else to pull it down and read 1.0 V reverse VBE during the drain.
+
+## Partial kick after a short power-down
+With the ordered power-down the output tails read 1.43 V after the 7 ns pulse against 1.28 V after the 52 ns pulse. The kick capacitor that speeds vbias at wake-up was reset through a 4 um long device in about 25 ns, so a short power-down left it partly charged and vbias rose late. The reset device is now a minimum one that resets the kick within the pd edge, and the helper's base clamp shorts the helper's base to vbias rather than to VSSA, so the fast reset cannot reverse the helper's junction.
+
+## Reference transistor at 1.45 V during the rail drain
+At slow and 2.625 V the reference transistor read 1.45 V while the rail drained. The helper saturates there and takes IREF into its base, so the 6.5 kohm series resistor carried less current and dropped less. A diode-connected npn13G2 replaces the resistor, which holds the reference's VCE near one VBE in every state. The reenable rows then read 1.411, 1.427 and 1.378 V (tt, slow, fast at 2.625 V) with at most 0.24 V reverse VBE.
+
+## Time step too small while the rail drains (open)
+A scan of EN pulses of 4.5 to 6.5 ns, whose rises fall while the rail drains, stopped with "Timestep too small" in the beta helper at a POL edge during the drain at tt and slow (and in T9's tail once, with a trial capacitor on the helper collector). The helper and the tails are deeply saturated with base drive there. Turning the helper's self-heating off, a higher detector trip point, trtol=1 and a 5 ps step ceiling did not help. The same scan at fast completed, with 1.478 V in the output tails after a 5.75 ns pulse, so the margin there is small. The reenable bench's widths do not hit the window at any corner, and the scan is not part of it.
+
