@@ -3,9 +3,7 @@
 
 * input coupling, 160 MHz corner with the base bias resistors
 XCcp b5 inp cap_cmim w=26e-6 l=26e-6 ; 1 pF, corner 180 MHz with the 0.9 kohm feed
-Ccp_bot inp vssa 5f ; bottom plate on the converter side
 XCcn b6 inn cap_cmim w=26e-6 l=26e-6 ; 1 pF, corner 180 MHz with the 0.9 kohm feed
-Ccn_bot inn vssa 5f ; bottom plate on the converter side
 XRbp vbl b5 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, far above the 70 ohm converter load
 XRbn vbl b6 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, far above the 70 ohm converter load
 
@@ -17,18 +15,23 @@ XRm1 vm vbm vssa rppd w=1e-6 l=9.6e-6 ; 2.5 kohm over 8.2 kohm sets vm to 1.3 VB
 XRm2 vbm vssa vssa rppd w=1e-6 l=31.5e-6 ; 8.2 kohm, 0.1 mA through the divider
 XCbl vbl vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, holds vbl against the base current at RF
 
-* lower pair with split tails
-XQ5 c5 b5 e5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
-XQ6 c6 b6 e6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
-XQ5t e5 vbias e5t vssa npn13G2 Nx=2 ; 2 emitters, mirrors vbias to 2.9 mA
-XQ6t e6 vbias e6t vssa npn13G2 Nx=2 ; 2 emitters, mirrors vbias to 2.9 mA
-XR5t e5t vssa vssa rppd w=5e-6 l=0.816e-6 ; 54 ohm, sets the tail ratio to vbias
-XR6t e6t vssa vssa rppd w=5e-6 l=0.816e-6 ; 54 ohm, sets the tail ratio to vbias
+* lower pair and split tails, each device in two halves for the interdigitated rows
+XQ5a c5 b5 e5 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
+XQ5b c5 b5 e5 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
+XQ6a c6 b6 e6 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
+XQ6b c6 b6 e6 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
+XQ5ta e5 vbias e5ta vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
+XQ5tb e5 vbias e5tb vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
+XQ6ta e6 vbias e6ta vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
+XQ6tb e6 vbias e6tb vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
+XR5ta e5ta vssa vssa rppd w=2.5e-6 l=0.815e-6 ; 108 ohm, twice the full tail's 54 ohm for half its current
+XR5tb e5tb vssa vssa rppd w=2.5e-6 l=0.815e-6 ; 108 ohm, twice the full tail's 54 ohm for half its current
+XR6ta e6ta vssa vssa rppd w=2.5e-6 l=0.815e-6 ; 108 ohm, twice the full tail's 54 ohm for half its current
+XR6tb e6tb vssa vssa rppd w=2.5e-6 l=0.815e-6 ; 108 ohm, twice the full tail's 54 ohm for half its current
 
 * degeneration and peaking, zero near 15 GHz
 XRdeg e5 e6 vssa rsil w=1e-6 l=24e-6 ; 173 ohm, sets the core gain near -1 dB
 XC1 e5 e6 cap_cmim w=5e-6 l=5e-6 ; 38 fF, zero near 24 GHz with Rdeg
-C1_bot e6 vssa 0.3f ; bottom plate
 
 * switching quad, each device in two halves for the common-centroid rows, degenerated so its own area mismatch leaks less when muted
 XQ1a outp qn e1a vssa npn13G2 Nx=1 ; one emitter, 1.45 mA when steered
@@ -60,11 +63,13 @@ XMc3 c6 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e
 XMc4 e5 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 XMc5 e6 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 
-* wire load estimates
-Cw1 b5 vssa 5f
-Cw2 b6 vssa 5f
-Cw3 e5 vssa 5f
-Cw4 e6 vssa 5f
-Cw5 c5 vssa 5f
-Cw6 c6 vssa 5f
+* dummies closing the npn rows, drawn with every terminal on vssa
+XQd1 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, left end of quad row 1
+XQd2 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, right end of quad row 1
+XQd3 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, left end of quad row 2
+XQd4 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, right end of quad row 2
+XQd5 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, left end of the lower-pair row
+XQd6 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, right end of the lower-pair row
+XQd7 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, left end of the tail row
+XQd8 vssa vssa vssa vssa npn13G2 Nx=1 ; dummy, right end of the tail row
 .ends gilbert_core

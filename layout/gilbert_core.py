@@ -1,0 +1,696 @@
+#!/usr/bin/env python3
+# Gilbert core layout
+
+import argparse
+import os
+import sys
+import time
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+CELL = "gilbert_core"
+
+# device table, as in cells/gilbert_core.spice (sizes in um)
+QUAD_RESISTOR = {"w": 3.35, "l": 0.5}
+TAIL_RESISTOR = {"w": 2.5, "l": 0.815}
+CLAMP = {"w": 1.0, "l": 0.45, "ng": 1}
+DEVICES = {
+    "XCcp": ("cmim", {"w": 26, "l": 26}),
+    "XCcn": ("cmim", {"w": 26, "l": 26}),
+    "XRbp": ("rppd", {"w": 1, "l": 3.4}),
+    "XRbn": ("rppd", {"w": 1, "l": 3.4}),
+    "XRfeed": ("rppd", {"w": 1, "l": 7.3}),
+    "XRx": ("rppd", {"w": 1, "l": 3.85}),
+    "XQm": ("npn13G2", {"Nx": 1}),
+    "XRm1": ("rppd", {"w": 1, "l": 9.6}),
+    "XRm2": ("rppd", {"w": 1, "l": 31.5}),
+    "XCbl": ("cmim", {"w": 26, "l": 26}),
+    "XRdeg": ("rsil", {"w": 1, "l": 24}),
+    "XC1": ("cmim", {"w": 5, "l": 5}),
+    "XRLc": ("rsil", {"w": 6, "l": 7}),
+    "XRLp": ("rsil", {"w": 2, "l": 27}),
+    "XRLn": ("rsil", {"w": 2, "l": 27}),
+    "XMc1": ("nmosHV", {"w": 2.0, "l": 0.45, "ng": 1}),
+    "XMc2": ("nmosHV", CLAMP),
+    "XMc3": ("nmosHV", CLAMP),
+    "XMc4": ("nmosHV", CLAMP),
+    "XMc5": ("nmosHV", CLAMP),
+}
+for _half in "ab":
+    for _index in "1234":
+        DEVICES[f"XQ{_index}{_half}"] = ("npn13G2", {"Nx": 1})
+        DEVICES[f"XR{_index}{_half}"] = ("rppd", QUAD_RESISTOR)
+    for _side in "56":
+        DEVICES[f"XQ{_side}{_half}"] = ("npn13G2", {"Nx": 1})
+        DEVICES[f"XQ{_side}t{_half}"] = ("npn13G2", {"Nx": 1})
+        DEVICES[f"XR{_side}t{_half}"] = ("rppd", TAIL_RESISTOR)
+for _index in range(1, 9):
+    DEVICES[f"XQd{_index}"] = ("npn13G2", {"Nx": 1})
+
+# rows, left to right, dummies at both ends
+QUAD_ROW1 = ["XQd1", "XQ1a", "XQ3a", "XQ2a", "XQ4a", "XQd2"]
+QUAD_ROW2 = ["XQd3", "XQ4b", "XQ2b", "XQ3b", "XQ1b", "XQd4"]
+PAIR_ROW = ["XQd5", "XQ5a", "XQ6a", "XQ5b", "XQ6b", "XQd6"]
+TAIL_ROW = ["XQd7", "XQ5ta", "XQ6ta", "XQ5tb", "XQ6tb", "XQd8"]
+
+# terminals of each row device: collector, base, emitter (or its resistor and the far end)
+TERMINALS = {
+    "XQ1a": ("outp", "qn", ("XR1a", "c5")), "XQ1b": ("outp", "qn", ("XR1b", "c5")),
+    "XQ2a": ("outn", "qp", ("XR2a", "c5")), "XQ2b": ("outn", "qp", ("XR2b", "c5")),
+    "XQ3a": ("outp", "qp", ("XR3a", "c6")), "XQ3b": ("outp", "qp", ("XR3b", "c6")),
+    "XQ4a": ("outn", "qn", ("XR4a", "c6")), "XQ4b": ("outn", "qn", ("XR4b", "c6")),
+    "XQ5a": ("c5", "b5", "e5"), "XQ5b": ("c5", "b5", "e5"),
+    "XQ6a": ("c6", "b6", "e6"), "XQ6b": ("c6", "b6", "e6"),
+    "XQ5ta": ("e5", "vbias", ("XR5ta", "vssa")), "XQ5tb": ("e5", "vbias", ("XR5tb", "vssa")),
+    "XQ6ta": ("e6", "vbias", ("XR6ta", "vssa")), "XQ6tb": ("e6", "vbias", ("XR6tb", "vssa")),
+}
+
+# grid
+PITCH = 7.2
+COLUMNS = [-2.5 * PITCH, -1.5 * PITCH, -0.5 * PITCH, 0.5 * PITCH, 1.5 * PITCH, 2.5 * PITCH]
+TRACK = 0.8
+STEP = 1.2
+# side risers on Metal4, left and right mirrored (p on the left, n on the right)
+RISERS = {
+    "outp": -22.6, "outn": 22.6,
+    "c5": -23.8, "c6": 23.8,
+    "e5": -25.0, "e6": 25.0,
+    "qp": -26.2, "qn": 26.2,
+    "b5": -27.4, "b6": 27.4,
+    "vssa": -28.6, "vssa_right": 28.6,
+    "vsw": 29.8,
+}
+
+# npn13G2 Nx=1 terminals, relative to the PCell origin
+NPN_COLLECTOR_Y = 1.14
+NPN_BASE_Y = -1.14
+NPN_TOP = 3.78
+NPN_BOTTOM = -3.33
+NPN_HALF_WIDTH = 3.35
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+PIN = 2
+TEXT = 25
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.instances = {}
+        self.pcells = {}
+
+    def layer(self, name, purpose=0):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, purpose if purpose else datatype)
+
+    def rect(self, name, x1, y1, x2, y2, purpose=0):
+        box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.top.shapes(self.layer(name, purpose)).insert(box)
+
+    def hwire(self, name, y, x1, x2, width=TRACK):
+        self.rect(name, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, name, x, y1, y2, width=TRACK):
+        self.rect(name, x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, x, y, low, high, columns=1, rows=1, pads=True):
+        """Cut arrays from metal `low` to metal `high` at (x, y), with pads on every metal between."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last):
+            cut = CUTS[level]
+            size, space, margin = (0.42, 0.42, 0.42) if cut == "TopVia1" else (0.19, 0.22, 0.1)
+            span_x = columns * size + (columns - 1) * space
+            span_y = rows * size + (rows - 1) * space
+            for column in range(columns):
+                for row in range(rows):
+                    left = x - span_x / 2 + column * (size + space)
+                    bottom = y - span_y / 2 + row * (size + space)
+                    self.rect(cut, left, bottom, left + size, bottom + size)
+            if pads:
+                for metal in (METALS[level], METALS[level + 1]):
+                    edge = 0.06 if metal == "Metal1" else margin
+                    if metal == "TopMetal1":
+                        edge = 0.42
+                    if metal == "Metal5" and cut == "TopVia1":
+                        edge = 0.1
+                    half_x = max(span_x / 2 + edge, 0.2)
+                    half_y = max(span_y / 2 + edge, 0.2)
+                    self.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def pcell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            values = {}
+            for name, value in params.items():
+                values[name] = value if name in ("Nx", "ng") else f"{value}u"
+            # the kit's PCells are generated one at a time
+            self.pcells[key] = self.layout.create_cell(kind, "SG13_dev", values)
+        return self.pcells[key]
+
+    def place(self, name, x, y, rotation=0, mirror=False):
+        kind, params = DEVICES[name]
+        cell = self.pcell(kind, params)
+        trans = db.Trans(rotation, mirror, nm(x), nm(y))
+        self.instances[name] = self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return self.instances[name]
+
+    def pins(self, name, layer, purpose=PIN):
+        """Pin boxes of a placed device in um, sorted bottom to top, then left to right."""
+        instance = self.instances[name]
+        index = self.layer(layer, purpose)
+        boxes = []
+        for shape in instance.cell.begin_shapes_rec(index):
+            box = shape.shape().bbox().transformed(shape.trans()).transformed(instance.trans)
+            boxes.append((box.bottom / 1000, box.left / 1000, box.right / 1000, box.top / 1000))
+        boxes.sort()
+        return [(left, bottom, right, top) for bottom, left, right, top in boxes]
+
+    def bbox(self, name, layer):
+        instance = self.instances[name]
+        region = db.Region(instance.cell.begin_shapes_rec(self.layer(layer)))
+        box = region.bbox().transformed(instance.trans)
+        return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
+
+    def label(self, net, metal, x, y):
+        self.rect(metal, x - 0.1, y - 0.1, x + 0.1, y + 0.1, PIN)
+        text = db.Text(net, db.Trans(nm(x), nm(y)))
+        self.top.shapes(self.layer(metal, PIN)).insert(text)
+        self.top.shapes(self.layer(metal, TEXT)).insert(text)
+
+
+def center(box):
+    left, bottom, right, top = box
+    return (left + right) / 2, (bottom + top) / 2
+
+
+# placement and wiring of one npn with its resistor
+def npn_unit(drawing, name, x, y, tracks, collector_up=True):
+    """Draw a row device at (x, y) and drop its terminals to their tracks.
+
+    tracks maps a net to the y of its track. The collector rises, base and emitter drop."""
+    drawing.place(name, x, y)
+    collector, base, emitter = TERMINALS[name]
+
+    # collector to its track above
+    collector_y = y + NPN_COLLECTOR_Y
+    for dx in (-0.3, 0.3):
+        drawing.rect("Via1", x + dx - 0.095, collector_y - 0.095, x + dx + 0.095, collector_y + 0.095)
+    top = tracks[collector]
+    drawing.rect("Metal2", x - 0.5, collector_y - 0.1, x + 0.5, top + TRACK / 2)
+    drawing.via(x, top, "Metal2", "Metal3", columns=2, pads=False)
+
+    # base to its track below
+    base_x = x + 0.7
+    base_y = y + NPN_BASE_Y
+    drawing.rect("Via1", base_x - 0.095, base_y - 0.095, base_x + 0.095, base_y + 0.095)
+    drawing.rect("Metal2", base_x - 0.2, tracks[base] - TRACK / 2, base_x + 0.2, base_y + 0.1)
+    drawing.via(base_x, tracks[base], "Metal2", "Metal3", pads=False)
+
+    # emitter straight down, through its resistor when it has one
+    emitter_left, emitter_right = x - 0.925, x + 0.125
+    if isinstance(emitter, tuple):
+        resistor, far = emitter
+        kind, params = DEVICES[resistor]
+        length = params["l"]
+        resistor_y = snap(y + NPN_BOTTOM - 0.4 - (length + 0.61))
+        drawing.place(resistor, snap(x - params["w"] / 2), resistor_y)
+        lower, upper = drawing.pins(resistor, "Metal1")
+        head_y = center(upper)[1]
+        drawing.rect("Metal2", emitter_left, head_y - 0.2, emitter_right, y - 0.7)
+        for dx in (-0.65, -0.2):
+            drawing.rect("Via1", x + dx - 0.095, head_y - 0.095, x + dx + 0.095, head_y + 0.095)
+        foot_y = center(lower)[1]
+        for dx in (-0.75, -0.3):
+            drawing.rect("Via1", x + dx - 0.095, foot_y - 0.095, x + dx + 0.095, foot_y + 0.095)
+        drawing.rect("Metal2", x - 0.95, tracks[far] - TRACK / 2, x - 0.1, foot_y + 0.2)
+        drawing.via(x - 0.525, tracks[far], "Metal2", "Metal3", columns=2, pads=False)
+    else:
+        drawing.rect("Metal2", emitter_left, tracks[emitter] - TRACK / 2, emitter_right, y - 0.7)
+        drawing.via(x - 0.4, tracks[emitter], "Metal2", "Metal3", columns=2, pads=False)
+
+
+def dummy_unit(drawing, name, x, y):
+    """A dummy npn with collector, base and emitter tied, joined to the vssa riser on its side."""
+    drawing.place(name, x, y)
+    side = -1 if x < 0 else 1
+    bar = x + side * 1.25
+    drawing.rect("Metal1", x, y + 1.01, bar + side * 0.15, y + 1.25)
+    drawing.rect("Metal1", x, y - 1.26, bar + side * 0.15, y - 1.02)
+    drawing.rect("Metal1", bar - 0.15, y - 1.26, bar + 0.15, y + 1.25)
+    drawing.rect("Metal2", x, y - 0.3, bar + side * 0.2, y + 0.3)
+    drawing.rect("Via1", bar - 0.095, y - 0.095, bar + 0.095, y + 0.095)
+    riser = RISERS["vssa"] if side < 0 else RISERS["vssa_right"]
+    drawing.hwire("Metal2", y, bar, riser, 0.6)
+    drawing.via(riser, y, "Metal2", "Metal4")
+
+
+def row(drawing, names, y, tracks):
+    for name, x in zip(names, COLUMNS):
+        if name.startswith("XQd"):
+            dummy_unit(drawing, name, x, y)
+        else:
+            npn_unit(drawing, name, x, y, tracks)
+
+
+def twist(drawing, upper, lower, left_net_upper, right_net_upper, left_end, right_end):
+    """Two Metal3 tracks that swap places at the axis, so each net is the mirror image of the other.
+
+    left_end and right_end give each net's reach on either side: {net: x}."""
+    net_a, net_b = left_net_upper, right_net_upper
+    # net a: upper on the left, lower on the right, over a Metal4 bridge
+    drawing.rect("Metal3", left_end[net_a], upper - TRACK / 2, -0.8, upper + TRACK / 2)
+    drawing.rect("Metal3", 0.8, lower - TRACK / 2, right_end[net_a], lower + TRACK / 2)
+    drawing.via(-1.2, upper, "Metal3", "Metal4", rows=1, columns=1, pads=False)
+    drawing.rect("Metal4", -1.6, upper - TRACK / 2, 1.6, upper + TRACK / 2)
+    drawing.rect("Metal4", 0.8, lower - TRACK / 2, 1.6, upper + TRACK / 2)
+    drawing.via(1.2, lower, "Metal3", "Metal4", pads=False)
+    # net b: lower on the left, upper on the right, on Metal3
+    drawing.rect("Metal3", left_end[net_b], lower - TRACK / 2, 0.4, lower + TRACK / 2)
+    drawing.rect("Metal3", -0.4, lower - TRACK / 2, 0.4, upper + TRACK / 2)
+    drawing.rect("Metal3", -0.4, upper - TRACK / 2, right_end[net_b], upper + TRACK / 2)
+
+
+def riser_tap(drawing, net, y):
+    drawing.via(RISERS[net], y, "Metal3", "Metal4", pads=False)
+
+
+def mim_top(drawing, name, x, y):
+    """Lead a MIM's top plate out on TopMetal1 to (x, y) and down to Metal4 there."""
+    left, bottom, right, top = drawing.bbox(name, "TopMetal1")
+    cx, cy = (left + right) / 2, (bottom + top) / 2
+    if abs(x - cx) > abs(y - cy):
+        drawing.rect("TopMetal1", cx, y - 1.0, x, y + 1.0)
+    else:
+        drawing.rect("TopMetal1", x - 1.0, cy, x + 1.0, y)
+    drawing.rect("TopMetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    drawing.via(x, y, "Metal5", "TopMetal1", pads=False)
+    drawing.rect("Metal5", x - 0.65, y - 0.65, x + 0.65, y + 0.65)
+    drawing.via(x, y, "Metal4", "Metal5", columns=2, rows=2)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the gilbert_core layout")
+    parser.add_argument("--gds", default="build/gds/gilbert_core.gds")
+    args = parser.parse_args()
+    started = time.time()
+    drawing = Drawing()
+
+    # vertical plan, top to bottom
+    y_row1 = 0.0
+    y_t1 = y_row1 + 4.4
+    res_bottom1 = y_row1 + NPN_BOTTOM - 0.4 - (QUAD_RESISTOR["l"] + 0.61) - 0.61
+    row1_tracks = {"qp": res_bottom1 - 0.6, "qn": res_bottom1 - 1.8, "cu": res_bottom1 - 3.0, "cl": res_bottom1 - 4.2}
+    t2_upper = row1_tracks["cl"] - STEP * 1.5
+    t2_lower = t2_upper - STEP
+    y_row2 = t2_lower - 4.4
+    res_bottom2 = y_row2 + NPN_BOTTOM - 0.4 - (QUAD_RESISTOR["l"] + 0.61) - 0.61
+    row2_tracks = {"qp": res_bottom2 - 0.6, "qn": res_bottom2 - 1.8, "cu": res_bottom2 - 3.0, "cl": res_bottom2 - 4.2}
+    pair_upper = row2_tracks["cl"] - STEP * 1.5
+    pair_lower = pair_upper - STEP
+    y_pair = pair_lower - 4.4
+    pair_bottom = y_pair + NPN_BOTTOM - 0.4
+    pair_tracks = {"eu": pair_bottom - 0.4, "el": pair_bottom - 1.6, "b5": pair_bottom - 2.8, "b6": pair_bottom - 4.0}
+    tail_upper = pair_tracks["b6"] - STEP * 1.5
+    tail_lower = tail_upper - STEP
+    y_tail = tail_lower - 4.4
+    res_bottom3 = y_tail + NPN_BOTTOM - 0.4 - (TAIL_RESISTOR["l"] + 0.61) - 0.61
+    tail_tracks = {"vbias": res_bottom3 - 0.6, "vssa": res_bottom3 - 1.8}
+
+    # quad row 1: collectors up to one track, outp on the left and outn on the right
+    tracks = {"outp": y_t1, "outn": y_t1, "qp": row1_tracks["qp"], "qn": row1_tracks["qn"],
+              "c5": 0, "c6": 0}
+    left_upper = {"c5": row1_tracks["cu"], "c6": row1_tracks["cl"]}
+    for name, x in zip(QUAD_ROW1, COLUMNS):
+        if name.startswith("XQd"):
+            dummy_unit(drawing, name, x, y_row1)
+            continue
+        net = TERMINALS[name][2][1]
+        other = "c6" if net == "c5" else "c5"
+        tracks[net] = left_upper[net] if x < 0 else left_upper[other]
+        npn_unit(drawing, name, x, y_row1, tracks)
+    drawing.hwire("Metal3", y_t1, RISERS["vssa"] - 0.3, -0.6)
+    drawing.hwire("Metal3", y_t1, 0.6, RISERS["vssa_right"] + 0.3)
+    twist(drawing, row1_tracks["cu"], row1_tracks["cl"], "c5", "c6",
+          {"c5": RISERS["c5"] - 0.4, "c6": COLUMNS[2] - 1.0}, {"c5": COLUMNS[3] + 0.4, "c6": RISERS["c6"] + 0.4})
+    drawing.hwire("Metal3", row1_tracks["qp"], RISERS["qp"] - 0.4, COLUMNS[3] + 1.1)
+    drawing.hwire("Metal3", row1_tracks["qn"], COLUMNS[1] + 0.3, RISERS["qn"] + 0.4)
+
+    # quad row 2: collectors up to a twisted pair, outn on the left and outp on the right
+    tracks = {"outp": t2_lower, "outn": t2_lower, "qp": row2_tracks["qp"], "qn": row2_tracks["qn"]}
+    left_upper = {"c5": row2_tracks["cu"], "c6": row2_tracks["cl"]}
+    for name, x in zip(QUAD_ROW2, COLUMNS):
+        if name.startswith("XQd"):
+            dummy_unit(drawing, name, x, y_row2)
+            continue
+        net = TERMINALS[name][2][1]
+        other = "c6" if net == "c5" else "c5"
+        tracks[net] = left_upper[net] if x < 0 else left_upper[other]
+        npn_unit(drawing, name, x, y_row2, tracks)
+    twist(drawing, t2_upper, t2_lower, "outp", "outn",
+          {"outp": RISERS["outp"] - 0.4, "outn": COLUMNS[1] - 0.6}, {"outp": COLUMNS[4] + 0.6, "outn": RISERS["outn"] + 0.4})
+    twist(drawing, row2_tracks["cu"], row2_tracks["cl"], "c5", "c6",
+          {"c5": RISERS["c5"] - 0.4, "c6": COLUMNS[1] - 1.0}, {"c5": COLUMNS[4] - 0.1, "c6": RISERS["c6"] + 0.4})
+    drawing.hwire("Metal3", row2_tracks["qp"], RISERS["qp"] - 0.4, COLUMNS[3] + 1.1)
+    drawing.hwire("Metal3", row2_tracks["qn"], COLUMNS[1] + 0.3, RISERS["qn"] + 0.4)
+
+    # lower pair, interdigitated, collectors up to a twisted pair
+    tracks = {"b5": pair_tracks["b5"], "b6": pair_tracks["b6"]}
+    for name, x in zip(PAIR_ROW, COLUMNS):
+        if name.startswith("XQd"):
+            dummy_unit(drawing, name, x, y_pair)
+            continue
+        collector, _, emitter = TERMINALS[name]
+        tracks[collector] = {("c5", True): pair_upper, ("c6", True): pair_lower,
+                             ("c5", False): pair_lower, ("c6", False): pair_upper}[(collector, x < 0)]
+        tracks[emitter] = {("e5", True): pair_tracks["eu"], ("e6", True): pair_tracks["el"],
+                           ("e5", False): pair_tracks["el"], ("e6", False): pair_tracks["eu"]}[(emitter, x < 0)]
+        npn_unit(drawing, name, x, y_pair, tracks)
+    twist(drawing, pair_upper, pair_lower, "c5", "c6",
+          {"c5": RISERS["c5"] - 0.4, "c6": COLUMNS[2] - 0.6}, {"c5": COLUMNS[3] + 0.6, "c6": RISERS["c6"] + 0.4})
+    twist(drawing, pair_tracks["eu"], pair_tracks["el"], "e5", "e6",
+          {"e5": RISERS["e5"] - 0.4, "e6": COLUMNS[2] - 1.0}, {"e5": COLUMNS[3] + 0.2, "e6": RISERS["e6"] + 0.4})
+    drawing.hwire("Metal3", pair_tracks["b5"], RISERS["b5"] - 0.4, COLUMNS[3] + 1.1)
+    drawing.hwire("Metal3", pair_tracks["b6"], COLUMNS[2] + 0.3, RISERS["b6"] + 0.4)
+
+    # tails, interdigitated, collectors up to a twisted pair
+    tracks = {"vbias": tail_tracks["vbias"], "vssa": tail_tracks["vssa"]}
+    for name, x in zip(TAIL_ROW, COLUMNS):
+        if name.startswith("XQd"):
+            dummy_unit(drawing, name, x, y_tail)
+            continue
+        collector = TERMINALS[name][0]
+        tracks[collector] = {("e5", True): tail_upper, ("e6", True): tail_lower,
+                             ("e5", False): tail_lower, ("e6", False): tail_upper}[(collector, x < 0)]
+        npn_unit(drawing, name, x, y_tail, tracks)
+    twist(drawing, tail_upper, tail_lower, "e5", "e6",
+          {"e5": RISERS["e5"] - 0.4, "e6": COLUMNS[2] - 0.6}, {"e5": COLUMNS[3] + 0.6, "e6": RISERS["e6"] + 0.4})
+    drawing.hwire("Metal3", tail_tracks["vbias"], COLUMNS[1] + 0.3, COLUMNS[4] + 1.1)
+    drawing.hwire("Metal3", tail_tracks["vssa"], RISERS["vssa"] - 0.4, RISERS["vssa_right"] + 0.4)
+
+    # risers and their taps
+    riser_spans = {}
+
+    def tap(net, y):
+        riser_tap(drawing, net, y)
+        low, high = riser_spans.get(net, (y, y))
+        riser_spans[net] = (min(low, y), max(high, y))
+
+    tap("outp", y_t1)
+    tap("outp", t2_upper)
+    tap("outn", y_t1)
+    tap("outn", t2_upper)
+    for tracks in (row1_tracks, row2_tracks):
+        tap("qp", tracks["qp"])
+        tap("qn", tracks["qn"])
+        tap("c5", tracks["cu"])
+        tap("c6", tracks["cu"])
+    tap("c5", pair_upper)
+    tap("c6", pair_upper)
+    tap("e5", pair_tracks["eu"])
+    tap("e6", pair_tracks["eu"])
+    tap("e5", tail_upper)
+    tap("e6", tail_upper)
+    tap("b5", pair_tracks["b5"])
+    tap("b6", pair_tracks["b6"])
+    tap("vssa", tail_tracks["vssa"])
+    tap("vssa_right", tail_tracks["vssa"])
+
+    # loads above quad row 1
+    y_load = y_t1 + TRACK / 2 + 0.9
+    drawing.place("XRLp", -1.5, y_load, rotation=1)
+    drawing.place("XRLn", 1.5, y_load + 2.0, rotation=3)
+    y_common = y_load + 3.1
+    drawing.place("XRLc", -3.0, y_common)
+    inner_p, outer_p = sorted(drawing.pins("XRLp", "Metal1"), key=lambda box: -box[0])
+    inner_n, outer_n = sorted(drawing.pins("XRLn", "Metal1"), key=lambda box: box[0])
+    common_low, common_high = drawing.pins("XRLc", "Metal1")
+    for head in (inner_p, inner_n, outer_p, outer_n):
+        hx, hy = center(head)
+        for dy in (-0.5, 0.0, 0.5):
+            drawing.rect("Via1", hx - 0.095, hy + dy - 0.095, hx + 0.095, hy + dy + 0.095)
+    drawing.rect("Metal2", center(inner_p)[0] - 0.2, y_load + 0.2, center(inner_n)[0] + 0.2, y_load + 1.8)
+    drawing.rect("Metal2", -1.0, y_load + 0.2, 1.0, common_low[3] + 0.1)
+    cy = center(common_low)[1]
+    for dx in (-0.6, 0.0, 0.6):
+        drawing.rect("Via1", dx - 0.095, cy - 0.095, dx + 0.095, cy + 0.095)
+    for head, net in ((outer_p, "outp"), (outer_n, "outn")):
+        hx, hy = center(head)
+        drawing.rect("Metal2", hx - 0.3, y_t1 - TRACK / 2, hx + 0.3, hy + 0.8)
+        drawing.via(hx, y_t1, "Metal2", "Metal3", pads=False)
+    top_y = center(common_high)[1]
+    for dx in (-2.4, -1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8, 2.4):
+        drawing.rect("Via1", dx - 0.095, top_y - 0.095, dx + 0.095, top_y + 0.095)
+    drawing.rect("Metal2", -2.9, top_y - 0.5, RISERS["vsw"] + 1.0, top_y + 0.5)
+    drawing.via(RISERS["vsw"], top_y, "Metal2", "Metal4", columns=3, rows=2)
+
+    # degeneration, mirror image about the axis
+    y_deg = tail_tracks["vssa"] - 2.0
+    drawing.place("XRdeg", 12.0, y_deg, rotation=1)
+    deg_left, deg_right = sorted(drawing.pins("XRdeg", "Metal1"))
+    for head, net in ((deg_left, "e5"), (deg_right, "e6")):
+        hx, hy = center(head)
+        for dy in (-0.21, 0.21):
+            drawing.rect("Via1", hx - 0.095, hy + dy - 0.095, hx + 0.095, hy + dy + 0.095)
+        drawing.rect("Metal2", hx - 0.2, hy - 0.4, hx + 0.2, hy + 0.4)
+        drawing.via(hx, hy, "Metal2", "Metal3", pads=False)
+        drawing.hwire("Metal3", hy, hx - 0.3 if hx > 0 else hx + 0.3, RISERS[net] - 0.4 if hx < 0 else RISERS[net] + 0.4)
+        tap(net, hy)
+
+    # peaking capacitor on the axis below Rdeg, top plate e5, bottom plate e6
+    y_c1 = y_deg - 0.6 - 2.0 - 5.6
+    drawing.place("XC1", -2.5, y_c1)
+    c1_left, c1_bottom, c1_right, c1_top = drawing.bbox("XC1", "Metal5")
+    mim_top(drawing, "XC1", -6.0, y_c1 + 2.5)
+    tap_y = y_c1 + 2.5
+    drawing.via(-6.0, tap_y, "Metal3", "Metal4")
+    drawing.hwire("Metal3", tap_y, RISERS["e5"] - 0.4, -5.6)
+    drawing.via(c1_right - 0.5, tap_y, "Metal3", "Metal5", columns=2, rows=2)
+    drawing.hwire("Metal3", tap_y, c1_right - 1.0, RISERS["e6"] + 0.4)
+    for net in ("e5", "e6"):
+        tap(net, tap_y)
+
+    # clamps below the capacitor, gates on a pd track, sources on a vssa track
+    y_clamp = y_c1 - 3.0
+    clamp_x = {"XMc4": -17.0, "XMc2": -13.0, "XMc1": -0.565, "XMc3": 13.0 - 1.13, "XMc5": 17.0 - 1.13}
+    clamp_net = {"XMc4": "e5", "XMc2": "c5", "XMc1": "vbl", "XMc3": "c6", "XMc5": "e6"}
+    pd_y = y_clamp - 1.3
+    clamp_vssa_y = y_clamp + 2.6
+    clamp_bottom = pd_y - 0.3
+    vbl_drain = None
+    for name, x in clamp_x.items():
+        drawing.place(name, x, y_clamp)
+        width = DEVICES[name][1]["w"]
+        left_sd, right_sd = sorted(drawing.pins(name, "Metal1"))
+        drain, source = (left_sd, right_sd) if x < 0 else (right_sd, left_sd)
+        if name == "XMc1":
+            drain, source = left_sd, right_sd
+        # gate contact below the channel
+        gate_x = x + 0.565
+        drawing.rect("GatPoly", x + 0.34, y_clamp - 0.75, x + 0.79, y_clamp)
+        drawing.rect("ThickGateOx", x - 0.27, y_clamp - 1.1, x + 1.4, y_clamp)
+        drawing.rect("Cont", gate_x - 0.08, y_clamp - 0.58, gate_x + 0.08, y_clamp - 0.42)
+        drawing.rect("Metal1", gate_x - 0.13, y_clamp - 0.65, gate_x + 0.13, y_clamp - 0.35)
+        drawing.rect("Metal1", gate_x - 0.2, pd_y - 0.2, gate_x + 0.2, y_clamp - 0.4)
+        drawing.via(gate_x, pd_y, "Metal1", "Metal2")
+        # drain up to its net on Metal3
+        dx_, dy_ = center(drain)
+        drawing.rect("Metal1", dx_ - 0.15, dy_ - 0.2, dx_ + 0.15, dy_ + 0.2)
+        drawing.via(dx_, dy_, "Metal1", "Metal3")
+        if name == "XMc1":
+            vbl_drain = (dx_, dy_)
+        else:
+            net = clamp_net[name]
+            hop_y = y_clamp + width + 1.0 + (1.2 if net in ("c5", "c6") else 0.0)
+            drawing.vwire("Metal3", dx_, dy_, hop_y, 0.4)
+            drawing.hwire("Metal3", hop_y, dx_, RISERS[net] + (0.4 if x > 0 else -0.4), 0.4)
+            drawing.via(RISERS[net], hop_y, "Metal3", "Metal4", pads=False)
+            low, high = riser_spans[net]
+            riser_spans[net] = (min(low, hop_y), high)
+        # source up to the vssa line
+        sx, sy = center(source)
+        drawing.rect("Metal1", sx - 0.15, sy - 0.2, sx + 0.15, sy + 0.2)
+        drawing.via(sx, sy, "Metal1", "Metal2")
+        drawing.vwire("Metal2", sx, sy, clamp_vssa_y, 0.4)
+    drawing.hwire("Metal2", pd_y, clamp_x["XMc4"], clamp_x["XMc5"] + 1.13, 0.5)
+    drawing.hwire("Metal2", clamp_vssa_y, RISERS["vssa"], RISERS["vssa_right"], 0.6)
+    drawing.via(RISERS["vssa"], clamp_vssa_y, "Metal2", "Metal4")
+    drawing.via(RISERS["vssa_right"], clamp_vssa_y, "Metal2", "Metal4")
+    for net in ("vssa", "vssa_right"):
+        low, high = riser_spans[net]
+        riser_spans[net] = (min(low, clamp_vssa_y), high)
+
+    # substrate ties on the clamps' vssa line
+    for x in (-15.0, 3.0, 15.0):
+        substrate_tie(drawing, x, clamp_vssa_y, "Metal2")
+
+    # caps in one row: Ccp, Cbl over the bias block, Ccn
+    y_mim = snap(clamp_bottom - 4.0 - 26.6)
+    drawing.place("XCcp", -45.2, y_mim)
+    drawing.place("XCbl", -13.0, y_mim)
+    drawing.place("XCcn", 19.2, y_mim)
+    island_y = y_mim + 26.6 + 1.6
+    mim_top(drawing, "XCcp", RISERS["b5"], island_y)
+    mim_top(drawing, "XCcn", RISERS["b6"], island_y)
+    mim_top(drawing, "XCbl", 4.0, island_y)
+    for net in ("b5", "b6"):
+        low, high = riser_spans[net]
+        riser_spans[net] = (island_y, high)
+
+    # vbl from Mc1 and the Cbl island down into the bias block
+    vx, vy = vbl_drain
+    drawing.hwire("Metal3", vy, vx, 4.0, 0.4)
+    drawing.via(4.0, vy, "Metal3", "Metal4")
+    drawing.vwire("Metal4", 4.0, y_mim + 8.0, vy)
+
+    # bias block under Cbl
+    drawing.place("XQm", -4.0, y_mim + 13.0)
+    drawing.place("XRm1", -10.5, y_mim + 7.0)
+    drawing.place("XRx", 1.5, y_mim + 17.0)
+    drawing.place("XRfeed", 7.5, y_mim + 11.0)
+    drawing.place("XRbp", -16.6, y_mim + 12.0)
+    drawing.place("XRbn", 15.6, y_mim + 12.0)
+    drawing.place("XRm2", 15.75, y_mim - 0.6 - 1.6, rotation=1)
+
+    qm_collector = (-4.0, y_mim + 13.0 + NPN_COLLECTOR_Y)
+    qm_base = (-4.0, y_mim + 13.0 + NPN_BASE_Y)
+    drawing.rect("Via1", qm_collector[0] - 0.095, qm_collector[1] - 0.095, qm_collector[0] + 0.095, qm_collector[1] + 0.095)
+    qm_base = (qm_base[0] + 0.7, qm_base[1])
+    drawing.rect("Via1", qm_base[0] - 0.095, qm_base[1] - 0.095, qm_base[0] + 0.095, qm_base[1] + 0.095)
+
+    rm1_low, rm1_high = [center(box) for box in drawing.pins("XRm1", "Metal1")]
+    rx_low, rx_high = [center(box) for box in drawing.pins("XRx", "Metal1")]
+    feed_low, feed_high = [center(box) for box in drawing.pins("XRfeed", "Metal1")]
+    bp_low, bp_high = [center(box) for box in drawing.pins("XRbp", "Metal1")]
+    bn_low, bn_high = [center(box) for box in drawing.pins("XRbn", "Metal1")]
+    m2_left, m2_right = sorted(center(box) for box in drawing.pins("XRm2", "Metal1"))
+    for point in (rm1_low, rm1_high, rx_low, rx_high, feed_low, feed_high, bp_low, bp_high, bn_low, bn_high):
+        drawing.via(point[0], point[1], "Metal1", "Metal2", pads=False)
+        drawing.rect("Metal2", point[0] - 0.3, point[1] - 0.2, point[0] + 0.3, point[1] + 0.2)
+    for point in (m2_left, m2_right):
+        drawing.via(point[0], point[1], "Metal1", "Metal2", pads=False)
+        drawing.rect("Metal2", point[0] - 0.2, point[1] - 0.3, point[0] + 0.2, point[1] + 0.3)
+
+    # vm: Qm collector, Rm1 top, Rx bottom
+    path(drawing, "Metal2", [(rm1_high[0], rm1_high[1]), (rm1_high[0], qm_collector[1] + 1.2), (rx_low[0], qm_collector[1] + 1.2), (rx_low[0], rx_low[1])])
+    drawing.vwire("Metal2", qm_collector[0], qm_collector[1] - 0.1, qm_collector[1] + 1.2, 0.4)
+    # vbm: Qm base, Rm1 bottom, Rm2 left end
+    drawing.rect("Metal2", qm_base[0] - 0.2, rm1_low[1], qm_base[0] + 0.2, qm_base[1] + 0.1)
+    path(drawing, "Metal2", [(qm_base[0], rm1_low[1]), (rm1_low[0], rm1_low[1])])
+    path(drawing, "Metal2", [(rm1_low[0], rm1_low[1]), (m2_left[0], rm1_low[1]), (m2_left[0], m2_left[1])])
+    # vssa: Qm emitter, Rm2 right end, Cbl bottom plate, the clamps' line
+    drawing.via(-4.0, y_mim + 12.7, "Metal2", "Metal3", pads=False)
+    drawing.rect("Metal3", -4.3, y_mim - 3.4, -3.7, y_mim + 13.0)
+    drawing.via(m2_right[0], m2_right[1], "Metal2", "Metal3", pads=False)
+    drawing.hwire("Metal3", y_mim - 3.4, -4.3, RISERS["vssa_right"] + 0.4, 0.6)
+    drawing.hwire("Metal3", y_mim - 3.4, RISERS["vssa"] - 0.4, -3.7, 0.6)
+    drawing.vwire("Metal3", m2_right[0], y_mim - 3.4, m2_right[1] + 0.2, 0.4)
+    for net in ("vssa", "vssa_right"):
+        drawing.via(RISERS[net], y_mim - 3.4, "Metal3", "Metal4", pads=False)
+        low, high = riser_spans[net]
+        riser_spans[net] = (y_mim - 3.4, high)
+    cbl_left, cbl_bottom, cbl_right, cbl_top = drawing.bbox("XCbl", "Metal5")
+    drawing.via(-4.0, cbl_bottom + 0.5, "Metal3", "Metal5", columns=2, rows=2)
+    drawing.rect("Metal3", -4.3, cbl_bottom + 0.1, -3.7, y_mim + 12.0)
+    # vbl: Rx top, Rfeed bottom, Rbp and Rbn tops, the Metal4 drop from the island
+    drawing.via(4.0, y_mim + 8.0, "Metal2", "Metal4")
+    path(drawing, "Metal2", [(rx_high[0], rx_high[1]), (rx_high[0] + 1.0, rx_high[1]), (rx_high[0] + 1.0, y_mim + 8.0), (feed_low[0], y_mim + 8.0), (feed_low[0], feed_low[1])])
+    for low in (bp_low, bn_low):
+        drawing.via(low[0], low[1], "Metal2", "Metal4")
+    drawing.hwire("Metal4", bp_low[1], bp_low[0], bn_low[0])
+    # b5 and b6 from the islands into the gaps
+    for high, net in ((bp_high, "b5"), (bn_high, "b6")):
+        drawing.via(high[0], high[1], "Metal2", "Metal3")
+        path(drawing, "Metal3", [(high[0], high[1]), (high[0], island_y), (RISERS[net], island_y)])
+        drawing.via(RISERS[net], island_y, "Metal3", "Metal4", pads=False)
+    # vsw from its riser to Rfeed
+    vsw_y = clamp_bottom - 0.8
+    drawing.via(RISERS["vsw"], vsw_y, "Metal3", "Metal4")
+    path(drawing, "Metal3", [(RISERS["vsw"], vsw_y), (feed_high[0] + 1.5, vsw_y), (feed_high[0] + 1.5, feed_high[1]), (feed_high[0], feed_high[1])])
+    drawing.via(feed_high[0], feed_high[1], "Metal2", "Metal3")
+    riser_spans["vsw"] = (vsw_y, top_y)
+
+    # substrate ties and dummies on the vssa risers
+    for y in (y_row1, y_row2, y_pair, y_tail):
+        for net in ("vssa", "vssa_right"):
+            substrate_tie(drawing, RISERS[net], y + 2.2, "Metal4")
+            low, high = riser_spans[net]
+            riser_spans[net] = (low, max(high, y + 2.2))
+
+    riser_draw(drawing, riser_spans)
+
+    # ports
+    left, bottom, right, top = drawing.bbox("XCcp", "Metal5")
+    drawing.label("inp", "Metal5", left + 1.0, bottom + 1.0)
+    left, bottom, right, top = drawing.bbox("XCcn", "Metal5")
+    drawing.label("inn", "Metal5", right - 1.0, bottom + 1.0)
+    drawing.label("qp", "Metal4", RISERS["qp"], row1_tracks["qp"])
+    drawing.label("qn", "Metal4", RISERS["qn"], row1_tracks["qn"])
+    drawing.label("outp", "Metal4", RISERS["outp"], y_t1)
+    drawing.label("outn", "Metal4", RISERS["outn"], y_t1)
+    drawing.label("vsw", "Metal2", 0.0, top_y)
+    drawing.label("vbias", "Metal3", COLUMNS[1] + 0.5, tail_tracks["vbias"])
+    drawing.label("pd", "Metal2", clamp_x["XMc4"] + 0.3, pd_y)
+    drawing.label("vssa", "Metal3", 0.0, tail_tracks["vssa"])
+
+    # inner nets that the benches probe
+    for net in ("c5", "c6", "e5", "e6", "b5", "b6"):
+        drawing.label(net, "Metal4", RISERS[net], riser_spans[net][0] + 0.2)
+    for resistor, net in (("XR1a", "e1a"), ("XR1b", "e1b"), ("XR2a", "e2a"), ("XR2b", "e2b"),
+                          ("XR3a", "e3a"), ("XR3b", "e3b"), ("XR4a", "e4a"), ("XR4b", "e4b"),
+                          ("XR5ta", "e5ta"), ("XR5tb", "e5tb"), ("XR6ta", "e6ta"), ("XR6tb", "e6tb")):
+        hx, hy = center(drawing.pins(resistor, "Metal1")[1])
+        drawing.label(net, "Metal2", hx - 0.4, hy + 0.3)
+    drawing.label("vm", "Metal2", rx_low[0], rx_low[1])
+    drawing.label("vbm", "Metal2", rm1_low[0], rm1_low[1])
+    drawing.label("vbl", "Metal4", 4.0, y_mim + 10.0)
+    drawing.label("ltop", "Metal2", 0.0, y_load + 1.0)
+
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    drawing.layout.write(args.gds)
+    box = drawing.top.bbox()
+    print(f"{CELL}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, written to {args.gds} in {time.time() - started:.1f} s")
+
+
+def path(drawing, metal, points, width=0.4):
+    """Manhattan wire through the points, square ends."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        drawing.rect(metal, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def substrate_tie(drawing, x, y, metal):
+    drawing.layout  # noqa: B018
+    cell = drawing.pcell("ptap1", {"w": 1.0, "l": 1.0})
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x - 0.5), nm(y - 0.5))))
+    if metal != "Metal1":
+        drawing.via(x, y, "Metal1", metal)
+
+
+def riser_draw(drawing, spans):
+    for net, (low, high) in spans.items():
+        drawing.vwire("Metal4", RISERS[net], low - TRACK / 2, high + TRACK / 2)
+
+
+if __name__ == "__main__":
+    main()
