@@ -15,11 +15,9 @@ XRm1 vm vbm vssa rppd w=1e-6 l=9.6e-6 ; 2.5 kohm over 8.2 kohm sets vm to 1.3 VB
 XRm2 vbm vssa vssa rppd w=1e-6 l=31.5e-6 ; 8.2 kohm, 0.1 mA through the divider
 XCbl vbl vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, holds vbl against the base current at RF
 
-* lower pair and split tails, each device in two halves for the interdigitated rows
-XQ5a c5 b5 e5 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
-XQ5b c5 b5 e5 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
-XQ6a c6 b6 e6 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
-XQ6b c6 b6 e6 vssa npn13G2 Nx=1 ; one emitter, 1.45 mA at 2.9 mA for the pair
+* lower pair, and its tails in two halves each for the interdigitated row
+XQ5 c5 b5 e5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
+XQ6 c6 b6 e6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
 XQ5ta e5 vbias e5ta vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
 XQ5tb e5 vbias e5tb vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
 XQ6ta e6 vbias e6ta vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA

@@ -46,16 +46,19 @@ for _half in "ab":
         DEVICES[f"XQ{_index}{_half}"] = ("npn13G2", {"Nx": 1})
         DEVICES[f"XR{_index}{_half}"] = ("rppd", QUAD_RESISTOR)
     for _side in "56":
-        DEVICES[f"XQ{_side}{_half}"] = ("npn13G2", {"Nx": 1})
         DEVICES[f"XQ{_side}t{_half}"] = ("npn13G2", {"Nx": 1})
         DEVICES[f"XR{_side}t{_half}"] = ("rppd", TAIL_RESISTOR)
+DEVICES["XQ5"] = ("npn13G2", {"Nx": 2})
+DEVICES["XQ6"] = ("npn13G2", {"Nx": 2})
 for _index in range(1, 9):
     DEVICES[f"XQd{_index}"] = ("npn13G2", {"Nx": 1})
 
 # rows, left to right, dummies at both ends
 QUAD_ROW1 = ["XQd1", "XQ1a", "XQ3a", "XQ2a", "XQ4a", "XQd2"]
 QUAD_ROW2 = ["XQd3", "XQ4b", "XQ2b", "XQ3b", "XQ1b", "XQd4"]
-PAIR_ROW = ["XQd5", "XQ5a", "XQ6a", "XQ5b", "XQ6b", "XQd6"]
+# the lower pair stays two Nx=2 devices: parallel halves would lose their names in extraction
+PAIR_ROW = ["XQd5", "XQ5", "XQ6", "XQd6"]
+PAIR_COLUMNS = [-13.2, -5.0, 5.0, 13.2]
 TAIL_ROW = ["XQd7", "XQ5ta", "XQ6ta", "XQ5tb", "XQ6tb", "XQd8"]
 
 # terminals of each row device: collector, base, emitter (or its resistor and the far end)
@@ -64,8 +67,7 @@ TERMINALS = {
     "XQ2a": ("outn", "qp", ("XR2a", "c5")), "XQ2b": ("outn", "qp", ("XR2b", "c5")),
     "XQ3a": ("outp", "qp", ("XR3a", "c6")), "XQ3b": ("outp", "qp", ("XR3b", "c6")),
     "XQ4a": ("outn", "qn", ("XR4a", "c6")), "XQ4b": ("outn", "qn", ("XR4b", "c6")),
-    "XQ5a": ("c5", "b5", "e5"), "XQ5b": ("c5", "b5", "e5"),
-    "XQ6a": ("c6", "b6", "e6"), "XQ6b": ("c6", "b6", "e6"),
+    "XQ5": ("c5", "b5", "e5"), "XQ6": ("c6", "b6", "e6"),
     "XQ5ta": ("e5", "vbias", ("XR5ta", "vssa")), "XQ5tb": ("e5", "vbias", ("XR5tb", "vssa")),
     "XQ6ta": ("e6", "vbias", ("XR6ta", "vssa")), "XQ6tb": ("e6", "vbias", ("XR6tb", "vssa")),
 }
@@ -209,8 +211,9 @@ def center(box):
 def npn_unit(drawing, name, x, y, tracks, collector_up=True):
     """Draw a row device at (x, y) and drop its terminals to their tracks.
 
-    tracks maps a net to the y of its track. The collector rises, base and emitter drop."""
-    drawing.place(name, x, y)
+    tracks maps a net to the y of its track. The collector rises, base and emitter drop.
+    x is the middle of the device, which for Nx=2 lies between its two emitters."""
+    drawing.place(name, x - 0.925 * (DEVICES[name][1]["Nx"] - 1), y)
     collector, base, emitter = TERMINALS[name]
 
     # collector to its track above
@@ -327,12 +330,11 @@ def main():
     y_row2 = t2_lower - 4.4
     res_bottom2 = y_row2 + NPN_BOTTOM - 0.4 - (QUAD_RESISTOR["l"] + 0.61) - 0.61
     row2_tracks = {"qp": res_bottom2 - 0.6, "qn": res_bottom2 - 1.8, "cu": res_bottom2 - 3.0, "cl": res_bottom2 - 4.2}
-    pair_upper = row2_tracks["cl"] - STEP * 1.5
-    pair_lower = pair_upper - STEP
-    y_pair = pair_lower - 4.4
+    pair_collectors = row2_tracks["cl"] - STEP * 1.5
+    y_pair = pair_collectors - 4.4
     pair_bottom = y_pair + NPN_BOTTOM - 0.4
-    pair_tracks = {"eu": pair_bottom - 0.4, "el": pair_bottom - 1.6, "b5": pair_bottom - 2.8, "b6": pair_bottom - 4.0}
-    tail_upper = pair_tracks["b6"] - STEP * 1.5
+    pair_tracks = {"e": pair_bottom - 0.4, "b": pair_bottom - 1.6}
+    tail_upper = pair_tracks["b"] - STEP * 1.5
     tail_lower = tail_upper - STEP
     y_tail = tail_lower - 4.4
     res_bottom3 = y_tail + NPN_BOTTOM - 0.4 - (TAIL_RESISTOR["l"] + 0.61) - 0.61
@@ -375,24 +377,17 @@ def main():
     drawing.hwire("Metal3", row2_tracks["qp"], RISERS["qp"] - 0.4, COLUMNS[3] + 1.1)
     drawing.hwire("Metal3", row2_tracks["qn"], COLUMNS[1] + 0.3, RISERS["qn"] + 0.4)
 
-    # lower pair, interdigitated, collectors up to a twisted pair
-    tracks = {"b5": pair_tracks["b5"], "b6": pair_tracks["b6"]}
-    for name, x in zip(PAIR_ROW, COLUMNS):
+    # lower pair in mirror image, every net split at the axis
+    tracks = {"c5": pair_collectors, "c6": pair_collectors, "e5": pair_tracks["e"], "e6": pair_tracks["e"],
+              "b5": pair_tracks["b"], "b6": pair_tracks["b"]}
+    for name, x in zip(PAIR_ROW, PAIR_COLUMNS):
         if name.startswith("XQd"):
             dummy_unit(drawing, name, x, y_pair)
-            continue
-        collector, _, emitter = TERMINALS[name]
-        tracks[collector] = {("c5", True): pair_upper, ("c6", True): pair_lower,
-                             ("c5", False): pair_lower, ("c6", False): pair_upper}[(collector, x < 0)]
-        tracks[emitter] = {("e5", True): pair_tracks["eu"], ("e6", True): pair_tracks["el"],
-                           ("e5", False): pair_tracks["el"], ("e6", False): pair_tracks["eu"]}[(emitter, x < 0)]
-        npn_unit(drawing, name, x, y_pair, tracks)
-    twist(drawing, pair_upper, pair_lower, "c5", "c6",
-          {"c5": RISERS["c5"] - 0.4, "c6": COLUMNS[2] - 0.6}, {"c5": COLUMNS[3] + 0.6, "c6": RISERS["c6"] + 0.4})
-    twist(drawing, pair_tracks["eu"], pair_tracks["el"], "e5", "e6",
-          {"e5": RISERS["e5"] - 0.4, "e6": COLUMNS[2] - 1.0}, {"e5": COLUMNS[3] + 0.2, "e6": RISERS["e6"] + 0.4})
-    drawing.hwire("Metal3", pair_tracks["b5"], RISERS["b5"] - 0.4, COLUMNS[3] + 1.1)
-    drawing.hwire("Metal3", pair_tracks["b6"], COLUMNS[2] + 0.3, RISERS["b6"] + 0.4)
+        else:
+            npn_unit(drawing, name, x, y_pair, tracks)
+    for y, left, right in ((pair_collectors, "c5", "c6"), (pair_tracks["e"], "e5", "e6"), (pair_tracks["b"], "b5", "b6")):
+        drawing.hwire("Metal3", y, RISERS[left] - 0.4, -0.6)
+        drawing.hwire("Metal3", y, 0.6, RISERS[right] + 0.4)
 
     # tails, interdigitated, collectors up to a twisted pair
     tracks = {"vbias": tail_tracks["vbias"], "vssa": tail_tracks["vssa"]}
@@ -426,14 +421,14 @@ def main():
         tap("qn", tracks["qn"])
         tap("c5", tracks["cu"])
         tap("c6", tracks["cu"])
-    tap("c5", pair_upper)
-    tap("c6", pair_upper)
-    tap("e5", pair_tracks["eu"])
-    tap("e6", pair_tracks["eu"])
+    tap("c5", pair_collectors)
+    tap("c6", pair_collectors)
+    tap("e5", pair_tracks["e"])
+    tap("e6", pair_tracks["e"])
     tap("e5", tail_upper)
     tap("e6", tail_upper)
-    tap("b5", pair_tracks["b5"])
-    tap("b6", pair_tracks["b6"])
+    tap("b5", pair_tracks["b"])
+    tap("b6", pair_tracks["b"])
     tap("vssa", tail_tracks["vssa"])
     tap("vssa_right", tail_tracks["vssa"])
 
