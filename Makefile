@@ -2,8 +2,10 @@
 
 CONFIG := signoff/biphase.toml
 PYTHON ?= python3
+# the Python with the klayout module
+PYTHON_EXE ?= python3
 
-.PHONY: all test unit signoff probes burst deps clean
+.PHONY: all test unit signoff probes burst deps clean gds layout-png
 
 all: test
 
@@ -11,8 +13,18 @@ all: test
 probes:
 	$(PYTHON) tools/npn_probes.py
 
+# drawn blocks, never committed
+gds: build/gds/gilbert_core.gds
+
+build/gds/gilbert_core.gds: layout/gilbert_core.py
+	$(PYTHON_EXE) layout/gilbert_core.py --gds $@
+
+# picture of the drawn core for the documents
+layout-png: build/gds/gilbert_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/gilbert_core.gds doc/gilbert_core_layout.png
+
 # unit tests of the measurement tools, then the whole sign-off
-test: unit signoff
+test: unit gds signoff
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
@@ -21,8 +33,14 @@ unit: deps
 	$(PYTHON) tools/npn_probes.py --check
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, one at a time
+signoff: gds
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # the main job: the burst at typical, with a plot of the pulses
 burst: deps
