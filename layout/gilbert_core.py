@@ -54,6 +54,8 @@ for _index in range(1, 9):
     DEVICES[f"XQd{_index}"] = ("npn13G2", {"Nx": 1})
 
 # rows, left to right, dummies at both ends
+# The quad halves sit diagonally across the two rows, so every quad device has its centroid at the
+# array centre, and the left half mirrors the right with outp, c5 and e5 exchanged for outn, c6 and e6.
 QUAD_ROW1 = ["XQd1", "XQ1a", "XQ3a", "XQ2a", "XQ4a", "XQd2"]
 QUAD_ROW2 = ["XQd3", "XQ4b", "XQ2b", "XQ3b", "XQ1b", "XQd4"]
 # the lower pair stays two Nx=2 devices: parallel halves would lose their names in extraction
@@ -267,14 +269,6 @@ def dummy_unit(drawing, name, x, y):
     riser = RISERS["vssa"] if side < 0 else RISERS["vssa_right"]
     drawing.hwire("Metal2", y, bar, riser, 0.6)
     drawing.via(riser, y, "Metal2", "Metal4")
-
-
-def row(drawing, names, y, tracks):
-    for name, x in zip(names, COLUMNS):
-        if name.startswith("XQd"):
-            dummy_unit(drawing, name, x, y)
-        else:
-            npn_unit(drawing, name, x, y, tracks)
 
 
 def twist(drawing, upper, lower, left_net_upper, right_net_upper, left_end, right_end):
@@ -675,7 +669,6 @@ def path(drawing, metal, points, width=0.4):
 
 
 def substrate_tie(drawing, x, y, metal):
-    drawing.layout  # noqa: B018
     cell = drawing.pcell("ptap1", {"w": 1.0, "l": 1.0})
     drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x - 0.5), nm(y - 0.5))))
     if metal != "Metal1":

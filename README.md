@@ -114,9 +114,31 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 
 The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on an 8-core machine, with the runs of one bench in parallel. The whole `signoff run` took 3.0 minutes there.
 
+## Layout
+
+gilbert_core is drawn by `layout/gilbert_core.py`, one klayout.db script that places the kit's PCells (SG13_dev) by its own coordinates. The quad halves sit diagonally across two rows, so every quad device has its centroid at the array centre, and dummies close every npn13G2 row. The RF nets (outp and outn to the loads, c5 and c6, e5 and e6 with Rdeg and C1) are drawn in mirror image about the vertical axis, and where two of them must cross they swap tracks at the axis. The tails are split into halves and interdigitated. The lower pair stays two Nx=2 devices side by side, because halves in parallel lose their names in extraction and the npn13G2 probe lists need them.
+
+![gilbert_core layout](doc/gilbert_core_layout.png)
+
+The block is 91.6 by 118.9 µm (10,891 µm²), and the three 1 pF MIM capacitors take most of it. Build the GDS (never committed) and its picture:
+
+```
+make gds
+make layout-png
+```
+
+`signoff/gilbert_core.toml` checks the drawn block alone: the kit's DRC deck, LVS against `cells/gilbert_core.spice` and capacitance extraction, and the project's core_gain row, the core's differential gain at 6 GHz with the quad steered, between the input converter and the output buffer (`benches/blocks/core_gain.sp`).
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| core_gain (extracted) | -3.5 to 0 dB | -1.51 dB | -2.01 dB | -1.47 dB |
+| core_gain (schematic) | | -1.34 dB | -1.84 dB | -1.29 dB |
+
+In `signoff/biphase.toml` the core has its `layout` key, so every bench of the modulator simulates its extracted netlist, and the other blocks are still simulated as schematics.
+
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layouts of gilbert_core and threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch.
+`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layout of threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch.
 
 ## Documents
 

@@ -38,3 +38,27 @@ With the quad-drive change the wakeup run at slow and 2.625 V stopped 45 fs into
 
 ## Open-base diode in power-down
 The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.
+
+## Layout of gilbert_core: pd shorted to vssa
+The first extraction of `layout/gilbert_core.py` reported the ports pd and vssa shorted. Each clamp's source came down on Metal2 to a vssa line below the clamps and crossed the Metal2 pd line on its way. The sources now rise to a vssa line above the clamps, and the pd line stays below.
+
+## Layout of gilbert_core: lower-pair collectors shorted to the emitters
+The next extraction merged c5 with e5 and c6 with e6. The Metal4 leads from C1 to the e5 and e6 risers crossed the Metal4 c5 and c6 risers, and the clamp drains' Metal3 hops crossed each other. The C1 leads are now on Metal3, and the hop of the clamp nearer the risers runs below the other one.
+
+## Layout of gilbert_core: b5 shorted to vbl through Rbp
+The b5 lead ran on Metal3 up past Rbp's vbl head, whose via stack reached Metal3. b5 now leaves from Rbp's upper head and vbl from its lower head, on Metal4, and Rbn is drawn the same way.
+
+## Layout of gilbert_core: first DRC run
+The kit's deck found six kinds of error in the first clean extraction:
+
+1. EXTB.b, 0.29 um between the EXTBlock of RLc and of RLp and RLn. RLc was moved up by 0.1 um.
+2. M3.c1 and V3.c1, Metal3 wires that ended at the centre of their via. Every wire now runs 0.3 to 0.4 um past its last via.
+3. M2.b in Qm, where the base lead touched the emitter's Metal2. The base via was moved 0.7 um aside, as in the row devices.
+4. V1.b, Via1 cuts 0.21 um apart on the resistor heads, and an added emitter cut in Qm beside the PCell's own. The cuts are now 0.26 um apart, and Qm uses only the PCell's emitter cuts.
+5. Pin.f, label boxes of the emitter nets off their Metal2. The labels now sit on the emitter leads.
+
+## Layout of gilbert_core: extracted devices without names
+With the lower pair split into halves XQ5a to XQ6b for an interdigitated row, the extraction named those four and the eight dummies X31 and so on, because parallel devices cannot be told apart. The npn13G2 probe lists need the names, so the stress benches would have failed. The lower pair is kept as the two Nx=2 devices XQ5 and XQ6, placed side by side in mirror image, and only the tails are split and interdigitated (their halves have their own emitter nets). `tools/npn_probes.py` now leaves out a device whose collector, base and emitter are on one net, which only a dummy has.
+
+## core_gain bench without a value
+The first core_gain run swept one frequency, and `meas ... find at=6e9` failed with "out of interval". The sweep now has three points from 5 to 7 GHz.
