@@ -2,8 +2,9 @@
 
 CONFIG := signoff/biphase.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all test unit signoff probes burst deps clean crossings
+.PHONY: all test unit signoff probes burst deps clean crossings gds-threshold_switch png-threshold_switch
 
 all: test
 
@@ -43,6 +44,15 @@ crossings:
 	  echo "$$command" > build/crossings/$${corner}__$$bench.cmd; \
 	done; done
 	$(PYTHON) tools/crossings_report.py --runs build/crossings --out doc/crossings_table.md
+
+# drawn threshold switch, built from its script and never committed
+gds-threshold_switch:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/threshold_switch.py --gds build/gds/threshold_switch.gds
+
+# picture of the drawn threshold switch for doc/
+png-threshold_switch: gds-threshold_switch
+	$(PYTHON_EXE) layout/layout_png.py build/gds/threshold_switch.gds doc/threshold_switch_layout.png
 
 clean:
 	rm -rf build

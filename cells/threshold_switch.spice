@@ -4,7 +4,6 @@
 * loads, 0.29 V of quad drive below a common 0.15 V drop
 XRqc vsw qtop vssa rppd w=4e-6 l=3.1e-6 ; 200 ohm, lowers the quad emitters so the lower pair stays below 1.5 V VCE
 XCqc qtop vsw cap_cmim w=26e-6 l=26e-6 ; 1 pF to the rail, so the quad drive rises with the quad collectors at wake-up
-Cqc_bot vsw vssa 5f ; bottom plate on the decoupled rail
 XRqp qtop qp vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.33 V of quad drive at 0.72 mA
 XRqn qtop qn vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.33 V of quad drive at 0.72 mA
 
@@ -15,13 +14,17 @@ XQ8 qn vref s1 vssa npn13G2 Nx=1 ; one emitter, 0.75 mA is far below the knee
 * balance device, takes the tail current past both loads so the muted drive is exactly balanced
 XQb qtop vref s2 vssa npn13G2 Nx=1 ; one emitter, keeps the 0.15 V common drop when muted
 
+* row dummies, every terminal on VSSA as drawn at both ends of the pair row
+XQd1 vssa vssa vssa vssa npn13G2 Nx=1 ; matches the row edge for Q7
+XQd2 vssa vssa vssa vssa npn13G2 Nx=1 ; matches the row edge for Q8
+
 * tails, MUTE picks which one runs
 XQta s1 ba ea vssa npn13G2 Nx=1 ; polarity tail, 0.75 mA from vbias
 XQtb s2 bb eb vssa npn13G2 Nx=1 ; balance tail, same current as Qta
 XRea ea vssa vssa rppd w=2e-6 l=1.65e-6 ; 210 ohm, sets the tail ratio to vbias
 XReb eb vssa vssa rppd w=2e-6 l=1.65e-6 ; 210 ohm, sets the tail ratio to vbias
-XRba vbias ba vssa rppd w=0.5e-6 l=38e-6 ; 20 kohm, lets the lv switch pull the tail base down
-XRbb vbias bb vssa rppd w=0.5e-6 l=38e-6 ; 20 kohm, lets the lv switch pull the tail base down
+XRba vbias ba vssa rppd w=0.5e-6 l=8.955e-6 b=3 ; 20 kohm, lets the lv switch pull the tail base down, 38 um body in four legs
+XRbb vbias bb vssa rppd w=0.5e-6 l=8.955e-6 b=3 ; 20 kohm, lets the lv switch pull the tail base down, 38 um body in four legs
 XMta ba mute vssa vssa sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; minimum lv device, holds the tail base near 0.1 V through the 20 kohm feed
 XMtb bb muteb vssa vssa sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; minimum lv device, holds the tail base near 0.1 V through the 20 kohm feed
 XMinvn muteb mute vssa vssa sg13_lv_nmos w=0.74e-6 l=0.13e-6 as=0.25e-12 ad=0.25e-12 ps=2.16e-6 pd=2.16e-6 ; minimum inverter
@@ -39,23 +42,18 @@ XMdrvp ls lsb vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4
 
 * polarity divider, 0.935 or 0.765 of vsw as ls is at vsw or at VSSA
 XRa vsw bp vssa rppd w=0.5e-6 l=8.49e-6 ; 4.5 kohm upper leg
-XRb bp vssa vssa rppd w=0.5e-6 l=101.9e-6 ; 52.5 kohm lower leg
-XRc bp ls vssa rppd w=0.5e-6 l=38.7e-6 ; 20 kohm, the polarity step, 0.17 of vsw
+XRb bp vssa vssa rppd w=0.5e-6 l=9.535e-6 b=9 ; 52.5 kohm lower leg, 101.9 um body in ten legs
+XRc bp ls vssa rppd w=0.5e-6 l=9.13e-6 b=3 ; 20 kohm, the polarity step, 0.17 of vsw, 38.7 um body in four legs
 XCc bp ls cap_cmim w=2e-6 l=2e-6 ; 6 fF across Rc, speeds the polarity step at bp
 
 * reference divider, 0.85 of vsw
-XRr1 vsw vref vssa rppd w=1e-6 l=17e-6 ; 4.4 kohm upper leg
-XRr2 vref vssa vssa rppd w=0.5e-6 l=49e-6 ; 25.5 kohm lower leg, vref at 0.85 of vsw
+XRr1 vsw vref vssa rppd w=1e-6 l=7.865e-6 b=1 ; 4.4 kohm upper leg, 17 um body in two legs
+XRr2 vref vssa vssa rppd w=0.5e-6 l=7.56e-6 b=5 ; 25.5 kohm lower leg, vref at 0.85 of vsw, 49 um body in six legs
 XCr vref vssa cap_cmim w=8e-6 l=8e-6 ; 0.1 pF, holds vref against the switching edge
 XCrt vref vsw cap_cmim w=19.5e-6 l=19.5e-6 ; 0.58 pF, compensates the divider so vref follows vsw as bp does
-Crt_bot vsw vssa 3f ; bottom plate on the decoupled rail
 
 * power-down clamps
 XMc1 s1 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 XMc2 s2 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 
-* wire load estimates
-Cw1 bp vssa 5f
-Cw2 s1 vssa 5f
-Cw3 s2 vssa 5f
 .ends threshold_switch

@@ -90,6 +90,9 @@ def resolve(cells, top, instance):
                 except ValueError:
                     raise ToolError(f"{device}: cannot evaluate Nx={text}") from None
                 collector, base, emitter = (net_name(net) for net in item["nodes"][:3])
+                # a row dummy carries nothing, and LVS drops it from the extracted netlist
+                if collector == base == emitter:
+                    continue
                 devices.append({"device": device, "nx": int(count) if count.is_integer() else count,
                                 "c": collector, "b": base, "e": emitter})
             elif item["cell"] in cells:

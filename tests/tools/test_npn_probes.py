@@ -42,7 +42,9 @@ def test_every_npn13g2_line_of_the_cells_is_probed():
     for path in glob.glob(os.path.join(ROOT, "cells", "*.spice")):
         text = open(path).read().lower()
         cell = re.search(r"^\.subckt\s+(\S+)", text, re.M).group(1)
-        for name in re.findall(r"^(x\S+)\s[^;\n]*\snpn13g2\b", text, re.M):
+        for name, collector, base, emitter in re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s[^;\n]*\bnpn13g2\b", text, re.M):
+            if collector == base == emitter:
+                continue
             assert cell in blocks, f"{cell} holds {name} but is not a block of biphase_modulator"
             expected |= {f"xdut.{block}.{name}" for block in blocks[cell]}
     listed = {device["device"] for device in json.load(open(PROBES))}
@@ -92,3 +94,12 @@ def test_three_node_npn13g2_fails(tmp_path):
     path.write_text(".subckt top a b\nXQ1 a b npn13G2 Nx=1\n.ends top\n")
     fails("npn_probes.py", "--cells", path, "--top", "top", "--json", tmp_path / "p.json", "--inc", tmp_path / "p.inc",
           message="npn13G2 needs 4 nodes")
+
+
+def test_row_dummy_is_not_probed(tmp_path):
+    path = tmp_path / "dummy.spice"
+    path.write_text(".subckt top a b vss\nXQ1 a b vss vss npn13G2 Nx=1\nXQd vss vss vss vss npn13G2 Nx=1\n.ends top\n")
+    probes = tmp_path / "p.json"
+    result = run_tool("npn_probes.py", "--cells", path, "--top", "top", "--json", probes, "--inc", tmp_path / "p.inc")
+    assert result.returncode == 0, result.stderr
+    assert [device["device"] for device in json.loads(probes.read_text())] == ["xdut.xq1"]

@@ -1,0 +1,626 @@
+#!/usr/bin/env python3
+# Threshold switch layout
+
+import argparse
+import os
+import sys
+import time
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+CELL = "threshold_switch"
+
+# device table, as in cells/threshold_switch.spice (um)
+DEVICES = {
+    "XRqc": ("rppd", {"w": 4, "l": 3.1}),
+    "XCqc": ("cmim", {"w": 26, "l": 26}),
+    "XRqp": ("rppd", {"w": 2, "l": 3.28}),
+    "XRqn": ("rppd", {"w": 2, "l": 3.28}),
+    "XQ7": ("npn13G2", {"Nx": 1}),
+    "XQ8": ("npn13G2", {"Nx": 1}),
+    "XQb": ("npn13G2", {"Nx": 1}),
+    "XQd1": ("npn13G2", {"Nx": 1}),
+    "XQd2": ("npn13G2", {"Nx": 1}),
+    "XQta": ("npn13G2", {"Nx": 1}),
+    "XQtb": ("npn13G2", {"Nx": 1}),
+    "XRea": ("rppd", {"w": 2, "l": 1.65}),
+    "XReb": ("rppd", {"w": 2, "l": 1.65}),
+    "XRba": ("rppd", {"w": 0.5, "l": 8.955, "b": 3}),
+    "XRbb": ("rppd", {"w": 0.5, "l": 8.955, "b": 3}),
+    "XMta": ("nmos", {"w": 1, "l": 0.13, "ng": 1}),
+    "XMtb": ("nmos", {"w": 1, "l": 0.13, "ng": 1}),
+    "XMinvn": ("nmos", {"w": 0.74, "l": 0.13, "ng": 1}),
+    "XMinvp": ("pmos", {"w": 1.12, "l": 0.13, "ng": 1}),
+    "XMpinvn": ("nmos", {"w": 2, "l": 0.13, "ng": 1}),
+    "XMpinvp": ("pmos", {"w": 4, "l": 0.13, "ng": 1}),
+    "XMlsan": ("nmosHV", {"w": 20, "l": 0.45, "ng": 4}),
+    "XMlsbn": ("nmosHV", {"w": 20, "l": 0.45, "ng": 4}),
+    "XMlsap": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
+    "XMlsbp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
+    "XMdrvn": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
+    "XMdrvp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
+    "XRa": ("rppd", {"w": 0.5, "l": 8.49}),
+    "XRb": ("rppd", {"w": 0.5, "l": 9.535, "b": 9}),
+    "XRc": ("rppd", {"w": 0.5, "l": 9.13, "b": 3}),
+    "XCc": ("cmim", {"w": 2, "l": 2}),
+    "XRr1": ("rppd", {"w": 1, "l": 7.865, "b": 1}),
+    "XRr2": ("rppd", {"w": 0.5, "l": 7.56, "b": 5}),
+    "XCr": ("cmim", {"w": 8, "l": 8}),
+    "XCrt": ("cmim", {"w": 19.5, "l": 19.5}),
+    "XMc1": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
+    "XMc2": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
+}
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = 2
+TEXT = 25
+CUT = 0.19
+TRACK = 0.4
+RISER = 0.4
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+         "TopMetal1": 1.64, "GatPoly": 0.18}
+
+# npn13G2 Nx=1 terminals about the PCell origin
+NPN_COLLECTOR_Y = 1.13
+NPN_BASE_Y = -1.14
+NPN_TOP = 3.78
+NPN_BOTTOM = -3.33
+NPN_PITCH = 6.7
+
+# MOS wiring about the Activ: bars beyond the fingers, gate contact left of the Activ
+BAR_GAP = 0.25
+BAR = 0.3
+GATE_Y = -1.0
+GATE_X = -0.2
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.instances = {}
+        self.wires = {}
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
+
+    def rect(self, layer, x1, y1, x2, y2, net=None):
+        box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.top.shapes(self.layer(layer)).insert(box)
+        if net is not None:
+            self.wires.setdefault(layer, {}).setdefault(net, db.Region()).insert(box)
+
+    def square(self, layer, x, y, half, net=None):
+        self.rect(layer, x - half, y - half, x + half, y + half, net)
+
+    # wires and cuts
+    def hwire(self, layer, net, y, x1, x2, width=TRACK):
+        self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2, net)
+
+    def vwire(self, layer, net, x, y1, y2, width=RISER):
+        self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2, net)
+
+    def via(self, cut, net, x, y, low=None, high=None, pad=0.3):
+        """One cut with square pads on the metals named."""
+        self.square(cut, x, y, CUT / 2)
+        for metal in (low, high):
+            if metal:
+                self.square(metal, x, y, pad / 2, net)
+
+    def via1(self, net, x, y, m1=True):
+        self.via("Via1", net, x, y, "Metal1" if m1 else None, "Metal2")
+
+    def via2(self, net, x, y, pad=0.3):
+        self.via("Via2", net, x, y, "Metal2", "Metal3", pad)
+
+    def via3(self, net, x, y, pad=0.3):
+        self.via("Via3", net, x, y, "Metal3", "Metal4", pad)
+
+    def via4(self, net, x, y):
+        self.via("Via4", net, x, y, "Metal4", "Metal5", pad=0.5)
+
+    def drop(self, net, x, y_from, y_to, width=0.3):
+        """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to."""
+        low, high = min(y_from, y_to), max(y_from, y_to)
+        self.rect("Metal2", x - width / 2, low - 0.15, x + width / 2, high + 0.15, net)
+        self.via2(net, x, y_to)
+
+    # kit devices
+    def place(self, name, x, y, trans=db.Trans.R0):
+        kind, params = DEVICES[name]
+        values = {key: (value if key in ("Nx", "ng", "b") else f"{value}u") for key, value in params.items()}
+        cell = self.layout.create_cell(kind, "SG13_dev", values)
+        placement = db.Trans(trans, nm(x), nm(y))
+        self.instances[name] = self.top.insert(db.CellInstArray(cell.cell_index(), placement))
+        return self.instances[name]
+
+    def shapes_of(self, name, layer, purpose=None):
+        """Merged shapes of a placed device on one layer, as boxes in um."""
+        instance = self.instances[name]
+        region = db.Region(instance.cell.begin_shapes_rec(self.layer(layer, purpose))).merged()
+        region.transform(instance.trans)
+        boxes = [polygon.bbox() for polygon in region.each()]
+        return [(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000) for box in boxes]
+
+    def pins(self, name):
+        """Metal1 pin boxes, left to right."""
+        return sorted(self.shapes_of(name, "Metal1", PIN))
+
+    def label(self, net, layer, x, y):
+        self.square(layer, x, y, 0.1)
+        self.top.shapes(self.layer(layer, PIN)).insert(db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
+        for purpose in (PIN, TEXT):
+            self.top.shapes(self.layer(layer, purpose)).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+    def check(self):
+        """Report overlaps and close spacing between different nets of the drawn wiring."""
+        problems = 0
+        for layer, nets in self.wires.items():
+            names = sorted(nets)
+            merged = {net: region.merged() for net, region in nets.items()}
+            for index, first in enumerate(names):
+                for second in names[index + 1:]:
+                    short = merged[first] & merged[second]
+                    close = merged[first].separation_check(merged[second], nm(SPACE[layer]))
+                    for box in [polygon.bbox() for polygon in short.each()] + [pair.bbox() for pair in close.each()]:
+                        problems += 1
+                        print(f"  check: {layer} {first}/{second} near {box.center().x / 1000:.2f},{box.center().y / 1000:.2f}")
+        return problems
+
+
+def center(box):
+    left, bottom, right, top = box
+    return (left + right) / 2, (bottom + top) / 2
+
+
+def npn(drawing, name, x, y):
+    """An npn13G2, its collector and base strips with Via1 and its emitter ready for drops."""
+    drawing.place(name, x, y)
+    return {"c": (x, y + NPN_COLLECTOR_Y), "b": (x, y + NPN_BASE_Y), "e": (x, y)}
+
+
+def npn_collector_up(drawing, net, x, y, top):
+    """Collector strip up on Metal2 to the height top."""
+    for dx in (-0.3, 0.3):
+        drawing.square("Via1", x + dx, y + NPN_COLLECTOR_Y, CUT / 2)
+    drawing.rect("Metal2", x - 0.45, y + NPN_COLLECTOR_Y - 0.1, x + 0.45, top, net)
+
+
+def npn_base_down(drawing, net, x, y, track):
+    base_x = x + 0.6
+    drawing.square("Via1", base_x, y + NPN_BASE_Y, CUT / 2)
+    drawing.rect("Metal2", base_x - 0.15, track - 0.15, base_x + 0.15, y + NPN_BASE_Y + 0.1, net)
+    drawing.via2(net, base_x, track)
+    return base_x
+
+
+def npn_emitter_down(drawing, net, x, y, bottom):
+    drawing.rect("Metal2", x - 0.925, bottom, x, y - 0.7, net)
+
+
+def npn_dummy(drawing, name, x, y, side):
+    """Dummy with collector, base and emitter on one Metal2 plate, led out sideways to VSSA."""
+    drawing.place(name, x, y)
+    for dx in (-0.3, 0.3):
+        drawing.square("Via1", x + dx, y + NPN_COLLECTOR_Y, CUT / 2)
+        drawing.square("Via1", x + dx, y + NPN_BASE_Y, CUT / 2)
+    drawing.rect("Metal2", x - 0.925, y - 1.25, x + 0.925, y + 1.24, "vssa")
+    return x + side * 0.925
+
+
+def mos(drawing, name, x, y, flip, top, bottom, gate):
+    """A MOS PCell with its Activ corner at (x, y), or its top-left corner when flipped.
+
+    The strips of one parity are joined by a Metal1 bar beyond the far end of the fingers (top),
+    the others by a bar beyond the near end (bottom), and every finger by a poly bar below the
+    bottom bar with one contact left of the Activ. Each of top, bottom and gate is (net, y of its
+    track); the drop to the track leaves from the bar's Via1 on Metal2.
+    Returns the x of the drops."""
+    kind, params = DEVICES[name]
+    width = params["w"] / params["ng"]
+    sign = -1 if flip else 1
+    drawing.place(name, x, y, db.Trans.M0 if flip else db.Trans.R0)
+
+    def gy(local):
+        return y + sign * local
+
+    def local_rect(layer, x1, y1, x2, y2, net=None):
+        drawing.rect(layer, x1, gy(y1), x2, gy(y2), net)
+
+    strips = sorted(drawing.shapes_of(name, "Metal1"))
+    fingers = sorted(drawing.shapes_of(name, "GatPoly"))
+    centers = [(left + right) / 2 for left, _, right, _ in strips]
+    if len(strips) == 2:
+        upper, lower = [centers[0]], [centers[1]]
+    else:
+        upper, lower = centers[1::2], centers[0::2]
+
+    # upper bar beyond the far end
+    for cx in upper:
+        local_rect("Metal1", cx - 0.08, width, cx + 0.08, width + BAR_GAP + 0.05)
+    local_rect("Metal1", min(upper) - 0.16, width + BAR_GAP, max(upper) + 0.16, width + BAR_GAP + BAR, top[0])
+    upper_x = upper[0] if len(upper) == 1 else upper[len(upper) // 2]
+    upper_y = width + BAR_GAP + BAR / 2
+
+    # lower bar beyond the near end
+    for cx in lower:
+        local_rect("Metal1", cx - 0.08, -BAR_GAP - 0.05, cx + 0.08, 0)
+    local_rect("Metal1", min(lower) - 0.16, -BAR_GAP - BAR, max(lower) + 0.16, -BAR_GAP, bottom[0])
+    lower_x = lower[-1]
+    lower_y = -BAR_GAP - BAR / 2
+
+    # gate fingers down to a poly bar, contact left of the Activ
+    gate_x = x + GATE_X
+    for left, _, right, _ in fingers:
+        local_rect("GatPoly", left, -0.18, right, GATE_Y + 0.1)
+    local_rect("GatPoly", gate_x - 0.15, GATE_Y - 0.15, max(right for _, _, right, _ in fingers), GATE_Y + 0.15)
+    drawing.square("Cont", gate_x, gy(GATE_Y), 0.08)
+    drawing.square("Metal1", gate_x, gy(GATE_Y), 0.16, gate[0])
+    if kind.endswith("HV"):
+        activ_right = max(right for _, _, right, _ in strips) + 0.07
+        local_rect("ThickGateOx", gate_x - 0.45, GATE_Y - 0.45, activ_right + 0.27, 0)
+
+    # drops to the tracks
+    for (net, track), px, py in ((top, upper_x, upper_y), (bottom, lower_x, lower_y), (gate, gate_x, GATE_Y)):
+        drawing.via1(net, px, gy(py))
+        drawing.drop(net, px, gy(py), track)
+    return {"top": upper_x, "bottom": lower_x, "gate": gate_x}
+
+
+def resistor_heads(drawing, name):
+    """Head centres of a placed rppd, left to right (bottom to top for a straight one)."""
+    return [center(box) for box in drawing.pins(name)]
+
+
+def cap_plate(drawing, name, layer):
+    return drawing.shapes_of(name, layer)[0]
+
+
+def top_plate_lead(drawing, name, x_to, y_to, net, horizontal=True):
+    """Lead a MIM top plate out on TopMetal1 to a Metal5 island at (x_to, y_to) and down to Metal4."""
+    left, bottom, right, top = cap_plate(drawing, name, "TopMetal1")
+    if horizontal:
+        drawing.rect("TopMetal1", (left + right) / 2, y_to - 0.82, x_to, y_to + 0.82)
+    else:
+        drawing.rect("TopMetal1", x_to - 0.82, top, x_to + 0.82, y_to)
+    drawing.square("TopMetal1", x_to, y_to, 0.82)
+    drawing.square("TopVia1", x_to, y_to, 0.21)
+    drawing.square("Metal5", x_to, y_to, 0.55, net)
+    drawing.via4(net, x_to, y_to)
+
+
+def draw():
+    drawing = Drawing()
+    columns = [-2 * NPN_PITCH, -NPN_PITCH, 0.0, NPN_PITCH, 2 * NPN_PITCH]
+
+    # frame risers on Metal4, VSSA on both sides and VSW outside them
+    frame = {"vssa_left": -17.6, "vssa_right": 17.6, "vsw_left": -18.6, "vsw_right": 18.6}
+    frame_net = {"vssa_left": "vssa", "vssa_right": "vssa", "vsw_left": "vsw", "vsw_right": "vsw"}
+    y_frame_top, y_frame_bottom = 10.3, -52.1
+
+    # polarity row: dummy, Q7, Qb, Q8, dummy
+    y_row = 0.0
+    y_qtop, y_vsw = 9.3, 10.3
+    band_b = {"vref": -4.2, "bp": -5.0, "s2": -5.8, "s1": -6.6}
+    for name, x, side in (("XQd1", columns[0], -1), ("XQd2", columns[4], 1)):
+        edge = npn_dummy(drawing, name, x, y_row, side)
+        riser = frame["vssa_left"] if side < 0 else frame["vssa_right"]
+        drawing.hwire("Metal2", "vssa", y_row, edge - side * 0.3, riser, 0.6)
+        drawing.via2("vssa", riser, y_row, 0.4)
+        drawing.via3("vssa", riser, y_row, 0.4)
+    pair = {"XQ7": (columns[1], "qp", "bp", "s1"), "XQb": (columns[2], "qtop", "vref", "s2"),
+            "XQ8": (columns[3], "qn", "vref", "s1")}
+    drops = {}
+    for name, (x, collector, base, emitter) in pair.items():
+        npn(drawing, name, x, y_row)
+        drops[name] = npn_base_down(drawing, base, x, y_row, band_b[base])
+        npn_emitter_down(drawing, emitter, x, y_row, band_b[emitter] - 0.2)
+        for dx in (-0.7, -0.25):
+            drawing.via2(emitter, x + dx, band_b[emitter])
+
+    # substrate ties outside the dummies
+    for side in (-1, 1):
+        tie_x = side * 16.76 - (0.78 if side < 0 else 0)
+        cell = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(tie_x), nm(y_row - 0.39))))
+        drawing.via1("vssa", tie_x + 0.39, y_row)
+
+    # loads above the row, qp and qn in mirror image
+    y_load = 4.8
+    drawing.place("XRqp", columns[1] - 1.0, y_load)
+    drawing.place("XRqn", columns[3] - 1.0, y_load)
+    drawing.place("XRqc", columns[2] - 2.0, y_load)
+    for name, x, net in (("XQ7", columns[1], "qp"), ("XQ8", columns[3], "qn"), ("XQb", columns[2], "qtop")):
+        load = {"XQ7": "XRqp", "XQ8": "XRqn", "XQb": "XRqc"}[name]
+        low_head = min(drawing.pins(load), key=lambda box: box[1])
+        head_y = center(low_head)[1]
+        top = head_y + 0.145 if net != "qtop" else y_qtop + 0.2
+        npn_collector_up(drawing, net, x, y_row, top)
+        for dx in (-0.3, 0.3):
+            drawing.square("Via1", x + dx, head_y, CUT / 2)
+    drawing.via2("qtop", columns[2], y_qtop)
+    for load, x in (("XRqp", columns[1]), ("XRqn", columns[3])):
+        high_head = max(drawing.pins(load), key=lambda box: box[1])
+        head_y = center(high_head)[1]
+        for dx in (-0.3, 0.3):
+            drawing.square("Via1", x + dx, head_y, CUT / 2)
+        drawing.rect("Metal2", x - 0.45, head_y - 0.145, x + 0.45, y_qtop + 0.2, "qtop")
+        drawing.via2("qtop", x, y_qtop)
+    high_head = max(drawing.pins("XRqc"), key=lambda box: box[1])
+    head_y = center(high_head)[1]
+    for dx in (-1.4, 1.4):
+        drawing.via1("vsw", dx, head_y, m1=False)
+        drawing.drop("vsw", dx, head_y, y_vsw)
+    drawing.hwire("Metal3", "qtop", y_qtop, columns[1], 13.6)
+    drawing.hwire("Metal3", "vsw", y_vsw, frame["vsw_left"], frame["vsw_right"], 0.6)
+    for key in ("vsw_left", "vsw_right"):
+        drawing.via3("vsw", frame[key], y_vsw)
+
+    # tails below the pair, emitter resistors below them
+    y_tail = -8.6
+    tails = {"XQta": (-NPN_PITCH / 2, "s1", "ba", "XRea"), "XQtb": (NPN_PITCH / 2, "s2", "bb", "XReb")}
+    band_t = {"vssa": -15.6, "pd": -16.4, "mute": -17.2, "ba": -18.0, "bb": -18.0, "vbias": -18.8,
+              "vref": -19.6, "bp": -20.4, "vsw": -21.2, "ls": -21.2, "muteb": -22.0}
+    y_emitter_resistor = -14.5
+    for name, (x, collector, base, resistor) in tails.items():
+        npn(drawing, name, x, y_tail)
+        npn_collector_up(drawing, collector, x, y_tail, band_b[collector] + 0.2)
+        drawing.via2(collector, x, band_b[collector])
+        drops[name] = npn_base_down(drawing, base, x, y_tail, band_t[base])
+        drawing.place(resistor, x - 1.0, y_emitter_resistor)
+        low_head, high_head = sorted(drawing.pins(resistor), key=lambda box: box[1])
+        head_y = center(high_head)[1]
+        npn_emitter_down(drawing, f"e_{name}", x, y_tail, head_y - 0.145)
+        for dx in (-0.75, -0.3):
+            drawing.square("Via1", x + dx, head_y, CUT / 2)
+        foot_y = center(low_head)[1]
+        drawing.via1("vssa", x - 0.5, foot_y, m1=False)
+        drawing.drop("vssa", x - 0.5, foot_y, band_t["vssa"])
+
+    # power-down clamps and tail switches beside the tails
+    y_side = -10.0
+    side_devices = (("XMc1", -13.5, ("s1", band_b["s1"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])),
+                    ("XMta", -10.0, ("vssa", -7.8), ("ba", band_t["ba"]), ("mute", band_t["mute"])),
+                    ("XMtb", 9.2, ("vssa", -7.8), ("bb", band_t["bb"]), ("muteb", band_t["muteb"])),
+                    ("XMc2", 12.4, ("s2", band_b["s2"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])))
+    side_x = {}
+    for name, x, top, bottom, gate in side_devices:
+        side_x[name] = mos(drawing, name, x, y_side, False, top, bottom, gate)
+    for side, x in ((-1, side_x["XMta"]["top"]), (1, side_x["XMtb"]["top"])):
+        riser = frame["vssa_left"] if side < 0 else frame["vssa_right"]
+        drawing.hwire("Metal3", "vssa", -7.8, x, riser)
+        drawing.via3("vssa", riser, -7.8)
+        tie_x = -11.7 if side < 0 else 10.9
+        cell = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(tie_x), nm(-7.8 - 0.39))))
+        drawing.via1("vssa", tie_x + 0.39, -7.8)
+        drawing.via2("vssa", tie_x + 0.39, -7.8, 0.4)
+
+    # band B tracks
+    drawing.hwire("Metal3", "s1", band_b["s1"], side_x["XMc1"]["top"], columns[3] - 0.3)
+    drawing.hwire("Metal3", "s2", band_b["s2"], columns[2] - 0.6, side_x["XMc2"]["top"])
+    riser_x = {"bp": -5.2, "vref": -4.4, "ls_cap": -6.0, "ls": 5.6}
+    drawing.hwire("Metal3", "bp", band_b["bp"], drops["XQ7"], riser_x["bp"])
+    drawing.hwire("Metal3", "vref", band_b["vref"], riser_x["vref"], drops["XQ8"])
+    drawing.via3("bp", riser_x["bp"], band_b["bp"])
+    drawing.via3("vref", riser_x["vref"], band_b["vref"])
+
+    # resistor bank, heads up, bodies down
+    y_head = -22.8
+    bank = [("XRba", 0.5), ("XRr1", 1.0), ("XRr2", 0.5), ("XRb", 0.5), ("XRa", 0.5), ("XRc", 0.5), ("XRbb", 0.5)]
+    bank_heads = {}
+    x = -14.0
+    for name, leg in bank:
+        params = DEVICES[name][1]
+        legs = params.get("b", 0) + 1
+        drawing.place(name, x, y_head - 0.28, db.Trans.M0)
+        bank_heads[name] = resistor_heads(drawing, name)
+        x += legs * leg + (legs - 1) * 0.18 + 1.2
+    head_nets = {"XRba": ("ba", "vbias"), "XRr1": ("vsw", "vref"), "XRr2": ("vssa", "vref"),
+                 "XRb": ("bp", "vssa"), "XRc": ("bp", "ls"), "XRbb": ("vbias", "bb")}
+    track_x = {}
+    for name, nets in head_nets.items():
+        heads = sorted(bank_heads[name])
+        for (hx, hy), net in zip(heads, nets):
+            drawing.via1(net, hx, hy, m1=False)
+            drawing.drop(net, hx, hy, band_t[net])
+            track_x.setdefault(net, []).append(hx)
+    ra_heads = sorted(bank_heads["XRa"], key=lambda head: head[1])
+    hx, hy = ra_heads[1]
+    drawing.via1("bp", hx, hy, m1=False)
+    drawing.drop("bp", hx, hy, band_t["bp"])
+    track_x.setdefault("bp", []).append(hx)
+    y_ra_foot = ra_heads[0][1]
+
+    # band T tracks
+    for name in ("XQta", "XQtb"):
+        net = tails[name][2]
+        track_x.setdefault(net, []).append(drops[name])
+    track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], side_x["XMc2"]["bottom"],
+                        -NPN_PITCH / 2 - 0.5, NPN_PITCH / 2 - 0.5]
+    track_x["pd"] = [frame["vsw_left"] - 0.4, side_x["XMc1"]["gate"], side_x["XMc2"]["gate"]]
+    track_x["ba"].append(side_x["XMta"]["bottom"])
+    track_x["bb"].append(side_x["XMtb"]["bottom"])
+    track_x["vbias"].append(frame["vsw_left"] - 0.4)
+    track_x["vref"].append(riser_x["vref"])
+    track_x["bp"].append(riser_x["bp"])
+    track_x["vsw"].append(frame["vsw_left"])
+    track_x["ls"] += [riser_x["ls_cap"], riser_x["ls"]]
+    riser_x.update({"mute": -14.0, "muteb": -12.6})
+    track_x["mute"] = [riser_x["mute"], side_x["XMta"]["gate"]]
+    track_x["muteb"] = [riser_x["muteb"], side_x["XMtb"]["gate"]]
+    for net, xs in track_x.items():
+        drawing.hwire("Metal3", net, band_t[net], min(xs), max(xs))
+    for key in ("vssa_left", "vssa_right"):
+        drawing.via3("vssa", frame[key], band_t["vssa"])
+    drawing.via3("vsw", frame["vsw_left"], band_t["vsw"])
+    for net in ("vref", "bp", "ls", "mute", "muteb"):
+        drawing.via3(net, riser_x[net], band_t[net])
+    drawing.via3("ls", riser_x["ls_cap"], band_t["ls"])
+
+    # logic: channels and rows
+    channel = {"lsa": -34.5, "mute_g": -35.3, "pol_g": -35.3, "lsb_g": -35.3, "vddd": -36.1, "vsw": -36.1}
+    y_pmos = -37.7
+    y_mid = -42.7
+    y_nmos = -43.7
+    bottom = {"mute": -50.5, "pol": -50.5, "lsb": -50.5, "polb": -51.3, "vssa": -52.1}
+    logic = [
+        ("XMinvn", "XMinvp", -13.0, "muteb", ("mute", "mute"), "vddd"),
+        ("XMpinvn", "XMpinvp", -11.0, "polb", ("pol", "pol"), "vddd"),
+        ("XMlsan", "XMlsap", -7.0, "lsa", ("pol", "lsb"), "vsw"),
+        ("XMlsbn", "XMlsbp", -1.5, "lsb", ("polb", "lsa"), "vsw"),
+        ("XMdrvn", "XMdrvp", 4.0, "ls", ("lsb", "lsb"), "vsw"),
+    ]
+    top_gate_track = {"mute": channel["mute_g"], "pol": channel["pol_g"], "lsb": channel["lsb_g"], "lsa": channel["lsa"]}
+    gate_x = {}
+    drain_x = {}
+    for nmos_name, pmos_name, x, drain, (gate_n, gate_p), supply in logic:
+        width_n = DEVICES[nmos_name][1]["w"] / DEVICES[nmos_name][1]["ng"]
+        n = mos(drawing, nmos_name, x, y_nmos - width_n, False, (drain, y_mid), ("vssa", bottom["vssa"]),
+                (gate_n, bottom[gate_n]))
+        p = mos(drawing, pmos_name, x, y_pmos, True, (drain, y_mid), (supply, channel[supply]),
+                (gate_p, top_gate_track[gate_p]))
+        gate_x.setdefault(("n", gate_n), []).append(n["gate"])
+        gate_x.setdefault(("p", gate_p), []).append(p["gate"])
+        drain_x[drain] = [n["top"], p["top"]]
+        drawing.hwire("Metal3", drain, y_mid, min(drain_x[drain]), max(drain_x[drain]))
+
+    # logic risers
+    riser_x.update({"pol": -11.6, "polb": -10.0, "lsa": -5.5, "lsb": 0.5})
+    drawing.hwire("Metal3", "polb", y_mid, drain_x["polb"][0], riser_x["polb"])
+    drawing.hwire("Metal3", "lsa", y_mid, drain_x["lsa"][0], riser_x["lsa"])
+    drawing.hwire("Metal3", "lsb", y_mid, drain_x["lsb"][0], riser_x["lsb"])
+    drawing.hwire("Metal3", "ls", y_mid, drain_x["ls"][0], riser_x["ls"])
+    drawing.hwire("Metal3", "muteb", y_mid, drain_x["muteb"][0], riser_x["muteb"])
+    drawing.hwire("Metal3", "mute", bottom["mute"], riser_x["mute"], gate_x[("n", "mute")][0])
+    drawing.hwire("Metal3", "mute", channel["mute_g"], riser_x["mute"], gate_x[("p", "mute")][0])
+    drawing.hwire("Metal3", "pol", bottom["pol"], riser_x["pol"], max(gate_x[("n", "pol")]))
+    drawing.hwire("Metal3", "pol", channel["pol_g"], riser_x["pol"], gate_x[("p", "pol")][0])
+    drawing.hwire("Metal3", "polb", bottom["polb"], riser_x["polb"], gate_x[("n", "polb")][0])
+    drawing.hwire("Metal3", "lsb", bottom["lsb"], riser_x["lsb"], gate_x[("n", "lsb")][0])
+    drawing.hwire("Metal3", "lsb", channel["lsb_g"], min(gate_x[("p", "lsb")]), max(gate_x[("p", "lsb")]))
+    drawing.hwire("Metal3", "lsa", channel["lsa"], riser_x["lsa"], gate_x[("p", "lsa")][0])
+    for net, low, high in (("mute", bottom["mute"], band_t["mute"]), ("pol", bottom["pol"], channel["pol_g"]),
+                           ("polb", bottom["polb"], y_mid), ("lsa", y_mid, channel["lsa"]),
+                           ("lsb", bottom["lsb"], channel["lsb_g"]), ("muteb", y_mid, band_t["muteb"]),
+                           ("ls", y_mid, band_t["ls"])):
+        drawing.vwire("Metal4", net, riser_x[net], low, high)
+    for net, ys in (("mute", [bottom["mute"], channel["mute_g"]]), ("pol", [bottom["pol"], channel["pol_g"]]),
+                    ("polb", [bottom["polb"], y_mid]), ("lsa", [y_mid, channel["lsa"]]),
+                    ("lsb", [bottom["lsb"], y_mid, channel["lsb_g"]]), ("muteb", [y_mid]), ("ls", [y_mid])):
+        for y in ys:
+            drawing.via3(net, riser_x[net], y)
+
+    # supplies of the logic
+    sources = {"vddd": [], "vsw": []}
+    drawing.hwire("Metal3", "vssa", bottom["vssa"], frame["vssa_left"], frame["vssa_right"])
+    for key in ("vssa_left", "vssa_right"):
+        drawing.via3("vssa", frame[key], bottom["vssa"])
+    drawing.hwire("Metal3", "vddd", channel["vddd"], frame["vsw_left"] - 0.4, -10.0)
+    drawing.hwire("Metal3", "vsw", channel["vsw"], -7.0, frame["vsw_right"])
+    drawing.via3("vsw", frame["vsw_right"], channel["vsw"])
+    drawing.via1("vsw", ra_heads[0][0], y_ra_foot, m1=False)
+    drawing.drop("vsw", ra_heads[0][0], y_ra_foot, channel["vsw"])
+
+    # wells and taps of the logic
+    y_ntap = y_pmos - 1.9
+    for net, tap_x in (("vddd", -15.4), ("vsw", 6.6)):
+        cell = drawing.layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(tap_x), nm(y_ntap))))
+        drawing.via1(net, tap_x + 0.5, y_ntap + 0.5)
+        drawing.drop(net, tap_x + 0.5, y_ntap + 0.5, channel[net])
+    drawing.rect("NWell", -15.7, y_pmos - 4.0 - 0.4, -9.85, y_pmos + 0.4)
+    drawing.rect("NWell", -7.7, y_pmos - 2.0 - 0.7, 7.9, y_pmos + 0.7)
+    drawing.rect("ThickGateOx", -8.0, bottom["vssa"] + 0.3, 5.7, y_pmos + 1.5)
+    for tap_x, tap_y in ((-15.4, y_nmos - 1.2), (6.6, y_nmos - 3.0)):
+        cell = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(tap_x), nm(tap_y))))
+        drawing.via1("vssa", tap_x + 0.39, tap_y + 0.39)
+        drawing.drop("vssa", tap_x + 0.39, tap_y + 0.39, bottom["vssa"])
+
+    # frame risers
+    for key, x in frame.items():
+        drawing.vwire("Metal4", frame_net[key], x, y_frame_bottom, y_frame_top)
+
+    # band B to band T risers
+    drawing.vwire("Metal4", "bp", riser_x["bp"], band_b["bp"], -27.0)
+    drawing.vwire("Metal4", "vref", riser_x["vref"], band_b["vref"], band_t["vref"])
+    drawing.vwire("Metal4", "ls", riser_x["ls_cap"], band_t["ls"], -23.0)
+
+    # capacitors: Cqc over the pair and loads, Cr, Cc and Crt over the bank
+    drawing.place("XCqc", -14.5, -16.2)
+    drawing.place("XCr", -15.8, -25.8)
+    drawing.place("XCc", -6.2, -24.0)
+    drawing.place("XCrt", -2.6, -37.5)
+    top_plate_lead(drawing, "XCqc", 13.6, 8.0, "qtop")
+    drawing.vwire("Metal4", "qtop", 13.6, 8.0, y_qtop)
+    drawing.via3("qtop", 13.6, y_qtop)
+    top_plate_lead(drawing, "XCr", riser_x["vref"], -19.3, "vref")
+    top_plate_lead(drawing, "XCrt", riser_x["vref"], -19.3, "vref")
+    top_plate_lead(drawing, "XCc", riser_x["bp"], -26.5, "bp", horizontal=False)
+    # bottom plates
+    drawing.rect("Metal5", 12.0, -16.3, 19.0, -15.3, "vsw")
+    drawing.via4("vsw", frame["vsw_right"], -15.8)
+    drawing.rect("Metal5", 17.4, -30.5, 19.0, -29.5, "vsw")
+    drawing.via4("vsw", frame["vsw_right"], -30.0)
+    drawing.rect("Metal5", -18.0, -22.5, -16.3, -21.5, "vssa")
+    drawing.via4("vssa", frame["vssa_left"], -22.0)
+    drawing.via4("ls", riser_x["ls_cap"], -23.0)
+
+    # ports and probed nets
+    drawing.label("qp", "Metal2", columns[1], 3.0)
+    drawing.label("qn", "Metal2", columns[3], 3.0)
+    drawing.label("vsw", "Metal3", 0.0, y_vsw)
+    drawing.label("vssa", "Metal4", frame["vssa_left"], -40.0)
+    drawing.label("vbias", "Metal3", frame["vsw_left"] - 0.3, band_t["vbias"])
+    drawing.label("pd", "Metal3", frame["vsw_left"] - 0.3, band_t["pd"])
+    drawing.label("vddd", "Metal3", frame["vsw_left"] - 0.3, channel["vddd"])
+    drawing.label("mute", "Metal4", riser_x["mute"], -30.0)
+    drawing.label("pol", "Metal4", riser_x["pol"], -45.0)
+    drawing.label("bp", "Metal3", riser_x["bp"], band_b["bp"])
+    drawing.label("vref", "Metal3", riser_x["vref"] + 1.0, band_b["vref"])
+    drawing.label("ls", "Metal3", 0.0, band_t["ls"])
+    return drawing
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the threshold_switch layout")
+    parser.add_argument("--gds", default="build/gds/threshold_switch.gds")
+    args = parser.parse_args()
+    started = time.time()
+
+    print("placing devices and wiring")
+    drawing = draw()
+
+    print("checking the drawn wiring")
+    problems = drawing.check()
+
+    # origin at the lower left corner
+    box = drawing.top.bbox()
+    drawing.top.transform(db.Trans(-box.left, -box.bottom))
+    box = drawing.top.dbbox()
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    drawing.layout.write(args.gds)
+    print(f"wrote {args.gds}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
+          f"{problems} wiring problems, {time.time() - started:.1f} s")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
