@@ -22,8 +22,9 @@ unit: deps
 	$(PYTHON) tools/npn_probes.py --check
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds-threshold_switch
 	signoff run $(CONFIG)
+	signoff run signoff/threshold_switch.toml
 
 # the main job: the burst at typical, with a plot of the pulses
 burst: deps
