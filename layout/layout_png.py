@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description="write a PNG of a GDS with the kit's layer colours")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=700)
+    parser.add_argument("--width", type=int, default=560)
     args = parser.parse_args()
 
     # load with every hierarchy level shown

@@ -309,8 +309,9 @@ def draw():
     drawing = Drawing()
     columns = [-2 * NPN_PITCH, -NPN_PITCH, 0.0, NPN_PITCH, 2 * NPN_PITCH]
 
-    # frame risers on Metal4, VSSA on both sides and VSW outside them
-    frame = {"vssa_left": -17.6, "vssa_right": 17.6, "vsw_left": -18.6, "vsw_right": 18.6}
+    # frame risers on Metal4 over the row ends, VSSA outside VSW
+    frame = {"vssa_left": -16.2, "vssa_right": 16.2, "vsw_left": -15.4, "vsw_right": 15.4}
+    left_edge = -16.6
     frame_net = {"vssa_left": "vssa", "vssa_right": "vssa", "vsw_left": "vsw", "vsw_right": "vsw"}
     y_frame_top, y_frame_bottom = 10.3, -52.1
 
@@ -333,13 +334,6 @@ def draw():
         npn_emitter_down(drawing, emitter, x, y_row, band_b[emitter] - 0.2)
         for dx in (-0.7, -0.25):
             drawing.via2(emitter, x + dx, band_b[emitter])
-
-    # substrate ties outside the dummies
-    for side in (-1, 1):
-        tie_x = side * 16.76 - (0.78 if side < 0 else 0)
-        cell = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
-        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(tie_x), nm(y_row - 0.39))))
-        drawing.via1("vssa", tie_x + 0.39, y_row)
 
     # loads above the row, qp and qn in mirror image
     y_load = 4.8
@@ -415,7 +409,7 @@ def draw():
     # band B tracks
     drawing.hwire("Metal3", "s1", band_b["s1"], side_x["XMc1"]["top"], columns[3] - 0.3)
     drawing.hwire("Metal3", "s2", band_b["s2"], columns[2] - 0.6, side_x["XMc2"]["top"])
-    riser_x = {"bp": -5.2, "vref": -4.4, "ls_cap": -6.0, "ls": 5.6}
+    riser_x = {"bp": -4.8, "vref": -5.6, "ls_cap": -6.4, "ls": 5.6}
     drawing.hwire("Metal3", "bp", band_b["bp"], drops["XQ7"], riser_x["bp"])
     drawing.hwire("Metal3", "vref", band_b["vref"], riser_x["vref"], drops["XQ8"])
     drawing.via3("bp", riser_x["bp"], band_b["bp"])
@@ -454,10 +448,10 @@ def draw():
         track_x.setdefault(net, []).append(drops[name])
     track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], side_x["XMc2"]["bottom"],
                         -NPN_PITCH / 2 - 0.5, NPN_PITCH / 2 - 0.5]
-    track_x["pd"] = [frame["vsw_left"] - 0.4, side_x["XMc1"]["gate"], side_x["XMc2"]["gate"]]
+    track_x["pd"] = [left_edge, side_x["XMc1"]["gate"], side_x["XMc2"]["gate"]]
     track_x["ba"].append(side_x["XMta"]["bottom"])
     track_x["bb"].append(side_x["XMtb"]["bottom"])
-    track_x["vbias"].append(frame["vsw_left"] - 0.4)
+    track_x["vbias"].append(left_edge)
     track_x["vref"].append(riser_x["vref"])
     track_x["bp"].append(riser_x["bp"])
     track_x["vsw"].append(frame["vsw_left"])
@@ -532,7 +526,7 @@ def draw():
     drawing.hwire("Metal3", "vssa", bottom["vssa"], frame["vssa_left"], frame["vssa_right"])
     for key in ("vssa_left", "vssa_right"):
         drawing.via3("vssa", frame[key], bottom["vssa"])
-    drawing.hwire("Metal3", "vddd", channel["vddd"], frame["vsw_left"] - 0.4, -10.0)
+    drawing.hwire("Metal3", "vddd", channel["vddd"], left_edge, -10.0)
     drawing.hwire("Metal3", "vsw", channel["vsw"], -7.0, frame["vsw_right"])
     drawing.via3("vsw", frame["vsw_right"], channel["vsw"])
     drawing.via1("vsw", ra_heads[0][0], y_ra_foot, m1=False)
@@ -559,38 +553,38 @@ def draw():
         drawing.vwire("Metal4", frame_net[key], x, y_frame_bottom, y_frame_top)
 
     # band B to band T risers
-    drawing.vwire("Metal4", "bp", riser_x["bp"], band_b["bp"], -27.0)
+    y_bp_island = -33.0
+    drawing.vwire("Metal4", "bp", riser_x["bp"], band_b["bp"], y_bp_island)
+    drawing.hwire("Metal4", "bp", y_bp_island, riser_x["bp"], -7.0)
     drawing.vwire("Metal4", "vref", riser_x["vref"], band_b["vref"], band_t["vref"])
-    drawing.vwire("Metal4", "ls", riser_x["ls_cap"], band_t["ls"], -23.0)
+    drawing.vwire("Metal4", "ls", riser_x["ls_cap"], band_t["ls"], -29.5)
 
     # capacitors: Cqc over the pair and loads, Cr, Cc and Crt over the bank
     drawing.place("XCqc", -14.5, -16.2)
     drawing.place("XCr", -15.8, -25.8)
-    drawing.place("XCc", -6.2, -24.0)
-    drawing.place("XCrt", -2.6, -37.5)
+    drawing.place("XCc", -8.0, -30.5)
+    drawing.place("XCrt", -3.35, -37.5)
     top_plate_lead(drawing, "XCqc", 13.6, 8.0, "qtop")
     drawing.vwire("Metal4", "qtop", 13.6, 8.0, y_qtop)
     drawing.via3("qtop", 13.6, y_qtop)
     top_plate_lead(drawing, "XCr", riser_x["vref"], -19.3, "vref")
     top_plate_lead(drawing, "XCrt", riser_x["vref"], -19.3, "vref")
-    top_plate_lead(drawing, "XCc", riser_x["bp"], -26.5, "bp", horizontal=False)
+    top_plate_lead(drawing, "XCc", -7.0, y_bp_island, "bp", horizontal=False)
     # bottom plates
-    drawing.rect("Metal5", 12.0, -16.3, 19.0, -15.3, "vsw")
+    drawing.rect("Metal5", 12.0, -16.3, frame["vsw_right"] + 0.25, -15.3, "vsw")
     drawing.via4("vsw", frame["vsw_right"], -15.8)
-    drawing.rect("Metal5", 17.4, -30.5, 19.0, -29.5, "vsw")
     drawing.via4("vsw", frame["vsw_right"], -30.0)
-    drawing.rect("Metal5", -18.0, -22.5, -16.3, -21.5, "vssa")
     drawing.via4("vssa", frame["vssa_left"], -22.0)
-    drawing.via4("ls", riser_x["ls_cap"], -23.0)
+    drawing.via4("ls", riser_x["ls_cap"], -29.5)
 
     # ports and probed nets
     drawing.label("qp", "Metal2", columns[1], 3.0)
     drawing.label("qn", "Metal2", columns[3], 3.0)
     drawing.label("vsw", "Metal3", 0.0, y_vsw)
     drawing.label("vssa", "Metal4", frame["vssa_left"], -40.0)
-    drawing.label("vbias", "Metal3", frame["vsw_left"] - 0.3, band_t["vbias"])
-    drawing.label("pd", "Metal3", frame["vsw_left"] - 0.3, band_t["pd"])
-    drawing.label("vddd", "Metal3", frame["vsw_left"] - 0.3, channel["vddd"])
+    drawing.label("vbias", "Metal3", left_edge, band_t["vbias"])
+    drawing.label("pd", "Metal3", left_edge, band_t["pd"])
+    drawing.label("vddd", "Metal3", left_edge, channel["vddd"])
     drawing.label("mute", "Metal4", riser_x["mute"], -30.0)
     drawing.label("pol", "Metal4", riser_x["pol"], -45.0)
     drawing.label("bp", "Metal3", riser_x["bp"], band_b["bp"])
