@@ -2,7 +2,7 @@
 
 jar-biphase-macro is a BPSK modulator hard macro for impulse-radio UWB transmitters on IHP SG13G2. A double-balanced npn13G2 Gilbert cell passes each impulse from RFIN to the differential output either as it came or inverted, across 3.1 to 10.6 GHz. The polarity bit is applied in the gap between impulses, MUTE balances the quad drive so that nothing reaches the antenna driver while the bias settles, and EN powers the macro down between bursts with a defined wake-up time.
 
-This is release 0.1: every analog block is a hand-written transistor-level subcircuit, simulated at every corner. The model, the controller, the layout and the datasheet are not built yet (see [Open items](#open-items)).
+This is release 0.1: every analog block is a hand-written transistor-level subcircuit, simulated at every corner. threshold_switch is drawn. The model, the controller, the layout of gilbert_core and the datasheet are not built yet (see [Open items](#open-items)).
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -114,9 +114,30 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 
 The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on an 8-core machine, with the runs of one bench in parallel. The whole `signoff run` took 3.0 minutes there.
 
+## Layout
+
+threshold_switch is drawn by one klayout.db script, `layout/threshold_switch.py`, from the kit's PCells (SG13_dev), placed and wired by the script's own coordinates. The device table at the top of the script mirrors `cells/threshold_switch.spice`, so a size is changed in both places. The GDS is built and never committed:
+
+```
+make gds-threshold_switch     # build/gds/threshold_switch.gds
+make png-threshold_switch     # doc/threshold_switch_layout.png
+```
+
+The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are all on VSSA (XQd1 and XQd2 in the schematic). The tails and their emitter resistors sit below the row, the clamps and tail switches beside the tails, and the quad-drive loads above it with qp and qn in mirror image. The long rppd are bent (the `b` parameter) with the same effective length as the straight bodies they replace. The resistor bank and the logic (inverters on VDDD, the level shifter on VSW) are below the tails, and the MIM capacitors cover the devices on Metal5 and TopMetal1.
+
+![threshold_switch layout](doc/threshold_switch_layout.png)
+
+`signoff/threshold_switch.toml` checks the block on its own: DRC in the kit's deck, LVS, extraction, and the quad drive of the extracted switch into a quad of npn13G2 halves, biased by bias_mirror (`benches/blocks/threshold_switch_quad.sp`). `signoff/biphase.toml` names the GDS, so every whole-modulator bench simulates the extracted switch.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Area | 2110 µm² (33.55 x 62.90 µm) | | |
+| quad_drive_min_mv, at least 250 mV | 342.7 | 339.7 | 314.8 |
+| Polarity delay into the quad (ns) | 0.49 | 0.64 | 0.42 |
+
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layouts of gilbert_core and threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch.
+`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layout of gilbert_core, the four planted faults, the datasheet, and the mute depth under mismatch.
 
 ## Documents
 

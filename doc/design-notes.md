@@ -38,3 +38,12 @@ With the quad-drive change the wakeup run at slow and 2.625 V stopped 45 fs into
 
 ## Open-base diode in power-down
 The diode stack that biases vcb left the middle node floating in power-down, and the powerdown bench read 148 mV on that diode's base at slow. The node now has its own clamp, and the figure is 0 mV.
+
+## First DRC run of the drawn threshold switch
+The first `signoff run signoff/threshold_switch.toml --only drc` on the drawn switch found six rules broken. The substrate ties beside the row dummies left a 0.02 um gap to the npn13G2 pSD (pSD.b), so the ties were first moved into the dummies' pSD and later dropped, because the ties beside the clamps are within the latch-up distance of every device in the row. Via pads of 0.3 um standing alone on Metal2 and Metal3 were under the 0.144 um2 minimum area (M2.d, M3.d) and are 0.4 um where a via stack has no wire. Two Via1 on the emitter resistor heads and two Via2 on the emitter drops were 0.21 and 0.11 um apart (V1.b, V2.b) and were spread to 0.26 um. The TopMetal1 lead of the 2 um Cc started at the middle of its 1.26 um plate, which left a narrow TopMetal1 tongue (TM1.a), so the lead now covers the whole plate. The next run was clean.
+
+## Row dummies missing from the extracted netlist
+An npn13G2 drawn as one device keeps its instance name in the extracted netlist, which the probe lists rely on. LVS drops shorted dummies before matching, though, so the two row dummies came out as X38 and X39, and a probe list with xqd1 and xqd2 would have named devices that the extracted netlist does not hold. `tools/npn_probes.py` now leaves out any npn13G2 whose collector, base and emitter share one net, because such a device carries no current and no voltage.
+
+## Supplies shorted by the layout script
+After the supply risers were moved over the row ends, `signoff extract` reported vsw and vddd shorted. A loop over the dummies reused the name of the left block edge, so the vddd track of the logic ran to the right end of the row on top of the vsw track. The script's own check of the drawn wiring had flagged the overlap first. The edge has its own name now, and the script exits non-zero whenever its wiring check finds two nets overlapping or closer than their spacing rule.
