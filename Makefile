@@ -27,7 +27,7 @@ signoff: gds-threshold_switch
 	signoff run signoff/threshold_switch.toml
 
 # the main job: the burst at typical, with a plot of the pulses
-burst: deps
+burst: deps gds-threshold_switch
 	signoff sim $(CONFIG) burst --corner tt
 	$(PYTHON) tools/plot_burst.py build/signoff/biphase.sim.burst/spec/burst/tt/burst.txt doc/burst_tt.png
 
@@ -36,7 +36,7 @@ CROSSING_CONFIG := crossings/biphase_crossings.toml
 CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high passives_high passives_low
 CROSSING_BENCHES := sparam active wakeup powerdown
 
-crossings:
+crossings: gds-threshold_switch
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0"; \
