@@ -190,9 +190,7 @@ def center(box):
 
 
 def npn(drawing, name, x, y):
-    """An npn13G2, its collector and base strips with Via1 and its emitter ready for drops."""
     drawing.place(name, x, y)
-    return {"c": (x, y + NPN_COLLECTOR_Y), "b": (x, y + NPN_BASE_Y), "e": (x, y)}
 
 
 def npn_collector_up(drawing, net, x, y, top):
@@ -522,7 +520,6 @@ def draw():
             drawing.via3(net, riser_x[net], y)
 
     # supplies of the logic
-    sources = {"vddd": [], "vsw": []}
     drawing.hwire("Metal3", "vssa", bottom["vssa"], frame["vssa_left"], frame["vssa_right"])
     for key in ("vssa_left", "vssa_right"):
         drawing.via3("vssa", frame[key], bottom["vssa"])
