@@ -14,14 +14,19 @@ probes:
 	$(PYTHON) tools/npn_probes.py
 
 # drawn blocks, never committed
-gds: build/gds/gilbert_core.gds
+gds: build/gds/gilbert_core.gds build/gds/threshold_switch.gds
 
 build/gds/gilbert_core.gds: layout/gilbert_core.py
 	$(PYTHON_EXE) layout/gilbert_core.py --gds $@
 
+build/gds/threshold_switch.gds: layout/threshold_switch.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/threshold_switch.py --gds $@
+
 # picture of the drawn core for the documents
-layout-png: build/gds/gilbert_core.gds
+layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/gilbert_core.gds doc/gilbert_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/threshold_switch.gds doc/threshold_switch_layout.png --width 560 --height 1050
 
 # unit tests of the measurement tools, then the whole sign-off
 test: unit gds signoff
@@ -43,7 +48,7 @@ signoff: gds
 	exit $$status
 
 # the main job: the burst at typical, with a plot of the pulses
-burst: deps
+burst: deps gds
 	signoff sim $(CONFIG) burst --corner tt
 	$(PYTHON) tools/plot_burst.py build/signoff/biphase.sim.burst/spec/burst/tt/burst.txt doc/burst_tt.png
 
@@ -52,7 +57,7 @@ CROSSING_CONFIG := crossings/biphase_crossings.toml
 CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high passives_high passives_low
 CROSSING_BENCHES := sparam active wakeup powerdown
 
-crossings:
+crossings: gds
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0"; \
