@@ -21,8 +21,8 @@ XQd2 vssa vssa vssa vssa npn13G2 Nx=1 ; matches the row edge for Q8
 * tails, MUTE picks which one runs
 XQta s1 ba ea vssa npn13G2 Nx=1 ; polarity tail, 0.75 mA from vbias
 XQtb s2 bb eb vssa npn13G2 Nx=1 ; balance tail, same current as Qta
-XRea ea vssa vssa rppd w=2e-6 l=1.65e-6 ; 210 ohm, sets the tail ratio to vbias
-XReb eb vssa vssa rppd w=2e-6 l=1.65e-6 ; 210 ohm, sets the tail ratio to vbias
+XRea ea vssa vssa rppd w=2e-6 l=1.35e-6 ; 210 ohm, 0.85 mA so the drive holds 250 mV hot with low-sheet resistors
+XReb eb vssa vssa rppd w=2e-6 l=1.35e-6 ; 210 ohm, same current as Rea
 XRba vbias ba vssa rppd w=0.5e-6 l=8.955e-6 b=3 ; 20 kohm, lets the lv switch pull the tail base down, 38 um body in four legs
 XRbb vbias bb vssa rppd w=0.5e-6 l=8.955e-6 b=3 ; 20 kohm, lets the lv switch pull the tail base down, 38 um body in four legs
 XMta ba mute vssa vssa sg13_lv_nmos w=1e-6 l=0.13e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; minimum lv device, holds the tail base near 0.1 V through the 20 kohm feed

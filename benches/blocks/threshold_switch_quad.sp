@@ -13,14 +13,14 @@ XCsw vsw vssa cap_cmim w=40e-6 l=40e-6
 * bias, switched rail and clamps from the real mirror
 Ven en_in 0 {vddd}
 Xden en_in en vddd logic_driver
-Xbias en iref vbias vsw pd vdda vddd vssa bias_mirror
+Xbias en iref vbias vsw pd railoff vdda vddd vssa bias_mirror
 
 * POL low, high from 12 ns, low again from 21 ns, MUTE released
 Vpol pol_in 0 pwl(0 0 12n 0 12.05n {vddd} 21n {vddd} 21.05n 0)
 Vmute mute_in 0 0
 Xdpol pol_in pol vddd logic_driver
 Xdmute mute_in mute vddd logic_driver
-Xdut pol mute qp qn vsw vbias pd vddd vssa threshold_switch
+Xdut pol mute qp qn vsw vbias railoff vddd vssa threshold_switch
 
 * quad as in gilbert_core, halves with their emitter resistors, fed by vbias tails
 XQ1a outp qn e1a vssa npn13G2 Nx=1
