@@ -15,8 +15,6 @@ def read_values(path):
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise ToolError(f"cannot read {path}: {error}") from None
-    if not rows:
-        raise ToolError(f"{path} holds no rows")
     for row in rows:
         if not all(row.get(key) for key in ("row", "where", "value", "netlist")):
             raise ToolError(f"{path} has a row without row, where, value or netlist: {row}")
@@ -39,13 +37,18 @@ def main():
         raise ToolError(f"no CORNER__BENCH.csv in {args.runs}")
     lines = ["| Corner | Bench | Row | Worst | Unit | Where | Netlist |", "|---|---|---|---|---|---|---|"]
     commands = []
+    empty = []
     for path in files:
         corner, bench = path.stem.split("__", 1)
         command = path.with_suffix(".cmd")
         if not command.exists():
             raise ToolError(f"{command} is missing")
         commands.append(command.read_text().strip())
-        for row in read_values(path):
+        rows = read_values(path)
+        if not rows:
+            empty.append(path.name)
+            lines.append(f"| {corner} | {bench} | no value, the simulation failed (see its log) | | | | |")
+        for row in rows:
             lines.append(f"| {corner} | {bench} | {row['row']} | {float(row['value']):.4g} | {row.get('unit', '')} "
                          f"| {row['where']} | {row['netlist']} |")
         progress(f"{path.name}: read")
@@ -55,6 +58,8 @@ def main():
     text = header + "\n".join(lines) + "\n\nCommands, one a run:\n\n```\n" + "\n".join(commands) + "\n```\n"
     Path(args.out).write_text(text)
     progress(f"{len(files)} runs written to {args.out}")
+    if empty:
+        raise ToolError(f"{len(empty)} runs gave no value: {', '.join(empty)}")
 
 
 if __name__ == "__main__":

@@ -45,8 +45,11 @@ def test_missing_command_fails(tmp_path):
     assert "is missing" in result.stderr
 
 
-def test_empty_run_fails(tmp_path):
-    write_run(tmp_path, "passives_low", "sparam", [])
-    result = run_tool("crossings_report.py", "--runs", tmp_path, "--out", tmp_path / "table.md")
+def test_empty_run_fails_and_is_listed(tmp_path):
+    write_run(tmp_path, "passives_low", "wakeup", [])
+    write_run(tmp_path, "passives_low", "sparam", ["s11,passives_low,-12,dB,schematic\n"])
+    out = tmp_path / "table.md"
+    result = run_tool("crossings_report.py", "--runs", tmp_path, "--out", out)
     assert result.returncode != 0
-    assert "holds no rows" in result.stderr
+    assert "1 runs gave no value: passives_low__wakeup.csv" in result.stderr
+    assert "| passives_low | wakeup | no value, the simulation failed" in out.read_text()
