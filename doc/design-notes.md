@@ -99,3 +99,9 @@ An npn13G2 drawn as one device keeps its instance name in the extracted netlist,
 
 ## Supplies shorted by the layout script
 After the supply risers were moved over the row ends, `signoff extract` reported vsw and vddd shorted. A loop over the dummies reused the name of the left block edge, so the vddd track of the logic ran to the right end of the row on top of the vsw track. The script's own check of the drawn wiring had flagged the overlap first. The edge has its own name now, and the script exits non-zero whenever its wiring check finds two nets overlapping or closer than their spacing rule.
+
+## Quad drive and gain falling hot at the passives crossing
+The first crossings run gave 241 mV of quad drive and -6.94 dB of Sds21 at 85 °C with ss transistors and bcs resistors (passives_low). The low sheet resistance lowers both the quad-drive loads and the reference drop that sets the threshold switch's tails, and hot the degenerated quad then no longer switched fully, which cost 1.1 dB. The threshold tails' emitter resistors were shortened so that each tail runs 0.85 instead of 0.72 mA. The same crossing then gave 265 mV and -6.30 dB, and the slow corner at 85 °C moved from -4.35 to -3.95 dB. The remaining miss follows the converter's load resistors against the fixed 50 ohm source and load, and is listed in `signoff/pending`.
+
+## No power-down operating point in the wakeup bench at two crossings
+At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stops before its transient with "Transient op failed, timestep too small". Adding the railoff node to the bench's `.nodeset` did not help at slow_hot_high, and the change was not kept. The three sign-off corners converge. The crossings are listed in `signoff/pending`.
