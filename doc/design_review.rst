@@ -168,8 +168,15 @@ as a row or a run.
      - serious
      - EN low for 2 ns and high again made the beta helper conduct at
        2.66 V collector-emitter.
-     - V2_STATE
-     - V2_COVER
+     - Fixed. EN low opens the header and drains the switched rail while
+       the tails still run, so every emitter follows its base down, and the
+       clamps close only once the rail is below about 0.5 V. A diode replaces
+       the reference's series resistor, and the wake-up kick resets within the
+       pd edge. A scan of EN pulses of 4.5 to 6.5 ns still stops the simulator
+       during the drain, and is listed.
+     - ``vce_at_reenable``, ``veb_at_reenable`` and ``wake_after_reenable``
+       (project rows, reenable bench, EN low for 0.5, 2, 7 and 52 ns,
+       2.625 V, every corner)
    * - V3
      - moderate
      - The gain was lowest cold (-5.35 dB at fast, 2.375 V and -40 °C),

@@ -2,7 +2,7 @@
 
 jar-biphase-macro is a BPSK modulator hard macro for impulse-radio UWB transmitters on IHP SG13G2. A double-balanced npn13G2 Gilbert cell passes each impulse from RFIN to the differential output either as it came or inverted, across 3.1 to 10.6 GHz. The polarity bit is applied in the gap between impulses, MUTE balances the quad drive so that nothing reaches the antenna driver while the bias settles, and EN powers the macro down between bursts with a defined wake-up time.
 
-This is release 0.1: every analog block is a hand-written transistor-level subcircuit, simulated at every corner. threshold_switch is drawn. The model, the controller, the layout of gilbert_core and the datasheet are not built yet (see [Open items](#open-items)).
+This is release 0.2. Every analog block is a hand-written transistor-level subcircuit, and gilbert_core and threshold_switch are drawn, so every bench of the whole modulator simulates their extracted netlists beside the schematics of the other three blocks. The model, the controller and the datasheet are not built yet (see [Open items](#open-items)).
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -15,16 +15,16 @@ This is release 0.1: every analog block is a hand-written transistor-level subci
                    (CB T9 + CE T10)       lower pair + quad  (followers + tails)
                                                ▲ QP/QN
  POL, MUTE (1.2 V) ──────────────────▶ threshold_switch
- EN (1.2 V), IREF ───────────────────▶ bias_mirror ──▶ vbias, header gate, pd clamps
+ EN (1.2 V), IREF ───────────────────▶ bias_mirror ──▶ vbias, header gate, rail drain, pd clamps
 ```
 
 | Block | File | Job |
 |---|---|---|
-| input_converter | `cells/input_converter.spice` | Splits the 50 Ω single-ended input into a differential current with a common-base (T9) and a cascoded common-emitter (T10) branch, 4.4 and 3.9 mA at tt |
-| gilbert_core | `cells/gilbert_core.spice` | Degenerated lower pair with split tails (2.9 mA each) and the switching quad on 97 Ω loads |
-| threshold_switch | `cells/threshold_switch.spice` | Turns POL into a 0.29 V quad drive about dividers on the switched rail, and balances the drive when MUTE is asserted |
+| input_converter | `cells/input_converter.spice` | Splits the 50 Ω single-ended input into a differential current with a common-base (T9) and a cascoded common-emitter (T10) branch, 4.4 and 3.9 mA at tt, into 38.5 Ω rppd loads |
+| gilbert_core | `cells/gilbert_core.spice` | Degenerated lower pair with split tails (2.9 mA each) and the switching quad on 97 Ω loads, each quad device in two halves with 60 Ω emitter resistors (drawn) |
+| threshold_switch | `cells/threshold_switch.spice` | Shifts POL onto the switched rail, turns it into a quad drive of about 0.4 V (0.85 mA into 460 Ω), and balances the drive when MUTE is asserted (drawn) |
 | output_buffer | `cells/output_buffer.spice` | Six-emitter followers with 3.6 mA tails into the 100 Ω differential load |
-| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header and the power-down clamps |
+| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header, drains the switched rail when EN falls and asserts the power-down clamps only once the rail is drained |
 | biphase_modulator | `cells/biphase_modulator.spice` | The five blocks, decoupling and the estimated wire loads between blocks |
 
 ## Pins
@@ -40,7 +40,9 @@ This is release 0.1: every analog block is a hand-written transistor-level subci
 | VDDA, VSSA | supply | 2.375 to 2.625 V analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V logic supply for the input inverters and level shifters |
 
-Change POL only in the gap between impulses. The delay from a POL edge at the pin to 90% of the new quad drive is at most 0.23 ns, so a POL edge placed 2.5 ns before an impulse leaves room for the driving logic's own delay.
+Change POL only in the gap between impulses. The delay from a POL edge at the pin to 90% of the new quad drive is at most 0.87 ns over the corners and temperatures (row pol_delay), so a POL edge placed 2.5 ns before an impulse leaves room for the driving logic's own delay. The setup and hold window around an impulse is not characterised yet.
+
+EN may fall and rise at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V, so an EN pulse of any width leaves no junction stressed (rows vce_at_reenable and veb_at_reenable).
 
 ## Results
 
