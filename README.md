@@ -46,42 +46,51 @@ EN may fall and rise at any time. When EN falls, the header opens and the switch
 
 ## Results
 
-Every figure below comes from one run, the full sign-off run `signoff run signoff/biphase.toml` on this tree on 2026-12-22 (verdict SIGNOFF OPEN), on the schematics with estimated wire loads. Each is the worst over the tt, slow and fast corners and every temperature and supply that the row names. Rows marked (project) are the project's own, beside the specification's.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of this tree on 2026-12-22, which ran `signoff run` on the three configurations in `signoff/` (biphase SIGNOFF OPEN, gilbert_core SIGNOFF PASS, threshold_switch SIGNOFF PASS) in 12.4 minutes on 8 cores. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`. Each figure is the worst over the tt, slow and fast corners and every temperature, supply or mismatch sample that the row names. Rows marked (project) are the project's own, beside the specification's.
 
-| Row | Limit | Worst | Where | State |
+| Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| sds21_min | at least -6 dB | -5.90 dB | slow, 85 °C | met |
-| sds21_max | at most 0 dB | -2.82 dB | slow, 85 °C | met |
-| phase_step | at most 10° | 0.62° | slow, 85 °C | met |
-| phase_step_mismatch (20 samples a corner) | at most 10° | 0.85° | slow, sample 5 | met |
-| s11 | at most -8 dB | -10.1 dB | fast, -40 °C | met |
-| stability (mu) | at least 1 | 1.46 | fast, -40 °C | met |
-| group_delay_variation (stretch) | at most 15 ps | 9.35 ps | fast | met |
+| sds21_min | at least -6 dB | -3.95 dB | slow, 85 °C | 2.05 dB |
+| sds21_max | at most 0 dB | -3.21 dB | fast, -40 °C | 3.21 dB |
+| phase_step | at most 10° | 0.89° | slow, 27 °C | 9.1° |
+| phase_step_mismatch (20 samples a corner) | at most 10° | 1.68° | slow, sample 18 | 8.3° |
+| s11 | at most -8 dB | -12.7 dB | fast, -40 °C | 4.7 dB |
+| stability (mu) | at least 1 | 1.53 | fast, -40 °C | 0.53 |
+| group_delay_variation (stretch) | at most 15 ps | 9.76 ps | fast | 5.2 ps |
 | function_typical | 20 pulses | 20 | tt | met |
 | function | 20 pulses | 20 | every corner | met |
-| pulse_correlation | at least 0.9 | 0.991 | fast | met |
-| input_p1db (stretch) | at least -5 dBm | -0.90 dBm | fast | met |
-| wake_up | at most 20 ns | 2.96 ns | slow | met |
-| powerdown_current | at most 1 µA | 0.067 µA | fast | met |
-| powerdown_bases_low | at most 100 mV | 0.04 mV | fast | met |
-| vce_limit | at most 1.5 V | 1.35 V | fast, 2.625 V | met |
-| active_power | at most 100 mW | 58.4 mW | tt | met |
+| pulse_correlation | at least 0.9 | 0.991 | fast | 0.091 |
+| input_p1db (stretch) | at least -5 dBm | -2.71 dBm | slow | 2.3 dB |
+| wake_up | at most 20 ns | 2.96 ns | slow | 17 ns |
+| powerdown_current | at most 1 µA | 0.041 µA | fast | 0.96 µA |
+| powerdown_bases_low | at most 100 mV | 0.004 mV | fast | 100 mV |
+| vce_limit | at most 1.5 V | 1.345 V | fast, 2.625 V | 0.155 V |
+| active_power | at most 100 mW | 58.5 mW | tt | 41.5 mW |
 | model_agreement | at most 1 dB | none | | pending, model not built |
 | controller_bench, controller_reset | 0 | none | | pending, controller not built |
 | controller_slack, controller_violations | at least 0 ns, 0 | none | | pending, flow not built |
-| reverse_vbe_active (project) | at most 0.5 V | -0.04 V (no junction reversed) | fast | met |
-| reverse_vbe_powerdown (project) | at most 0.5 V | 0.37 V | fast | met |
-| emitter_current (project) | at most 2.25 mA | 1.83 mA | tt | met |
-| vce_at_compression (project) | at most 1.5 V | 1.449 V | slow, 2.625 V | met |
-| vce_at_wakeup (project) | at most 1.5 V | 1.379 V | slow, 2.625 V | met |
-| mute_depth (project) | at most -20 dB | -145 dB | fast | met |
-| pol_delay (project) | at most 1 ns | 0.23 ns | tt | met |
+| reverse_vbe_active (project) | at most 0.5 V | -0.038 V (no junction reversed) | fast | 0.54 V |
+| reverse_vbe_powerdown (project) | at most 0.5 V | 0.193 V | fast | 0.31 V |
+| emitter_current (project) | at most 2.25 mA | 1.91 mA | fast | 0.34 mA |
+| vce_at_compression (project) | at most 1.5 V | 1.424 V | fast, 2.625 V | 0.076 V |
+| vce_at_wakeup (project) | at most 1.5 V | 1.420 V | slow, 2.625 V | 0.080 V |
+| mute_depth (project, 20 samples a corner) | at most -20 dB | -31.8 dB | slow, sample 18 | 11.8 dB |
+| pol_delay (project, -40 and 85 °C) | at most 1 ns | 0.87 ns | slow, 85 °C | 0.13 ns |
+| quad_drive_min_mv (project) | at least 250 mV | 315 mV | slow, 85 °C | 65 mV |
+| state_gain_difference_db (project) | at most 0.5 dB | 0.14 dB | slow, 85 °C | 0.36 dB |
+| vce_at_reenable (project) | at most 1.5 V | 1.445 V | slow, 2.625 V | 0.055 V |
+| veb_at_reenable (project) | at most 0.5 V | 0.277 V | slow, 2.625 V | 0.22 V |
+| wake_after_reenable (project) | at most 20 ns | 6.90 ns | tt, 2.625 V | 13 ns |
+| core_gain (project, gilbert_core alone, extracted) | -3.5 to 0 dB | -2.00 dB | slow | 1.5 dB |
+| quad_drive_min_mv (project, threshold_switch alone, extracted) | at least 250 mV | 355 mV | fast | 105 mV |
 
-The mute depth is judged without mismatch. With the sparam bench's fixed-seed mismatch samples, the worst sample reaches only -17.7 dB. That is listed as an open item.
+The same run caught both planted faults: `fault_circuit` (the converter's match resistor ten times too long) fails s11, and `fault_layout` (the vias at the ends of Rdeg left out of the core's script) fails LVS.
+
+The collector-emitter rows keep less than 0.1 V of margin in three places (compression, wake-up and re-enable), which is less than the rest of the table. At the crossings of the ranges (`doc/crossings.md`) the gain at ss transistors with low-sheet resistors and 85 °C is -6.30 dB, below the specification's -6 dB, and that crossing is listed as open.
 
 ## Using it
 
-You need the `signoff` command, which this project uses to judge every figure, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff` means signed off. Until the open items are built, the full run ends in SIGNOFF OPEN.
+You need the `signoff` command, which this project uses to judge every figure, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff` means signed off. Until the open items are built, the full run ends in SIGNOFF OPEN.
 
 Run the main job, the 20-pulse burst at typical, and draw its input and output pulses into `doc/burst_tt.png`:
 
@@ -89,7 +98,7 @@ Run the main job, the 20-pulse burst at typical, and draw its input and output p
 make burst
 ```
 
-Run the tests, which are the unit tests of `tools/` followed by `signoff run` on every configuration in `signoff/`:
+Run the tests, which are the unit tests of `tools/`, the GDS of both drawn blocks and `signoff run` on every configuration in `signoff/`:
 
 ```
 make test
@@ -101,68 +110,62 @@ While you work on one bench, run it at one corner:
 signoff sim signoff/biphase.toml burst --corner tt
 ```
 
+Run the whole-modulator benches sparam, active, wakeup and powerdown at the crossings of the ranges, outside CI, and write `doc/crossings_table.md` (about 25 minutes on 8 cores):
+
+```
+make crossings
+```
+
 ### Benches
 
 Every bench is a plain ngspice deck under `benches/` that includes the top cell and the shared fixture in `benches/include/fixture.spice`. The fixture holds 40 fF pads, 1 nH bond wires with a Q of 20 at 6.5 GHz, the 50 Ω source, the 100 Ω differential load, an sg13_hv_pmos IREF mirror on VDDA and the kit's sg13g2_buf_4 driving every logic input from VDDD. The npn13G2 probe lists in `benches/include/npn_probes.{json,inc}` are written by `tools/npn_probes.py` from the cells (`make probes`), and a unit test fails when they are out of date.
 
 | Bench | Stimulus | Runs at tt | Time at tt |
 |---|---|---|---|
-| sparam | AC 0.1 to 40 GHz, passing, inverting and muted | 3 temperatures and 20 mismatch samples | 9 s |
-| burst | 20 Gaussian monocycles (6.5 GHz, 100 mV peak into 50 Ω), 5 ns apart, POL alternating 2.5 ns after each | 1 | 94 s |
-| wakeup | 6.5 GHz tone at -20 dBm, EN rises at 5 ns | 2 (2.5 and 2.625 V) | 36 s |
-| powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 11 s |
-| active | four impulses with POL alternating | 2 (2.5 and 2.625 V) | 22 s |
-| compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 56 s |
-| reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 58 s |
+| sparam | AC 0.1 to 40 GHz, passing, inverting and muted, with the quad drive of each state | 3 temperatures and 20 mismatch samples | 22 s |
+| burst | 20 Gaussian monocycles (6.5 GHz, 100 mV peak into 50 Ω), 5 ns apart, POL alternating 2.5 ns after each | 1 | 202 s |
+| wakeup | 6.5 GHz tone at -20 dBm, EN rises at 5 ns | 2 (2.5 and 2.625 V) | 91 s |
+| powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 25 s |
+| active | four impulses with POL alternating | 4 (2.5 and 2.625 V, -40 and 85 °C) | 50 s |
+| compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
+| reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 88 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on an 8-core machine, with the runs of one bench in parallel. The whole `signoff run` took 3.0 minutes there.
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, one bench after another on an otherwise idle 8-core machine, with the runs of one bench in parallel. The extracted netlists of the two drawn blocks roughly double the transient times against the schematics. The whole `.ci/run` took 12.4 minutes there.
 
 ## Layout
 
-gilbert_core is drawn by `layout/gilbert_core.py`, one klayout.db script that places the kit's PCells (SG13_dev) by its own coordinates. The quad halves sit diagonally across two rows, so every quad device has its centroid at the array centre, and dummies close every npn13G2 row. The RF nets (outp and outn to the loads, c5 and c6, e5 and e6 with Rdeg and C1) are drawn in mirror image about the vertical axis, and where two of them must cross they swap tracks at the axis. The tails are split into halves and interdigitated. The lower pair stays two Nx=2 devices side by side, because halves in parallel lose their names in extraction and the npn13G2 probe lists need them.
-
-![gilbert_core layout](doc/gilbert_core_layout.png)
-
-The block is 91.6 by 118.9 µm (10,891 µm²), and the three 1 pF MIM capacitors take most of it. Build the GDS (never committed) and its picture:
-
-```
-make gds
-make layout-png
-```
-
-`signoff/gilbert_core.toml` checks the drawn block alone: the kit's DRC deck, LVS against `cells/gilbert_core.spice` and capacitance extraction, and the project's core_gain row, the core's differential gain at 6 GHz with the quad steered, between the input converter and the output buffer (`benches/blocks/core_gain.sp`).
-
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| core_gain (extracted) | -3.5 to 0 dB | -1.51 dB | -2.01 dB | -1.47 dB |
-| core_gain (schematic) | | -1.34 dB | -1.84 dB | -1.29 dB |
-
-In `signoff/biphase.toml` the core has its `layout` key, so every bench of the modulator simulates its extracted netlist, and the other blocks are still simulated as schematics.
-
-threshold_switch is drawn by one klayout.db script, `layout/threshold_switch.py`, from the kit's PCells (SG13_dev), placed and wired by the script's own coordinates. The device table at the top of the script mirrors `cells/threshold_switch.spice`, so a size is changed in both places. The GDS is built and never committed:
+Both drawn blocks are built by one klayout.db script each, which places the kit's PCells (SG13_dev) and wires them by its own coordinates. A device table at the top of each script mirrors the block's schematic, so a size is changed in both places. The GDS is built from the scripts and never committed:
 
 ```
 make gds          # build/gds/gilbert_core.gds and threshold_switch.gds
-make layout-png   # doc/gilbert_core_layout.png and threshold_switch_layout.png
+make layout-png   # doc/gilbert_core_layout.png and doc/threshold_switch_layout.png
 ```
 
-The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are all on VSSA (XQd1 and XQd2 in the schematic). The tails and their emitter resistors sit below the row, the clamps and tail switches beside the tails, and the quad-drive loads above it with qp and qn in mirror image. The long rppd are bent (the `b` parameter) with the same effective length as the straight bodies they replace. The resistor bank and the logic (inverters on VDDD, the level shifter on VSW) are below the tails, and the MIM capacitors cover the devices on Metal5 and TopMetal1.
+Each block has its own configuration of kind analog (`signoff/gilbert_core.toml`, `signoff/threshold_switch.toml`), which runs the kit's DRC deck, LVS against the block's schematic, capacitance extraction and one row on the block alone. `signoff/biphase.toml` names both GDS files, so every bench of the whole modulator simulates their extracted netlists, and the estimated wire loads inside them are gone from their schematics.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| gilbert_core | `layout/gilbert_core.py` | 91.6 x 118.9 µm | 10,891 µm² |
+| threshold_switch | `layout/threshold_switch.py` | 33.6 x 62.9 µm | 2,110 µm² |
+
+### gilbert_core
+
+The quad halves sit diagonally across two rows, so every quad device has its centroid at the array centre, and dummies close every npn13G2 row. The RF nets (outp and outn to the loads, c5 and c6, e5 and e6 with Rdeg and C1) are drawn in mirror image about the vertical axis, and where two of them must cross they swap tracks at the axis. The tails are split into halves and interdigitated. The lower pair stays two Nx=2 devices side by side, because halves in parallel lose their names in extraction and the npn13G2 probe lists need them. The three 1 pF MIM capacitors take most of the area. Its own row, core_gain, is the core's differential gain at 6 GHz with the quad steered, between the input converter and the output buffer (`benches/blocks/core_gain.sp`).
+
+![gilbert_core layout](doc/gilbert_core_layout.png)
+
+### threshold_switch
+
+The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are all on VSSA. The tails and their emitter resistors sit below the row, the clamps and tail switches beside the tails, and the quad-drive loads above it with qp and qn in mirror image. The long rppd are bent with the same effective length as the straight bodies in the first schematic. The resistor bank and the logic (the POL inverter on VDDD, the level shifter on the switched rail) are below the tails, and the MIM capacitors cover the devices. Its own row is the quad drive of the extracted switch into a quad, biased by bias_mirror (`benches/blocks/threshold_switch_quad.sp`).
 
 ![threshold_switch layout](doc/threshold_switch_layout.png)
 
-`signoff/threshold_switch.toml` checks the block on its own: DRC in the kit's deck, LVS, extraction, and the quad drive of the extracted switch into a quad of npn13G2 halves, biased by bias_mirror (`benches/blocks/threshold_switch_quad.sp`). `signoff/biphase.toml` names the GDS, so every whole-modulator bench simulates the extracted switch.
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Area | 2110 µm² (33.55 x 62.90 µm) | | |
-| quad_drive_min_mv, at least 250 mV | 342.7 | 339.7 | 314.8 |
-| Polarity delay into the quad (ns) | 0.49 | 0.64 | 0.42 |
-
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, the layout of threshold_switch, the four planted faults, the datasheet, and the mute depth under mismatch.
+`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, two of the four planted faults (the model's and the controller's), the datasheet, the gain at the passives_low crossing, the wakeup bench's operating point at two crossings, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains.
 
 ## Documents
 
 - `doc/design_review.rst` holds the review of the plan, one row for each finding with its fix and the row that covers it.
 - `doc/design-notes.md` records each design failure met so far, with its cause and fix.
+- `doc/crossings.md` records the benches run at the crossings of the ranges, with `doc/crossings_table.md`, which `make crossings` writes.
