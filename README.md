@@ -46,7 +46,7 @@ EN may fall and rise at any time. When EN falls, the header opens and the switch
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of this tree on 2026-12-22, which ran `signoff run` on the three configurations in `signoff/` (biphase SIGNOFF OPEN, gilbert_core SIGNOFF PASS, threshold_switch SIGNOFF PASS) in 12.4 minutes on 8 cores. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`. Each figure is the worst over the tt, slow and fast corners and every temperature, supply or mismatch sample that the row names. Rows marked (project) are the project's own, beside the specification's.
+Every figure below comes from one run, `bash .ci/run` on a clean clone of this tree on 2026-12-22, which ran `signoff run` on the three configurations in `signoff/` (biphase SIGNOFF OPEN, gilbert_core SIGNOFF PASS, threshold_switch SIGNOFF PASS) in 13.0 minutes on 8 cores. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`. Each figure is the worst over the tt, slow and fast corners and every temperature, supply or mismatch sample that the row names. Rows marked (project) are the project's own, beside the specification's.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
 | reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 88 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, one bench after another on an otherwise idle 8-core machine, with the runs of one bench in parallel. The extracted netlists of the two drawn blocks roughly double the transient times against the schematics. The whole `.ci/run` took 12.4 minutes there.
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, one bench after another on an otherwise idle 8-core machine, with the runs of one bench in parallel. The extracted netlists of the two drawn blocks roughly double the transient times against the schematics. The whole `.ci/run` took 13.0 minutes there.
 
 ## Layout
 
