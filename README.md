@@ -130,7 +130,7 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
 | reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 88 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, one bench after another on an otherwise idle 8-core machine, with the runs of one bench in parallel. The extracted netlists of the two drawn blocks roughly double the transient times against the schematics. The whole `.ci/run` took 13.0 minutes there.
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, one bench after another on an otherwise idle 8-core machine, with the runs of one bench in parallel. The transient benches take two to three times as long as in release 0.1, whose blocks were all schematics. The whole `.ci/run` took 13.0 minutes there.
 
 ## Layout
 
