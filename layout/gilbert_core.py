@@ -271,6 +271,19 @@ def dummy_unit(drawing, name, x, y):
     drawing.via(riser, y, "Metal2", "Metal4")
 
 
+# one quad row: c5 takes the upper track on the left of the axis and the lower one on the right, c6 the other
+def quad_row(drawing, names, y, tracks, row_tracks):
+    left_upper = {"c5": row_tracks["cu"], "c6": row_tracks["cl"]}
+    for name, x in zip(names, COLUMNS):
+        if name.startswith("XQd"):
+            dummy_unit(drawing, name, x, y)
+            continue
+        net = TERMINALS[name][2][1]
+        other = "c6" if net == "c5" else "c5"
+        tracks[net] = left_upper[net] if x < 0 else left_upper[other]
+        npn_unit(drawing, name, x, y, tracks)
+
+
 def twist(drawing, upper, lower, left_net_upper, right_net_upper, left_end, right_end):
     """Two Metal3 tracks that swap places at the axis, so each net is the mirror image of the other.
 
@@ -337,15 +350,7 @@ def main():
     # quad row 1: collectors up to one track, outp on the left and outn on the right
     tracks = {"outp": y_t1, "outn": y_t1, "qp": row1_tracks["qp"], "qn": row1_tracks["qn"],
               "c5": 0, "c6": 0}
-    left_upper = {"c5": row1_tracks["cu"], "c6": row1_tracks["cl"]}
-    for name, x in zip(QUAD_ROW1, COLUMNS):
-        if name.startswith("XQd"):
-            dummy_unit(drawing, name, x, y_row1)
-            continue
-        net = TERMINALS[name][2][1]
-        other = "c6" if net == "c5" else "c5"
-        tracks[net] = left_upper[net] if x < 0 else left_upper[other]
-        npn_unit(drawing, name, x, y_row1, tracks)
+    quad_row(drawing, QUAD_ROW1, y_row1, tracks, row1_tracks)
     drawing.hwire("Metal3", y_t1, RISERS["vssa"] - 0.3, -0.6)
     drawing.hwire("Metal3", y_t1, 0.6, RISERS["vssa_right"] + 0.3)
     twist(drawing, row1_tracks["cu"], row1_tracks["cl"], "c5", "c6",
@@ -355,15 +360,7 @@ def main():
 
     # quad row 2: collectors up to a twisted pair, outn on the left and outp on the right
     tracks = {"outp": t2_lower, "outn": t2_lower, "qp": row2_tracks["qp"], "qn": row2_tracks["qn"]}
-    left_upper = {"c5": row2_tracks["cu"], "c6": row2_tracks["cl"]}
-    for name, x in zip(QUAD_ROW2, COLUMNS):
-        if name.startswith("XQd"):
-            dummy_unit(drawing, name, x, y_row2)
-            continue
-        net = TERMINALS[name][2][1]
-        other = "c6" if net == "c5" else "c5"
-        tracks[net] = left_upper[net] if x < 0 else left_upper[other]
-        npn_unit(drawing, name, x, y_row2, tracks)
+    quad_row(drawing, QUAD_ROW2, y_row2, tracks, row2_tracks)
     twist(drawing, t2_upper, t2_lower, "outp", "outn",
           {"outp": RISERS["outp"] - 0.4, "outn": COLUMNS[1] - 0.6}, {"outp": COLUMNS[4] + 0.6, "outn": RISERS["outn"] + 0.4})
     twist(drawing, row2_tracks["cu"], row2_tracks["cl"], "c5", "c6",
