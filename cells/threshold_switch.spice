@@ -1,15 +1,15 @@
 * threshold switch
 .subckt threshold_switch pol mute qp qn vsw vbias pd vddd vssa
 
-* loads, 0.29 V of quad drive below a common 0.15 V drop
+* loads, 0.38 V of quad drive below a common 0.17 V drop
 XRqc vsw qtop vssa rppd w=4e-6 l=3.1e-6 ; 200 ohm, lowers the quad emitters so the lower pair stays below 1.5 V VCE
 XCqc qtop vsw cap_cmim w=26e-6 l=26e-6 ; 1 pF to the rail, so the quad drive rises with the quad collectors at wake-up
-XRqp qtop qp vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.33 V of quad drive at 0.72 mA
-XRqn qtop qn vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.33 V of quad drive at 0.72 mA
+XRqp qtop qp vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.38 V of quad drive at 0.85 mA
+XRqn qtop qn vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.38 V of quad drive at 0.85 mA
 
 * polarity pair, POL high pulls bp below vref so qp rises
-XQ7 qp bp s1 vssa npn13G2 Nx=1 ; one emitter, 0.75 mA is far below the knee
-XQ8 qn vref s1 vssa npn13G2 Nx=1 ; one emitter, 0.75 mA is far below the knee
+XQ7 qp bp s1 vssa npn13G2 Nx=1 ; one emitter, 0.85 mA is far below the knee
+XQ8 qn vref s1 vssa npn13G2 Nx=1 ; one emitter, 0.85 mA is far below the knee
 
 * balance device, takes the tail current past both loads so the muted drive is exactly balanced
 XQb qtop vref s2 vssa npn13G2 Nx=1 ; one emitter, keeps the 0.15 V common drop when muted
@@ -19,7 +19,7 @@ XQd1 vssa vssa vssa vssa npn13G2 Nx=1 ; matches the row edge for Q7
 XQd2 vssa vssa vssa vssa npn13G2 Nx=1 ; matches the row edge for Q8
 
 * tails, MUTE picks which one runs
-XQta s1 ba ea vssa npn13G2 Nx=1 ; polarity tail, 0.75 mA from vbias
+XQta s1 ba ea vssa npn13G2 Nx=1 ; polarity tail, 0.85 mA from vbias
 XQtb s2 bb eb vssa npn13G2 Nx=1 ; balance tail, same current as Qta
 XRea ea vssa vssa rppd w=2e-6 l=1.35e-6 ; 210 ohm, 0.85 mA so the drive holds 250 mV hot with low-sheet resistors
 XReb eb vssa vssa rppd w=2e-6 l=1.35e-6 ; 210 ohm, same current as Rea
