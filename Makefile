@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all test unit signoff probes burst deps clean crossings gds layout-png
+.PHONY: all test unit signoff probes burst deps clean crossings gds layout-png controller
 
 all: test
 
@@ -66,6 +66,10 @@ crossings: gds
 	  echo "$$command" > build/crossings/$${corner}__$$bench.cmd; \
 	done; done
 	$(PYTHON) tools/crossings_report.py --runs build/crossings --out doc/crossings_table.md
+
+# the controller through the OpenROAD flow, for benches that read its netlist or layout
+controller:
+	bash flow/run.sh build/controller
 
 clean:
 	rm -rf build

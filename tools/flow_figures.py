@@ -2,6 +2,7 @@
 # slack and violation figures of the routed controller
 
 import argparse
+import math
 import re
 
 from waveforms import ToolError, figure, progress, read_text, run
@@ -35,6 +36,8 @@ def read_timing(path):
             values[name] = float(text)
         except ValueError:
             raise ToolError(f"{path}: {name} is not a number ({text})") from None
+        if not math.isfinite(values[name]) or abs(values[name]) > 1e6:
+            raise ToolError(f"{path}: {name} is {text}, so no path was timed")
     missing = [name for name in TIMING_KEYS if name not in values]
     if corner is None or missing:
         raise ToolError(f"{path}: no {'corner' if corner is None else ', '.join(missing)}, the timing run did not finish")
