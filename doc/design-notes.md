@@ -105,3 +105,18 @@ The first crossings run gave 241 mV of quad drive and -6.94 dB of Sds21 at 85 °
 
 ## No power-down operating point in the wakeup bench at two crossings
 At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stops before its transient with "Transient op failed, timestep too small". Adding the railoff node to the bench's `.nodeset` did not help at slow_hot_high, and the change was not kept. The three sign-off corners converge. The crossings are listed in `signoff/pending`.
+
+## Controller: EN rose 0.75 ns before an impulse
+The first run of the logic bench flagged three EN edges 750 ps before an impulse centre at the model's pin. EN rose at the first clock edge after the power-down time, and half of those edges are the ones 1.25 ns before the next impulse, which the 0.5 ns output delay moves into the 1 ns window. EN now rises only at a strobe-marked edge, like every other output edge outside a reset or a lost strobe, which costs at most one clock of wake-up.
+
+## Controller: MUTE behind an inverter
+MUTE resets to 1, and the kit's only flip-flop with a set input (sg13g2_sdfbbp_1) is marked dont_use in its Liberty, so synthesis built MUTE from a reset flip-flop and an inverter after it. The register is now an instance of sg13g2_dfrbp_1 that stores the inverse and drives MUTE from its Q_N pin, so every output leaves a register directly. The logic benches compile the kit's cell models for it.
+
+## Controller bench crashed Icarus
+The first burst bench stopped vvp with a segmentation fault before time 0. A queue passed to an automatic function (the median of the passed peaks) crashes Icarus 13 while it compiles the run. The peaks are now kept in a fixed array and sorted in place.
+
+## Controller bench missed EN falling with MUTE
+A controller that asserted MUTE and lowered EN at the same strobe edge passed the first version of the bench, because a muted impulse and a powered-down one look the same at the output. The bench now also fails an EN fall at a strobe edge that MUTE did not already hold, outside a reset or a lost strobe.
+
+## Global density markers of the controller layout
+The kit's minimal KLayout deck in the OpenROAD flow reports 15 markers on the routed controller, one for each global density rule (Activ, GatPoly, Metal1 to Metal5 and both top metals). These rules hold for a finished chip with fill, and the controller is a small part of the macro. They are left out of the violations figure and counted apart in the flow's log, while every other rule of the deck is counted.
