@@ -167,5 +167,6 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 ## Documents
 
 - `doc/design_review.rst` holds the review of the plan, one row for each finding with its fix and the row that covers it.
+- `doc/controller.md` describes the controller, its timing, its testbench and its flow.
 - `doc/design-notes.md` records each design failure met so far, with its cause and fix.
 - `doc/crossings.md` records the benches run at the crossings of the ranges, with `doc/crossings_table.md`, which `make crossings` writes.
