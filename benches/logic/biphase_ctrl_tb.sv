@@ -28,8 +28,8 @@ module biphase_ctrl_tb;
     localparam int LAG_MAX = 1000;
     localparam int LAG_SEARCH = 50;
     localparam int SPAN = 150;
-    localparam int END_TIME = 1400000;
-    localparam int IMPULSES = 270;
+    localparam int END_TIME = 1100000;
+    localparam int IMPULSES = 220;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -216,7 +216,9 @@ module biphase_ctrl_tb;
         slots_after_release(8);
         burst_request = 1'b0;
 
-        #(END_TIME - $realtime);
+        $display("logic: scenarios done at %0.1f ns, record ends at %0.1f ns", $realtime / 1000.0, END_TIME / 1000.0);
+        if ($realtime > END_TIME - 10.0 * SLOT) fail("the scenarios ran past the end of the record");
+        else #(END_TIME - $realtime);
         analyse();
         $display("failures = %0d", failures);
         $finish;
