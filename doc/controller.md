@@ -75,4 +75,4 @@ The testbench keeps its own slot-by-slot record of which impulse must pass and w
 
 The reset test (`benches/logic/biphase_ctrl_reset_tb.sv`) asserts rst_n with the clock stopped and every input unknown, then runs the clock with the inputs still unknown, releases the reset, runs a burst and resets it in mid-burst with the inputs unknown again. It samples the outputs after every rising edge and between edges, counts each unknown or floating output, and also fails wrong reset values.
 
-`bash benches/logic/run.sh DIR` compiles and runs both with Icarus Verilog and the kit's cell models, and prints `failures` (both benches) and `unknown_outputs`. The command bench `logic` runs it in signoff, and both benches must end with no failure and no unknown output.
+`bash benches/logic/run.sh DIR` compiles and runs both with Icarus Verilog and the kit's cell models, and prints `failures` (both benches) and `unknown_outputs`. The command bench `logic` runs it in signoff, and both benches must end with no failure and no unknown output. To run them against another copy of the model, set BIPHASE_MODEL and BIPHASE_MODEL_PARAMS to its source and parameter file.
