@@ -29,10 +29,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export CONTROLLER_SDC = $(SDC_FILE)
 
-# Tracks on the cell grid route in a third of the time of the platform's.
+# The platform's tracks miss the cells' grid, so the tracks follow the 0.48 by 0.42 um grid.
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# Decap cells are left out of the fill, and the fill goes in before detailed routing.
+# Fill without decap cells goes in before detailed routing, which keeps it clean.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(PROJECT_ROOT)/flow/fill.tcl

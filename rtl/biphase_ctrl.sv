@@ -50,7 +50,7 @@ module biphase_ctrl #(
         else if (strobe) pol <= pol_data;
     end
 
-    // wake-up allows release from wake_count cycles after EN, and at the next gap for 0 or 1
+    // release no earlier than wake_count cycles after EN, and never at the EN edge itself
     assign wake_done = wake_left <= 4'd1;
 
     // sequence enable and mute
