@@ -218,6 +218,18 @@ Review of the revised plan
      - Failing case
      - State
      - Covered by
+   * - W1
+     - serious
+     - A strobe only in the gaps left none before the first impulse and none
+       after the last, so the first impulse stayed muted, and when the
+       request fell after the last impulse MUTE was never asserted and EN
+       never fell.
+     - Fixed in the controller. The strobe marks every 5 ns slot while the
+       clock runs. After two slots without a strobe the controller asserts
+       MUTE, and lowers EN if the request has fallen.
+     - ``controller_bench`` (logic bench: first and last impulse, a missing
+       strobe, the request falling after the last impulse); ``ctrl_burst``
+       rows on transistors
    * - W2
      - serious
      - The plan's clamp list left the converter's emitter nodes, behind the
@@ -225,6 +237,15 @@ Review of the revised plan
      - Held since release 0.1, which clamps those nodes and the threshold
        pair's common emitters.
      - ``reverse_vbe_powerdown`` (project row)
+   * - W3
+     - moderate
+     - The model had no MUTE and no power-down term, so a correct controller
+       failed its bench or a wrong one passed, and the agreement row held by
+       construction.
+     - Fixed in the model. It takes EN, MUTE and POL, with quad state +1, -1
+       or 0, a wake-up envelope and a decay after EN falls, and its
+       parameters come from each block simulated apart.
+     - ``model_agreement``; ``controller_bench``
    * - W4
      - moderate
      - The plan's diagram and level table still put the converter loads and
@@ -232,3 +253,10 @@ Review of the revised plan
      - Fixed in the plan. The circuit has had every collector load on the
        switched rail since release 0.1, with a 3.2 mm header.
      - Read in review; ``vce_at_wakeup``
+   * - W5
+     - minor
+     - An asynchronous reset in mid-burst cleared the minimum power-down
+       counter, so EN rose again 5 to 7.5 ns after falling.
+     - Fixed in the controller. The counter's reset value is its full
+       count.
+     - ``controller_bench`` (reset in mid-burst)
