@@ -1,5 +1,5 @@
 // tone and control edges through the model
-`timescale 1ps/1fs
+`timescale 1fs/1fs
 
 module model_tone_tb;
 
@@ -47,28 +47,19 @@ module model_tone_tb;
         rfin = 0.0;
     end
 
-    // control edges
+    // controls, source and record, half a step off the model's updates to avoid a race
     initial begin
+        int count;
         real now_seconds;
+        count = 0;
+        #500;
         forever begin
-            #1;
-            now_seconds = $realtime * 1.0e-12;
+            now_seconds = $realtime * 1.0e-15;
             en = (now_seconds >= en_rise) && !(en_fall >= 0.0 && now_seconds >= en_fall);
             if (pol_rise >= 0.0 && now_seconds >= pol_rise)
                 pol = 1'b1;
             if (pol_fall >= 0.0 && now_seconds >= pol_fall)
                 pol = 1'b0;
-        end
-    end
-
-    // source and record, sampled half a step off the model's updates
-    initial begin
-        int count;
-        real now_seconds;
-        count = 0;
-        #0.5;
-        forever begin
-            now_seconds = $realtime * 1.0e-12;
             rfin = amplitude * $sin(2.0 * $acos(-1.0) * frequency * now_seconds);
             if (count % decimate == 0)
                 $fdisplay(table_file, "%.6e %.9e %.9e %0d %0d", now_seconds, rfin, out, en, pol);
@@ -78,7 +69,7 @@ module model_tone_tb;
                 $display("model_tone_tb: wrote %0d samples to %s", count / decimate, table_path);
                 $finish;
             end
-            #1;
+            #1000;
         end
     end
 
