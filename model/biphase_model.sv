@@ -193,10 +193,11 @@ module biphase_model (
             $fatal(1, "biphase_model: time constants must be positive");
         if (switch_delay < 0.0 || wake_delay < 0.0 || powerdown_delay < 0.0)
             $fatal(1, "biphase_model: delays must not be negative");
-        delay_samples = (converter_delay + core_delay + buffer_delay) / STEP;
+        // one step shorter, because sampling rfin at each step already delays it by one
+        delay_samples = (converter_delay + core_delay + buffer_delay) / STEP - 1.0;
         if (delay_samples < 0.0 || delay_samples > DELAY_TAPS - 2)
-            $fatal(1, "biphase_model: path delay %g s is outside 0 to %g s", delay_samples * STEP,
-                   (DELAY_TAPS - 2) * STEP);
+            $fatal(1, "biphase_model: path delay %g s is outside %g to %g s", (delay_samples + 1.0) * STEP, STEP,
+                   (DELAY_TAPS - 1) * STEP);
 
         // sections and constants
         bilinear(0.0, converter_pole, converter_b0, converter_b1, converter_a1);

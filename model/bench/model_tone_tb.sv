@@ -3,7 +3,7 @@
 
 module model_tone_tb;
 
-    real frequency, amplitude, stop, en_rise, en_fall, pol_rise, pol_fall;
+    real frequency, amplitude, stop, en_rise, en_fall, pol_rise, pol_fall, mute_rise;
     int decimate;
     string table_path;
     int table_file;
@@ -31,6 +31,7 @@ module model_tone_tb;
         en_fall = plusarg_real("en_fall", -1.0);
         pol_rise = plusarg_real("pol_rise", -1.0);
         pol_fall = plusarg_real("pol_fall", -1.0);
+        mute_rise = plusarg_real("mute_rise", -1.0);
         if (!$value$plusargs("decimate=%d", decimate))
             decimate = 1;
         if (!$value$plusargs("table=%s", table_path))
@@ -56,10 +57,11 @@ module model_tone_tb;
         forever begin
             now_seconds = $realtime * 1.0e-15;
             en = (now_seconds >= en_rise) && !(en_fall >= 0.0 && now_seconds >= en_fall);
-            if (pol_rise >= 0.0 && now_seconds >= pol_rise)
+            if (pol_rise >= 0.0 && now_seconds >= pol_rise && !(pol_fall > pol_rise && now_seconds >= pol_fall))
                 pol = 1'b1;
-            if (pol_fall >= 0.0 && now_seconds >= pol_fall)
+            else if (pol_fall >= 0.0 && now_seconds >= pol_fall && !(pol_rise > pol_fall && now_seconds >= pol_rise))
                 pol = 1'b0;
+            mute = (mute_rise >= 0.0 && now_seconds >= mute_rise);
             rfin = amplitude * $sin(2.0 * $acos(-1.0) * frequency * now_seconds);
             if (count % decimate == 0)
                 $fdisplay(table_file, "%.6e %.9e %.9e %0d %0d", now_seconds, rfin, out, en, pol);
