@@ -96,10 +96,12 @@ def spectrum_figures(frequency, power):
     share = np.sum(power[in_band]) / np.sum(power[frequency > 0])
 
     # largest line at the repetition rate's harmonics, over its neighbourhood
+    span = int(round(LINE_NEIGHBOURS / resolution))
+    if span < 5:
+        raise ToolError(f"the record is too short to tell lines {LINE_SPACING / 1e6:g} MHz apart from their neighbours")
     lines = []
     for harmonic in range(int(math.ceil(BAND[0] / LINE_SPACING)), int(BAND[1] / LINE_SPACING) + 1):
         index = int(round(harmonic * LINE_SPACING / resolution))
-        span = int(round(LINE_NEIGHBOURS / resolution))
         neighbours = np.concatenate([power[index - span:index - 1], power[index + 2:index + span + 1]])
         lines.append(10 * math.log10(np.max(power[index - 1:index + 2]) / np.mean(neighbours)))
     return {"peak_ghz": frequency[peak] / 1e9, "low_ghz": frequency[low] / 1e9, "high_ghz": frequency[high] / 1e9,

@@ -80,7 +80,7 @@ module model_burst_tb;
             nearest = first + period * $floor((now_seconds - first) / period + 0.5);
             rfin = (now_seconds > first - period / 2.0) ? monocycle(now_seconds - nearest) : 0.0;
             if (sample % decimate == 0)
-                $fdisplay(table_file, "%.6e %.6e %.6e %0d", now_seconds, rfin, out, pol);
+                $fdisplay(table_file, "%.12e %.6e %.6e %0d", now_seconds, rfin, out, pol);
             sample++;
             if (now_seconds >= stop) begin
                 $fclose(table_file);

@@ -64,7 +64,7 @@ module model_tone_tb;
             mute = (mute_rise >= 0.0 && now_seconds >= mute_rise);
             rfin = amplitude * $sin(2.0 * $acos(-1.0) * frequency * now_seconds);
             if (count % decimate == 0)
-                $fdisplay(table_file, "%.6e %.9e %.9e %0d %0d", now_seconds, rfin, out, en, pol);
+                $fdisplay(table_file, "%.12e %.9e %.9e %0d %0d", now_seconds, rfin, out, en, pol);
             count++;
             if (now_seconds >= stop) begin
                 $fclose(table_file);
