@@ -133,22 +133,34 @@ def fit_exponential(centres, envelope, start, rising, what):
 
 
 def wake_and_powerdown(path, frequency, threshold, settle):
+    # EN falls from the active state, then rises again once the output has gone
     table = read_table(path, ["time", "vs", "outd", "en"])
     time = table["time"]
-    rise = edge(time, table["en"], threshold, True, "en")
     fall = edge(time, table["en"], threshold, False, "en")
-    if not rise + settle < fall:
-        raise ToolError(f"en falls at {fall * 1e9:.3f} ns, before the gain has settled")
+    rise = edge(time, table["en"], threshold, True, "en")
+    if not fall < rise:
+        raise ToolError(f"en rises at {rise * 1e9:.3f} ns, before it falls at {fall * 1e9:.3f} ns")
+    if time[-1] < rise + settle + 1e-9:
+        raise ToolError(f"the record ends {(time[-1] - rise) * 1e9:.3f} ns after en rises, before the gain settles")
     centres, gain = tone_envelope(time, table["outd"], table["vs"], frequency)
-    if centres[0] > rise:
-        raise ToolError(f"the source tone starts after en rises at {rise * 1e9:.3f} ns")
-    final = np.mean(np.abs(gain[(centres > fall - settle / 2) & (centres < fall - 0.5e-9)]))
-    if final < 1e-3:
-        raise ToolError(f"no output after en rises (gain {final:.3g})")
-    share = np.abs(gain) / final
-    waking = centres < fall
-    wake_delay, wake_time_constant = fit_exponential(centres[waking], share[waking], rise, True, "wake-up")
-    powerdown_delay, powerdown_time_constant = fit_exponential(centres, share, fall, False, "power-down")
+    magnitude = np.abs(gain)
+
+    # active gain before the fall, final gain after the rise
+    before = (centres > fall - 1e-9) & (centres < fall - 0.2e-9)
+    if before.sum() < 10:
+        raise ToolError("the tone does not cover the last nanosecond before en falls")
+    active = np.mean(magnitude[before])
+    final = np.mean(magnitude[centres > rise + settle])
+    if min(active, final) < 1e-3:
+        raise ToolError(f"no output (gain {active:.3g} before en falls, {final:.3g} after it rises)")
+    gone = (centres > rise - 1e-9) & (centres < rise)
+    if np.max(magnitude[gone]) > 0.01 * active:
+        raise ToolError("the output has not gone when en rises again")
+
+    down = centres < rise
+    powerdown_delay, powerdown_time_constant = fit_exponential(centres[down], magnitude[down] / active, fall, False,
+                                                               "power-down")
+    wake_delay, wake_time_constant = fit_exponential(centres, magnitude / final, rise, True, "wake-up")
     return {"wake_delay": wake_delay, "wake_time_constant": wake_time_constant,
             "powerdown_delay": powerdown_delay, "powerdown_time_constant": powerdown_time_constant,
             "final_gain": final}

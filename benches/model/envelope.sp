@@ -1,4 +1,4 @@
-* whole modulator, EN rising then falling under a 6 GHz tone
+* whole modulator, EN falling then rising under a 6 GHz tone
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -9,19 +9,18 @@ Xsup vdda vssa vddd vssd vdda_ext supplies
 Xiref iref vdda_ext iref_source
 Xdut rfin outp outn pol mute en iref vdda vssa vddd vssd biphase_modulator
 
-* power-down start, hinted because the operating point search fails at fast without it
-.nodeset v(xdut.pd)={vdd} v(xdut.vsw)=0 v(xdut.vbias)=0 v(iref)={vdd}
-
-* EN high from 2 ns to 10 ns, POL high, MUTE released
-Ven en_in 0 pwl(0 0 2n 0 2.05n {vddd} 10n {vddd} 10.05n 0)
+* EN low from 2 ns to 14 ns, POL high, MUTE released
+* The run starts active because the operating point in power-down does not always converge.
+* 12 ns of power-down drain the rail and close the clamps, so the wake-up starts from the drained state.
+Ven en_in 0 pwl(0 {vddd} 2n {vddd} 2.05n 0 14n 0 14.05n {vddd})
 Vpol pol_in 0 {vddd}
 Vmute mute_in 0 0
 Xden en_in en vddd logic_driver
 Xdpol pol_in pol vddd logic_driver
 Xdmute mute_in mute vddd logic_driver
 
-* -20 dBm available at 6 GHz, from 1 ns so the first steps start from DC
-Vs vs vssa sin(0 63.2m 6g 1n)
+* -20 dBm available at 6 GHz, from 0.5 ns so the first steps start from DC
+Vs vs vssa sin(0 63.2m 6g 0.5n)
 Rs vs rfin 50
 Xpad1 rfin vssa pad
 
@@ -37,7 +36,7 @@ set wr_vecnames
 set wr_singlescale
 let deck_vdd = @v.xsup.vdda[dc]
 echo "deck_vdd = $&deck_vdd"
-tran 2p 18n 0 2p
+tran 2p 22n 0 2p
 linearize
 let outd = v(outp) - v(outn)
 let vs = v(vs) - v(vssa)

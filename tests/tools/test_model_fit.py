@@ -37,13 +37,13 @@ def test_response_beyond_one_section_fails():
 
 
 def envelope_table(path, wake_delay, wake_tau, down_delay, down_tau):
-    # tone from 1 ns, EN up at 2 ns and down at 10 ns
-    time = np.arange(0, 18e-9, 2e-12)
-    en = np.interp(time, [0, 2e-9, 2.05e-9, 10e-9, 10.05e-9, 18e-9], [0, 0, 1.2, 1.2, 0, 0])
-    rise = np.clip(time - 2.025e-9 - wake_delay, 0, None)
-    fall = np.clip(time - 10.025e-9 - down_delay, 0, None)
-    envelope = np.where(time < 10.025e-9, 1 - np.exp(-rise / wake_tau), np.exp(-fall / down_tau))
-    source = np.where(time >= 1e-9, 0.05 * np.sin(2 * math.pi * TONE * time), 0)
+    # tone from 0.5 ns, EN down at 2 ns and up again at 14 ns
+    time = np.arange(0, 22e-9, 2e-12)
+    en = np.interp(time, [0, 2e-9, 2.05e-9, 14e-9, 14.05e-9, 22e-9], [1.2, 1.2, 0, 0, 1.2, 1.2])
+    fall = np.clip(time - 2.025e-9 - down_delay, 0, None)
+    rise = np.clip(time - 14.025e-9 - wake_delay, 0, None)
+    envelope = np.where(time < 14.025e-9, np.exp(-fall / down_tau), 1 - np.exp(-rise / wake_tau))
+    source = np.where(time >= 0.5e-9, 0.05 * np.sin(2 * math.pi * TONE * time), 0)
     return write_table(path, {"time": time, "vs": source, "outd": 0.4 * envelope * source, "en": en})
 
 
@@ -55,6 +55,12 @@ def test_wake_and_powerdown(tmp_path):
     assert fitted["powerdown_delay"] == pytest.approx(3e-9, abs=0.05e-9)
     assert fitted["powerdown_time_constant"] == pytest.approx(0.25e-9, rel=0.08)
     assert fitted["final_gain"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_output_left_at_the_rise_fails(tmp_path):
+    path = envelope_table(tmp_path / "envelope.txt", 0.8e-9, 0.4e-9, 3e-9, 4e-9)
+    with pytest.raises(ToolError, match="has not gone"):
+        model_fit.wake_and_powerdown(str(path), TONE, 0.6, 5e-9)
 
 
 def test_no_output_fails(tmp_path):
