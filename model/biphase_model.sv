@@ -21,7 +21,7 @@ module biphase_model (
     real wake_delay, wake_time_constant;
     real powerdown_delay, powerdown_time_constant;
 
-    // first-order sections, y = b0 x + b1 x' - a1 y'
+    // first-order sections, bilinear at the 1 ps step, y = b0 x + b1 x' - a1 y'
     real converter_b0, converter_b1, converter_a1, converter_x, converter_y;
     real core_b0, core_b1, core_a1, core_x, core_y;
     real buffer_b0, buffer_b1, buffer_a1, buffer_x, buffer_y;
@@ -283,7 +283,8 @@ module biphase_model (
         else if (!enabled && now_seconds >= disable_time + powerdown_delay)
             envelope = envelope * powerdown_decay;
 
-        // the switching transient comes from the biased quad, so the envelope scales it too
+        // out = envelope (q G H(s) exp(-s delay) rfin + switching); the switching transient comes from
+        // the biased quad, so the envelope scales it too
         out = envelope * (q * gain * filtered + switching);
     end
 

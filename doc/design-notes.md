@@ -105,3 +105,21 @@ The first crossings run gave 241 mV of quad drive and -6.94 dB of Sds21 at 85 °
 
 ## No power-down operating point in the wakeup bench at two crossings
 At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stops before its transient with "Transient op failed, timestep too small". Adding the railoff node to the bench's `.nodeset` did not help at slow_hot_high, and the change was not kept. The three sign-off corners converge. The crossings are listed in `signoff/pending`.
+
+## Model parameter reader under both simulators
+The first parameter reader split each line with `$sscanf(line, "%s %f %s", ...)`, and rejected a line that left a third word. Verilator returns -1 from that call whenever the last `%s` finds nothing, so every line was rejected, while Icarus Verilog returns 2. The reader now splits the words itself and checks the number's syntax before converting it. Its first version compared characters with `"\t"` and `"\r"`, which Icarus Verilog reads as the letters t and r, so names were cut at those letters. Tab, newline and carriage return are now compared as byte codes.
+
+## Half-step delays lost in Verilator
+The tone testbench first drove the model half a step off its updates with `#0.5` under a 1 ps time unit. Verilator rounds a delay to the time unit, so its record was shifted by half a step against Icarus Verilog's and the outputs differed by 2e-4 V. The testbenches now use a 1 fs unit and wait 500 fs, and both simulators give the same record to 1e-13 V.
+
+## One step of extra delay in the model
+The first model test found the output 2.2 degrees late at 6 GHz, which is one 1 ps step. The model reads rfin once a step, and that sampling alone delays the input by a step. The delay line is now one step shorter than the fitted path delay, so the path delay must be at least 1 ps.
+
+## Core response fitted as a doublet near 2 GHz
+The core's gain rises by only 0.3 dB from 3 to 15 GHz and falls above 20 GHz, which one zero and one pole cannot follow at the C1 zero. The fit over 3 to 20 GHz therefore places the zero and the pole close together near 2 GHz (2.0 and 2.3 GHz at tt) and leaves the rest of the phase to the core's delay. The fit is within 0.05 dB and 0.4 degrees inside that band, and model_agreement holds at 0.03 dB. Below 2 GHz the model's core gain is about 1.2 dB above the circuit's, which the monocycle barely excites.
+
+## Uneven time steps in the long record
+The first `make model-record` stopped with "the record is not evenly sampled". The burst testbench wrote time with seven significant digits, which cannot hold a 2 ps step at 5 us. Time is now written with thirteen digits.
+
+## Power-down operating point of the model bench
+With the planted fault fault_circuit_model at the fast corner, the envelope run of the model bench stopped with "Transient op failed, timestep too small", because its operating point was taken in power-down, as in the wakeup bench. More nodesets did not help. The run now starts active, lowers EN at 2 ns and raises it at 14 ns, and the wake-up is timed from that second edge. The 12 ns of power-down drain the rail and close every clamp first. At tt the model's wake time after such a power-down is 2.28 ns, against 2.06 ns when the same fit starts from a power-down operating point, so the envelope may read slightly slow.
