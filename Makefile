@@ -29,7 +29,7 @@ layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/threshold_switch.gds doc/threshold_switch_layout.png --width 560 --height 1050
 
 # unit tests of the measurement tools, then the whole sign-off
-test: unit gds signoff
+test: unit gds controller-netlist signoff
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
@@ -38,8 +38,22 @@ unit: deps
 	$(PYTHON) tools/npn_probes.py --check
 	$(PYTHON) -m pytest -q tests
 
+# the flow's synthesised controller as a SPICE netlist of the kit's cells
+CONTROLLER_NETLIST := build/ctrl_netlist/biphase_ctrl.spice
+CONTROLLER_SYNTH := build/ctrl_netlist/results/ihp-sg13g2/biphase_ctrl/base/1_2_yosys.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+controller-netlist: $(CONTROLLER_NETLIST)
+
+$(CONTROLLER_NETLIST): rtl/biphase_ctrl.sv flow/config.mk flow/constraint.sdc tools/netlist_spice.py
+	rm -rf build/ctrl_netlist && mkdir -p build/ctrl_netlist
+	env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  PROJECT_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/ctrl_netlist NUM_CORES=2 synth > build/ctrl_netlist/synth.log 2>&1 \
+	  || { tail -n 30 build/ctrl_netlist/synth.log; exit 1; }
+	$(PYTHON) tools/netlist_spice.py --verilog $(CONTROLLER_SYNTH) --cells $(STDCELL_SPICE) --top biphase_ctrl --out $@
+
 # every configuration, one at a time
-signoff: gds
+signoff: gds controller-netlist
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
