@@ -84,6 +84,8 @@ def parse_module(text, top):
         start = next(i for i in range(len(words) - 1) if words[i] == "module" and words[i + 1] == top)
     except StopIteration:
         raise NetlistError(f"module {top} not found")
+    if "endmodule" not in words[start:]:
+        raise NetlistError(f"module {top} has no endmodule")
     end = words.index("endmodule", start)
     body = words[start + 2:end]
     if body[0] != "(":
@@ -196,7 +198,7 @@ def convert(verilog_text, spice_text, top, skip=()):
                 nodes.append("vdd")
             elif pin == "VSS":
                 nodes.append("vss")
-            elif pin in connections and connections[pin] is not None:
+            elif isinstance(connections.get(pin), str):
                 nodes.append(node(connections[pin]))
             elif pin in OUTPUT_PINS and not connections.get(pin, []):
                 # an output left open gets a node of its own
