@@ -111,9 +111,12 @@ Second review
    * - S1
      - MUTE released on a clock count can switch the quad inside an impulse,
        and POL may not have been latched since the request.
-     - Not built yet. The controller must release MUTE only in a
-       strobe-marked gap with POL latched, and mute in a gap before EN falls.
-     - Listed in ``signoff/pending`` under the controller
+     - Fixed in the controller. MUTE is released only at a strobe edge
+       after the wake count, with POL latched at the same or an earlier
+       strobe edge, and is asserted at a strobe edge one slot before EN
+       falls.
+     - ``controller_bench`` (logic bench around the model); ``ctrl_burst``
+       rows (synthesised controller on transistors, every corner)
    * - S2
      - At wake-up the followers (collectors on VDDA) conduct with VCE near
        2.6 V while their bases and outputs rise from 0 V.
@@ -132,10 +135,11 @@ Second review
    * - S4
      - Strobe has no timing contract, so a polarity latched late reaches the
        quad during the next impulse.
-     - Not built yet for the controller. The delay from the POL pin to the
-       quad drive is measured now at every corner.
-     - ``pol_delay`` (project row); controller listed in
-       ``signoff/pending``
+     - Fixed in the controller. POL is latched only at a strobe edge, the
+       strobe-marked clock edge sits 1.25 ns after each impulse centre, and
+       the controller's outputs come straight from registers.
+     - ``pol_delay`` (project row); ``controller_bench``; ``ctrl_burst``
+       rows
 
 Review of release 0.1
 ---------------------

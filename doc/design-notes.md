@@ -138,3 +138,6 @@ The first `make model-record` stopped with "the record is not evenly sampled". T
 
 ## Power-down operating point of the model bench
 With the planted fault fault_circuit_model at the fast corner, the envelope run of the model bench stopped with "Transient op failed, timestep too small", because its operating point was taken in power-down, as in the wakeup bench. More nodesets did not help. The run now starts active, lowers EN at 2 ns and raises it at 14 ns, and the wake-up is timed from that second edge. The 12 ns of power-down drain the rail and close every clamp first. At tt the model's wake time after such a power-down is 2.28 ns, against 2.06 ns when the same fit starts from a power-down operating point, so the envelope may read slightly slow.
+
+## Transistor-level controller burst too slow for CI
+The first ctrl_burst deck ran 130 ns with a 2 ps largest step and a 32-cycle minimum power-down, and was stopped after 32 CPU minutes at tt without finishing. A 5 ns slice showed about 8 ms a Newton iteration against 1.6 ms for the modulator alone, so the 89 standard cells cost four times the analog netlist. Two changes brought the run to 10 minutes at tt. The largest step is now 10 ps, with the output still written every 2 ps, because the truncation-error control keeps the steps short through each impulse and clock edge (the plain burst bench at a 10 ps step gave corr_min 0.9903 against 0.9925 at 2 ps). The minimum power-down time is now 16 cycles (40 ns), which a reset also loads, so the first EN rise comes 45 ns after the reset release and the whole burst fits in 89 ns.
