@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all test unit signoff probes burst deps clean crossings gds layout-png
+.PHONY: all test unit signoff probes burst deps clean crossings gds layout-png pol-window datasheet
 
 all: test
 
@@ -66,6 +66,21 @@ crossings: gds
 	  echo "$$command" > build/crossings/$${corner}__$$bench.cmd; \
 	done; done
 	$(PYTHON) tools/crossings_report.py --runs build/crossings --out doc/crossings_table.md
+
+# POL setup and hold scan at every corner and both ends of the temperature range, outside CI
+POL_CONFIG := records/biphase_pol_window.toml
+POL_RUNS := "--corner tt --at temp=-40,27,85" "--corner slow,fast --at temp=-40,85"
+
+pol-window: gds
+	rm -rf build/pol_window && mkdir -p build/pol_window
+	index=0; for options in $(POL_RUNS); do index=$$((index + 1)); \
+	  command="signoff sim $(POL_CONFIG) pol_window $$options -j 2 --out build/pol_window/run$$index"; \
+	  echo "$$command"; echo "$$command" >> build/pol_window/commands; \
+	  $$command > build/pol_window/run$$index.log 2>&1; \
+	done
+	$(PYTHON) tools/pol_window_report.py --values build/pol_window/run*/spec/values.csv \
+	  --commands build/pol_window/commands --command "make pol-window" --out doc/pol_window.md \
+	  --expect tt:-40 tt:27 tt:85 slow:-40 slow:85 fast:-40 fast:85
 
 clean:
 	rm -rf build
