@@ -1,0 +1,159 @@
+# datasheet.py
+
+import shutil
+
+import pytest
+
+from harness import CASES, fails, run_tool
+
+CASE = f"{CASES}/datasheet"
+PLOTS = ("sds21.png", "phase.png", "s11.png", "burst.png", "wakeup.png")
+
+
+def prepare(tmp_path):
+    # a copy of the case, with empty pictures where the plots and the layout picture go
+    shutil.copytree(CASE, tmp_path / "case")
+    doc = tmp_path / "doc"
+    (doc / "datasheet").mkdir(parents=True)
+    for name in PLOTS:
+        (doc / "datasheet" / name).write_bytes(b"")
+    (doc / "core_layout.png").write_bytes(b"")
+    return tmp_path / "case", doc
+
+
+def arguments(case, doc, **changes):
+    options = {"--run": case / "run", "--run-label": "a test run", "--signoff": case / "configs",
+               "--pol-window": case / "pol_window.md", "--crossings": case / "crossings_table.md",
+               "--model-record": case / "model_record.md", "--out": doc / "datasheet.md"}
+    options.update(changes)
+    return [word for pair in options.items() for word in pair]
+
+
+def write(tmp_path, **changes):
+    case, doc = prepare(tmp_path)
+    result = run_tool("datasheet.py", *arguments(case, doc, **changes))
+    assert result.returncode == 0, result.stderr
+    return (doc / "datasheet.md").read_text()
+
+
+def row(text, name):
+    # cells of the table row that names the figure or row
+    found = [line for line in text.splitlines() if line.startswith("|") and f"(`{name}`)" in line]
+    assert len(found) == 1, name
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def test_min_typ_max_over_the_corners(tmp_path):
+    text = write(tmp_path)
+    cells = row(text, "sds21_min")
+    assert cells[1] == "tt, slow, fast at -40, 27, 85 °C"
+    assert cells[2:6] == ["-4", "-3", "-2.5", "dB"]
+    assert cells[7:] == ["met", "T"]
+    assert row(text, "wake_up")[2:5] == ["1.5", "2", "3"]
+
+
+def test_row_at_one_corner_has_no_typical(tmp_path):
+    cells = row(write(tmp_path), "powerdown_current")
+    assert cells[1] == "fast (2.625 V, 85 °C)"
+    assert cells[2:5] == ["0.04", "–", "0.04"]
+
+
+def test_rows_in_both_orders_give_the_same_figures(tmp_path):
+    case, doc = prepare(tmp_path)
+    values = case / "run" / "biphase" / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    values.write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
+    result = run_tool("datasheet.py", *arguments(case, doc))
+    assert result.returncode == 0, result.stderr
+    text = (doc / "datasheet.md").read_text()
+    assert row(text, "sds21_min")[2:5] == ["-4", "-3", "-2.5"]
+    assert row(text, "pol_delay")[2:5] == ["0.3", "–", "1.2"]
+
+
+def test_missed_row_is_printed_as_missed(tmp_path):
+    text = write(tmp_path)
+    assert row(text, "pol_delay")[7] == "missed"
+    assert "The run missed these rows: pol_delay." in text
+
+
+def test_extracted_blocks_come_from_the_report(tmp_path):
+    text = write(tmp_path)
+    assert "with core from the extracted layout and converter from the schematic" in text
+    assert "| core | yes | 1,234 | DRC pass, LVS pass |" in text
+    assert "| converter | no, simulated from its schematic" in text
+
+
+def test_controller_and_model_figures_absent_are_not_in_the_run(tmp_path):
+    text = write(tmp_path)
+    for name in ("logic.failures", "logic.unknown_outputs", "flow.worst_slack_ns", "flow.violations"):
+        assert row(text, name)[1] == "not in this run"
+    assert row(text, "model_agreement")[1] == "not in this run"
+    assert "No model record is in this tree yet." in text
+
+
+def test_controller_figures_present_are_printed(tmp_path):
+    case, doc = prepare(tmp_path)
+    values = case / "run" / "biphase" / "spec" / "values.csv"
+    with values.open("a") as handle:
+        handle.write("controller_bench,tt,0,,schematic\ncontroller_slack,tt,0.25,ns,schematic\n")
+    result = run_tool("datasheet.py", *arguments(case, doc))
+    assert result.returncode == 0, result.stderr
+    text = (doc / "datasheet.md").read_text()
+    assert row(text, "logic.failures")[1] == "0"
+    assert row(text, "flow.worst_slack_ns")[1] == "0.25"
+    assert row(text, "flow.violations")[1] == "not in this run"
+
+
+def test_pol_window_worst_and_gap(tmp_path):
+    text = write(tmp_path)
+    assert "| worst | | 0.80 | 0.20 |" in text
+    assert "between 0.20 ns and 4.20 ns after the centre" in text
+
+
+def test_crossings_least_greatest_and_misses(tmp_path):
+    text = write(tmp_path)
+    assert "| `sds21_min` | -6.3 | -1.7 | dB | ≥ -6 dB, specification | missed at passives_low temp=85 |" in text
+    assert "These crossing runs gave no value: slow_hot_high wakeup." in text
+
+
+@pytest.mark.parametrize("option, name", [
+    ("--pol-window", "pol_window.md"),
+    ("--crossings", "crossings_table.md"),
+])
+def test_missing_record_fails(tmp_path, option, name):
+    case, doc = prepare(tmp_path)
+    (case / name).unlink()
+    fails("datasheet.py", *arguments(case, doc), message="cannot read")
+
+
+def test_missing_values_fail(tmp_path):
+    case, doc = prepare(tmp_path)
+    (case / "run" / "core" / "spec" / "values.csv").unlink()
+    fails("datasheet.py", *arguments(case, doc), message="cannot read")
+
+
+def test_row_without_a_value_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    values = case / "run" / "biphase" / "spec" / "values.csv"
+    lines = [line for line in values.read_text().splitlines() if not line.startswith("wake_up")]
+    values.write_text("\n".join(lines) + "\n")
+    fails("datasheet.py", *arguments(case, doc), message="row wake_up (wakeup.wake_ns) has no value")
+
+
+def test_garbled_values_fail(tmp_path):
+    case, doc = prepare(tmp_path)
+    values = case / "run" / "biphase" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("-3.5", "minus"))
+    fails("datasheet.py", *arguments(case, doc), message="not a number")
+
+
+def test_garbled_report_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    (case / "run" / "biphase" / "report.json").write_text("{\"verdict\": ")
+    fails("datasheet.py", *arguments(case, doc), message="is not JSON")
+
+
+def test_missing_plot_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    (doc / "datasheet" / "burst.png").unlink()
+    fails("datasheet.py", *arguments(case, doc), message="burst.png is missing")

@@ -1,0 +1,617 @@
+#!/usr/bin/env python3
+# datasheet from a sign-off run and the recorded files
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from waveforms import ToolError, progress, run, read_text
+
+MAIN = "biphase"
+MODEL_BENCHES = ("model",)
+CONTROLLER_BENCHES = ("logic", "flow")
+CONTROLLER_FIGURES = ("logic.failures", "logic.unknown_outputs", "flow.worst_slack_ns", "flow.violations")
+NOT_EXTRACTED = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
+
+# groups of the characteristics tables, by bench
+GROUPS = [
+    ("Small-signal", ("sparam",)),
+    ("Impulses", ("burst",)),
+    ("Large signal", ("compression",)),
+    ("Polarity drive", ()),
+    ("Power, wake-up and power-down", ("wakeup", "powerdown", "reenable")),
+    ("Device stress", ()),
+]
+OWN_SECTIONS = ("Polarity drive", "Power, wake-up and power-down")
+FIGURE_GROUPS = {
+    "vce_max_v": "Device stress",
+    "veb_reverse_max_v": "Device stress",
+    "ic_per_emitter_max_ma": "Device stress",
+    "vb_max_mv": "Device stress",
+    "power_mw": "Power, wake-up and power-down",
+    "pol_delay_ns": "Polarity drive",
+    "quad_drive_min_mv": "Polarity drive",
+    "state_gain_difference_db": "Polarity drive",
+}
+PLOTS = ("sds21.png", "phase.png", "s11.png", "burst.png", "wakeup.png")
+
+
+def fmt(value):
+    if value is None:
+        return "–"
+    return f"{value:.4g}"
+
+
+def cell_text(text):
+    return text.replace("|", "\\|")
+
+
+# configuration files
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise ToolError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ToolError(f"{path} is not valid TOML: {error}") from None
+
+
+def load_config(path, root):
+    # follow includes, marking which rows come from a locked limits file
+    data = load_toml(path)
+    specs, corners = [], []
+    include = data.get("include")
+    if include:
+        included = load_config(root / include, root)
+        specs += included["specs"]
+        corners += included["corners"]
+    locked = str(path).endswith(".limits.toml")
+    for spec in data.get("spec", []):
+        specs.append(dict(spec, locked=locked))
+    corners += data.get("corner", [])
+    cells = list(data.get("library", {}).get("cells", []))
+    cells += [cell["name"] for cell in data.get("cell", []) if cell["name"] not in cells]
+    return {"specs": specs, "corners": corners, "cells": cells, "kind": data.get("kind")}
+
+
+# run files
+
+def read_values(path):
+    text = read_text(path)
+    rows = list(csv.DictReader(text.splitlines()))
+    if not rows or list(rows[0].keys()) != ["row", "where", "value", "unit", "netlist"]:
+        raise ToolError(f"{path} is not a values table with row, where, value, unit and netlist")
+    values = {}
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise ToolError(f"{path} has a value that is not a number: {row}") from None
+        if not math.isfinite(value) or not row["row"] or not row["where"]:
+            raise ToolError(f"{path} has a garbled row: {row}")
+        values.setdefault(row["row"], []).append((row["where"], value, row["netlist"]))
+    return values
+
+
+def read_report(path):
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise ToolError(f"{path} is not JSON: {error}") from None
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise ToolError(f"{path} has no '{key}'")
+    return report
+
+
+def extracted_blocks(report, cells):
+    # the spec check notes the blocks that kept their schematic
+    schematic = set()
+    for note in report["checks"].get("spec", {}).get("notes", []):
+        match = NOT_EXTRACTED.match(note)
+        if match:
+            schematic.update(name.strip() for name in match.group(1).split(","))
+    return [cell for cell in cells if cell not in schematic], [cell for cell in cells if cell in schematic]
+
+
+def gds_area(path):
+    # bounding box of the top cell, through the Python that has klayout
+    python = os.environ.get("PYTHON_EXE", "python3")
+    script = ("import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); "
+              "box = layout.top_cell().dbbox(); print(box.width(), box.height())")
+    try:
+        result = subprocess.run([python, "-c", script, str(path)], capture_output=True, text=True, timeout=120)
+        width, height = (float(word) for word in result.stdout.split())
+    except (OSError, ValueError, subprocess.TimeoutExpired):
+        raise ToolError(f"cannot read the size of {path} with {python} and klayout") from None
+    return width * height
+
+
+# recorded files
+
+def markdown_table(text, path, first_header):
+    # the first table whose header starts with first_header
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells[0] == first_header:
+            header = cells
+            rows = []
+            for row in lines[index + 2:]:
+                if not row.startswith("|"):
+                    break
+                rows.append(dict(zip(header, [cell.strip() for cell in row.strip().strip("|").split("|")])))
+            if not rows:
+                raise ToolError(f"{path} has an empty table")
+            return rows
+    raise ToolError(f"{path} has no table that starts with '{first_header}'")
+
+
+def read_pol_window(path):
+    text = read_text(path)
+    rows = markdown_table(text, path, "Corner")
+    window = []
+    for row in rows:
+        if row.get("Corner") == "worst":
+            continue
+        try:
+            window.append((row["Corner"], float(row["Temperature (°C)"]), float(row["Setup (ns)"]),
+                           float(row["Hold (ns)"]), row["Netlist"]))
+        except (KeyError, ValueError):
+            raise ToolError(f"{path} has a garbled row: {row}") from None
+    command = re.search(r"^Command: `([^`]+)`, run on (\S+)\.$", text, re.MULTILINE)
+    if not command:
+        raise ToolError(f"{path} does not say which command made it and when")
+    return window, command.group(1), command.group(2)
+
+
+def read_crossings(path):
+    text = read_text(path)
+    rows = markdown_table(text, path, "Corner")
+    crossings = {}
+    failed = []
+    for row in rows:
+        if row.get("Row", "").startswith("no value"):
+            failed.append(f"{row['Corner']} {row['Bench']}")
+            continue
+        try:
+            value = float(row["Worst"])
+        except (KeyError, ValueError):
+            raise ToolError(f"{path} has a garbled row: {row}") from None
+        crossings.setdefault(row["Row"], []).append((row["Corner"], row["Where"], value))
+    return crossings, failed
+
+
+# rows of the characteristics tables
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        text = f"{fmt(spec['min'])} to {fmt(spec['max'])}"
+    elif "min" in spec:
+        text = f"≥ {fmt(spec['min'])}"
+    else:
+        text = f"≤ {fmt(spec['max'])}"
+    text += f" {unit}" if unit else ""
+    owner = "specification" if spec["locked"] else "project"
+    return text + (f", {owner}, stretch" if spec.get("stretch") else f", {owner}")
+
+
+def met(spec, values):
+    return all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+               for value in values)
+
+
+def conditions(entries, corners):
+    # corners, temperatures, supplies and samples named by the places of one row
+    names, temps, supplies, samples = [], set(), set(), set()
+    for where, _, _ in entries:
+        words = where.split()
+        if words[0] not in names:
+            names.append(words[0])
+        for word in words[1:]:
+            if word.startswith("temp="):
+                temps.add(float(word[5:]))
+            elif word.startswith("vdd="):
+                supplies.add(float(word[4:]))
+        if len(words) == 3 and words[1] == "sample":
+            samples.add(int(words[2]))
+    order = [corner["name"] for corner in corners]
+    names.sort(key=lambda name: order.index(name) if name in order else len(order))
+    text = ", ".join(names)
+    if temps:
+        text += " at " + ", ".join(f"{temp:g}" for temp in sorted(temps)) + " °C"
+    elif len(names) == 1 and names[0] in order:
+        corner = corners[order.index(names[0])]
+        text += f" ({corner['vdd']:g} V, {corner['temp']:g} °C)"
+    if supplies:
+        text += " at " + ", ".join(f"{vdd:g}" for vdd in sorted(supplies)) + " V"
+    if samples:
+        text += f", {len(samples)} mismatch samples each"
+    return text
+
+
+def typical(entries):
+    # the tt value at the row's own conditions, at 27 C where the row sweeps temperature
+    for wanted in ("tt", "tt temp=27"):
+        for where, value, _ in entries:
+            if where == wanted:
+                return value
+    plain = [value for where, value, _ in entries if where.startswith("tt ") and "sample" not in where
+             and "temp=" not in where]
+    return plain[0] if len(plain) == 1 else None
+
+
+def group_of(spec):
+    bench, figure = spec["figure"].split(".", 1)
+    if figure in FIGURE_GROUPS:
+        return FIGURE_GROUPS[figure]
+    for title, benches in GROUPS:
+        if bench in benches:
+            return title
+    return "Other"
+
+
+def characteristics(specs, values, corners, source):
+    tables = {title: [] for title, _ in GROUPS}
+    tables["Other"] = []
+    missed = []
+    for spec in specs:
+        bench = spec["figure"].split(".", 1)[0]
+        if bench in MODEL_BENCHES + CONTROLLER_BENCHES:
+            continue
+        entries = values.get(spec["name"])
+        if not entries:
+            raise ToolError(f"row {spec['name']} ({spec['figure']}) has no value in the run")
+        numbers = [value for _, value, _ in entries]
+        status = "met" if met(spec, numbers) else "missed"
+        if status == "missed":
+            missed.append(spec["name"])
+        tables[group_of(spec)].append(
+            f"| {cell_text(spec['about'])} (`{spec['name']}`) | {conditions(entries, corners)} | {fmt(min(numbers))} "
+            f"| {fmt(typical(entries))} | {fmt(max(numbers))} | {spec.get('unit', '')} | {limit_text(spec)} "
+            f"| {status} | {source(entries)} |")
+    return tables, missed
+
+
+# the document
+
+def main():
+    parser = argparse.ArgumentParser(description="write the datasheet from a sign-off run and the recorded files")
+    parser.add_argument("--run", required=True, help="folder of the run, holding one folder a configuration")
+    parser.add_argument("--run-label", required=True, help="what the run was, printed beside its figures")
+    parser.add_argument("--signoff", default="signoff", help="folder of the configurations")
+    parser.add_argument("--pol-window", default="doc/pol_window.md")
+    parser.add_argument("--crossings", default="doc/crossings_table.md")
+    parser.add_argument("--model-record", default="doc/model_record.md")
+    parser.add_argument("--figures", default="datasheet", help="folder of the plots, relative to the folder of --out")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    args = parser.parse_args()
+    root = Path(args.signoff).resolve().parent
+    run_dir = Path(args.run)
+    out = Path(args.out)
+
+    # configurations and their runs
+    configs = {}
+    for path in sorted(Path(args.signoff).glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        config = load_config(path, root)
+        config["values"] = read_values(run_dir / path.stem / "spec" / "values.csv")
+        config["report"] = read_report(run_dir / path.stem / "report.json")
+        configs[path.stem] = config
+        progress(f"{path.stem}: {sum(len(rows) for rows in config['values'].values())} values, "
+                 f"verdict {config['report']['verdict']}")
+    if MAIN not in configs:
+        raise ToolError(f"no {MAIN}.toml in {args.signoff}")
+    main_config = configs[MAIN]
+    corners = main_config["corners"][:3]
+    extracted, schematic = extracted_blocks(main_config["report"], main_config["cells"])
+    drawn = {name: config for name, config in configs.items() if name != MAIN and config["kind"] == "analog"}
+
+    def main_source(entries):
+        netlists = {netlist for _, _, netlist in entries}
+        if netlists == {"layout"} or (extracted and netlists == {"schematic"}):
+            return "T" if extracted else "S"
+        return "S"
+
+    # recorded files
+    window, window_command, window_date = read_pol_window(args.pol_window)
+    crossings, crossing_failures = read_crossings(args.crossings)
+    model_record = Path(args.model_record)
+    figures_dir = out.parent / args.figures
+    for name in PLOTS:
+        if not (figures_dir / name).exists():
+            raise ToolError(f"plot {figures_dir / name} is missing, run tools/plot_datasheet.py first")
+    progress(f"pol window: {len(window)} corners, crossings: {len(crossings)} rows")
+
+    tables, missed = characteristics(main_config["specs"], main_config["values"], main_config["corners"], main_source)
+    specs = {spec["name"]: spec for spec in main_config["specs"]}
+    values = main_config["values"]
+
+    lines = [f"Generated by tools/datasheet.py (`make datasheet`) from {args.run_label} and the records in doc/.", ""]
+    add = lines.append
+
+    # description
+    temps = sorted({corner["temp"] for corner in corners})
+    vdd = sorted({corner["vdd"] for corner in corners})
+    vddd = sorted({corner.get("params", {}).get("vddd") for corner in corners})
+    add("# jar-biphase-macro datasheet")
+    add("")
+    add("jar-biphase-macro is a biphase (BPSK) modulator hard macro for impulse-radio UWB transmitters in IHP SG13G2. "
+        "It sits between a single-ended pulse generator and a differential antenna driver, and passes each impulse "
+        "either as it came or inverted, across 3.1 to 10.6 GHz. A double-balanced npn13G2 Gilbert cell does the "
+        "inversion: its upper quad commutates the signal current, and the polarity bit is applied only in the gap "
+        "between impulses. MUTE balances the quad drive so that nothing reaches the output while the bias settles, "
+        "and EN powers the macro down between bursts.")
+    add("")
+    add(f"Every figure on this sheet comes from {args.run_label}, unless its section names a record. "
+        "The Source column says what was simulated:")
+    add("")
+    if extracted:
+        add(f"- T: the whole modulator at transistor level, with {', '.join(extracted)} from the extracted "
+            f"layout and {', '.join(schematic) or 'no other block'} from the schematic with estimated wire loads.")
+    else:
+        add("- S: the whole modulator at transistor level, from the schematics with estimated wire loads.")
+    add("- L: one drawn block alone, from its extracted layout.")
+    add("- M: the real-number model against the transistors.")
+    add("- C: the controller's logic simulation and flow.")
+    add("")
+    verdicts = ", ".join(f"{name} SIGNOFF {config['report']['verdict']}" for name, config in configs.items())
+    add(f"The run ended in {verdicts}.")
+    add("")
+
+    # block diagram
+    add("## Block diagram")
+    add("")
+    add("```")
+    add(" VDDA ─bond─┬─ decoupling")
+    add("            └─ header (sg13_hv_pmos) ── VDDA_SW ── every collector load and bias divider")
+    add(" RFIN ─pad─ Cin ─▶ input_converter ─Cc─▶ gilbert_core ─▶ output_buffer ─▶ OUTP/OUTN ─pad─ 100 Ω diff")
+    add("                   (CB + CE pair)        lower pair + quad  (followers + tails)")
+    add("                                               ▲ QP/QN")
+    add(" POL, MUTE (1.2 V) ──────────────────▶ threshold_switch")
+    add(" EN (1.2 V), IREF ───────────────────▶ bias_mirror ──▶ bias lines, header gate, rail drain, clamps")
+    add("```")
+    add("")
+    add("| Block | Job | Netlist in the whole-modulator runs |")
+    add("|---|---|---|")
+    jobs = {
+        "input_converter": "splits the 50 Ω single-ended input into a differential current (common-base and common-emitter pair)",
+        "gilbert_core": "degenerated lower pair and the switching quad",
+        "threshold_switch": "turns POL into the quad drive on the switched rail, and balances it for MUTE",
+        "output_buffer": "emitter followers with current-source tails into 100 Ω differential",
+        "bias_mirror": "mirrors IREF to every tail, switches the rail and clamps every base in power-down",
+    }
+    for cell in main_config["cells"]:
+        kind = "extracted layout" if cell in extracted else "schematic"
+        add(f"| {cell} | {jobs.get(cell, '')} | {kind} |")
+    add("")
+
+    # pins
+    add("## Pins")
+    add("")
+    add("| Pin | Direction | Domain | Function |")
+    add("|---|---|---|---|")
+    add("| RFIN | input | analog | single-ended impulse input, 50 Ω, AC-coupled inside the macro |")
+    add("| OUTP, OUTN | output | analog | differential output into 100 Ω differential |")
+    add("| POL | input | logic | 1 passes the impulse, 0 inverts it |")
+    add("| MUTE | input | logic | 1 balances the quad drive, so the output carries no signal |")
+    add("| EN | input | logic | 1 active, 0 power-down |")
+    add("| IREF | input | analog | reference current, opened by a series switch in power-down |")
+    add("| VDDA, VSSA | supply | analog | analog supply, through bond wires |")
+    add("| VDDD, VSSD | supply | logic | logic supply for the input side of the level shifters |")
+    add("")
+
+    # operating conditions
+    add("## Operating conditions")
+    add("")
+    add("| Condition | Min | Max | Unit |")
+    add("|---|---|---|---|")
+    add(f"| Analog supply VDDA | {fmt(vdd[0])} | {fmt(vdd[-1])} | V |")
+    add(f"| Logic supply VDDD | {fmt(vddd[0])} | {fmt(vddd[-1])} | V |")
+    add(f"| Junction temperature | {fmt(temps[0])} | {fmt(temps[-1])} | °C |")
+    add("")
+    add("The testbenches drive RFIN from 50 Ω, load OUTP and OUTN with 100 Ω differential, put 40 fF of pad "
+        "capacitance on every analog pin, reach the supplies through 1 nH bond wires, take IREF from an "
+        "sg13_hv_pmos mirror on VDDA and drive every logic pin through the kit's sg13g2_buf_4. "
+        "The corners of the run are:")
+    add("")
+    add("| Corner | Transistors | VDDA (V) | VDDD (V) | Temperature (°C) | Resistors, capacitors, HBT |")
+    add("|---|---|---|---|---|---|")
+    for corner in corners:
+        passives = ", ".join(corner.get(key, "typical") for key in ("res", "cap", "hbt"))
+        add(f"| {corner['name']} | {corner['process']} | {fmt(corner['vdd'])} | "
+            f"{fmt(corner.get('params', {}).get('vddd'))} | {fmt(corner['temp'])} | {passives} |")
+    add("")
+
+    # electrical characteristics
+    add("## Electrical characteristics")
+    add("")
+    add(f"Min and max are taken over every place that a row names (corners, temperatures, supplies and mismatch "
+        f"samples). Typ is the tt value at the row's own conditions. Run: {args.run_label}.")
+    add("")
+    header = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for title in [title for title, _ in GROUPS] + ["Other"]:
+        if not tables[title] or title in OWN_SECTIONS:
+            continue
+        add(f"### {title}")
+        add("")
+        lines.extend(header)
+        lines.extend(tables[title])
+        add("")
+    if missed:
+        add(f"The run missed these rows: {', '.join(missed)}.")
+        add("")
+    add(f"![Sds21 in both POL states]({args.figures}/sds21.png)")
+    add("")
+    add(f"![Phase difference between the POL states]({args.figures}/phase.png)")
+    add("")
+    add(f"![Input reflection]({args.figures}/s11.png)")
+    add("")
+    add(f"![Impulse burst at tt]({args.figures}/burst.png)")
+    add("")
+
+    # crossings
+    add("### Crossings of the ranges")
+    add("")
+    add("The whole-modulator benches sparam, active, wakeup and powerdown were also run once at crossings of the "
+        "specification's ranges (slow and cold, fast and hot or cold at low supply, passives against transistors), "
+        "recorded in `doc/crossings_table.md` by `make crossings`. The table gives the least and greatest value of "
+        "each row over those crossings.")
+    add("")
+    add("| Row | Least | Greatest | Unit | Limit | Status |")
+    add("|---|---|---|---|---|---|")
+    for name, entries in crossings.items():
+        if name not in specs:
+            raise ToolError(f"{args.crossings} names row {name}, which no configuration has")
+        spec = specs[name]
+        numbers = [value for _, _, value in entries]
+        status = "met" if met(spec, numbers) else "missed at " + ", ".join(
+            where for where, value in ((where, value) for _, where, value in entries) if not met(spec, [value]))
+        add(f"| `{name}` | {fmt(min(numbers))} | {fmt(max(numbers))} | {spec.get('unit', '')} | {limit_text(spec)} | {status} |")
+    add("")
+    if crossing_failures:
+        add(f"These crossing runs gave no value: {', '.join(crossing_failures)}.")
+        add("")
+
+    # polarity timing
+    setup = max(entry[2] for entry in window)
+    hold = max(entry[3] for entry in window)
+    period = 5.0
+    add("## POL setup and hold")
+    add("")
+    add("POL must not change while an impulse passes. The setup time is the shortest lead of a POL edge at the pin "
+        "before an impulse centre for which that impulse carries the new sign with a correlation of at least 0.9, "
+        "and the hold time is the shortest lag after the centre for which it keeps the old sign. A negative hold "
+        "time means that an edge that much before the centre still leaves the impulse with the old sign. "
+        f"Record: `{window_command}`, run on {window_date} (`doc/pol_window.md`), whole modulator, Source T.")
+    add("")
+    add("| Corner | Temperature (°C) | Setup (ns) | Hold (ns) |")
+    add("|---|---|---|---|")
+    for corner, temp, entry_setup, entry_hold, _ in window:
+        add(f"| {corner} | {temp:g} | {entry_setup:.2f} | {entry_hold:.2f} |")
+    add(f"| worst | | {setup:.2f} | {hold:.2f} |")
+    add("")
+    add(f"With impulses {period:g} ns apart, a POL edge at the pin must therefore fall between {hold:.2f} ns and "
+        f"{period - setup:.2f} ns after the centre of the impulse before it.")
+    add("")
+    add("The polarity drive itself, from the sign-off run:")
+    add("")
+    lines.extend(header)
+    lines.extend(tables["Polarity drive"])
+    add("")
+
+    # wake-up and power-down
+    add("## Wake-up and power-down")
+    add("")
+    add("EN high turns on the bias and the header that makes the switched rail. "
+        "Keep MUTE asserted until the gain has settled, because the output follows the rising bias. "
+        "EN low turns the header off, drains the switched rail while the tails still run, and only then "
+        "clamps every base, bias line and emitter node to VSSA, so an EN pulse of any width leaves no junction "
+        "stressed. In power-down the analog supply draws only leakage.")
+    add("")
+    lines.extend(header)
+    lines.extend(tables["Power, wake-up and power-down"])
+    add("")
+    add(f"![Wake-up envelope]({args.figures}/wakeup.png)")
+    add("")
+
+    # controller
+    add("## Controller")
+    add("")
+    add("The controller (biphase_ctrl, sg13g2_stdcell, 400 MHz clock) raises EN on a burst request, holds MUTE for "
+        "the wake count, and latches the polarity only at a strobe-marked clock edge in the gap between impulses. "
+        "When the request falls it asserts MUTE at the next marked gap and lowers EN at the gap after.")
+    add("")
+    add("| Port | Direction | Function |")
+    add("|---|---|---|")
+    add("| clk, rst_n | input | clock, asynchronous reset with synchronous release |")
+    add("| burst_request | input | high for the length of a burst |")
+    add("| pol_data | input | polarity of the next impulse |")
+    add("| strobe | input | high at exactly one rising clock edge in every impulse slot, at a fixed place in the gap |")
+    add("| wake_count[3:0] | input | clock cycles from EN to the first gap in which MUTE may be released |")
+    add("| en, mute, pol | output | to the macro's EN, MUTE and POL pins |")
+    add("")
+    add("| Figure | Value | Limit | Source |")
+    add("|---|---|---|---|")
+    for figure in CONTROLLER_FIGURES:
+        spec = next((spec for spec in main_config["specs"] if spec["figure"] == figure), None)
+        if spec is None:
+            raise ToolError(f"no row has the controller figure {figure}")
+        entries = values.get(spec["name"])
+        value = ", ".join(fmt(number) for _, number, _ in entries) if entries else "not in this run"
+        add(f"| {cell_text(spec['about'])} (`{figure}`) | {value} | {limit_text(spec)} | C |")
+    add("")
+
+    # model
+    add("## Model")
+    add("")
+    add("The real-number SystemVerilog model (biphase_model) stands for the macro in logic testbenches and in "
+        "records too long for transistors. Its parameters come from block simulations at the same corner.")
+    add("")
+    add("| Figure | Max | Limit | Source |")
+    add("|---|---|---|---|")
+    for spec in main_config["specs"]:
+        if spec["figure"].split(".", 1)[0] not in MODEL_BENCHES:
+            continue
+        entries = values.get(spec["name"])
+        value = fmt(max(abs(number) for _, number, _ in entries)) if entries else "not in this run"
+        add(f"| {cell_text(spec['about'])} (`{spec['name']}`) | {value} | {limit_text(spec)} | M |")
+    add("")
+    if model_record.exists():
+        add(f"The model's own record is `{model_record.as_posix()}`.")
+    else:
+        add("No model record is in this tree yet.")
+    add("")
+
+    # layout
+    add("## Layout")
+    add("")
+    add("| Block | Drawn | Area (µm²) | DRC and LVS |")
+    add("|---|---|---|---|")
+    for cell in main_config["cells"]:
+        if cell in drawn:
+            report = drawn[cell]["report"]
+            area = report["figures"].get(f"{cell}.area_um2")
+            if area is None:
+                area = gds_area(Path("build/gds") / f"{cell}.gds")
+            checks = report["checks"]
+            if "drc" not in checks or "lvs" not in checks:
+                raise ToolError(f"the report of {cell} has no DRC or LVS check")
+            add(f"| {cell} | yes | {area:,.0f} | DRC {checks['drc']['status']}, LVS {checks['lvs']['status']} |")
+        else:
+            add(f"| {cell} | no, simulated from its schematic with estimated wire loads | – | not run |")
+    add("")
+    for cell in drawn:
+        picture = out.parent / f"{cell}_layout.png"
+        if not picture.exists():
+            raise ToolError(f"layout picture {picture} is missing")
+        add(f"![{cell} layout]({cell}_layout.png)")
+        add("")
+    for name, config in drawn.items():
+        for spec in config["specs"]:
+            entries = config["values"].get(spec["name"])
+            if not entries:
+                raise ToolError(f"row {name}:{spec['name']} has no value in the run")
+            numbers = [value for _, value, _ in entries]
+            add(f"The drawn {name} alone gives {spec['about']} of {fmt(min(numbers))} to {fmt(max(numbers))} "
+                f"{spec.get('unit', '')} over {conditions(entries, config['corners'])} (`{spec['name']}`, "
+                f"limit {limit_text(spec)}, Source L).")
+            add("")
+
+    out.write_text("\n".join(lines).rstrip() + "\n")
+    progress(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    run(main)
