@@ -82,5 +82,13 @@ pol-window: gds
 	  --commands build/pol_window/commands --command "make pol-window" --out doc/pol_window.md \
 	  --expect tt:-40 tt:27 tt:85 slow:-40 slow:85 fast:-40 fast:85
 
+# datasheet and its plots from a finished sign-off run and the records in doc/
+DATASHEET_RUN ?= build/signoff
+DATASHEET_LABEL ?= the sign-off run in $(DATASHEET_RUN)
+
+datasheet:
+	$(PYTHON) tools/plot_datasheet.py --spec $(DATASHEET_RUN)/biphase/spec --run-label '$(DATASHEET_LABEL)' --out doc/datasheet
+	$(PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --run-label '$(DATASHEET_LABEL)' --out doc/datasheet.md
+
 clean:
 	rm -rf build

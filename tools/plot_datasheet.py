@@ -177,15 +177,16 @@ def main():
     parser.add_argument("--tone", type=float, default=6.5e9, help="frequency of the wake-up tone, Hz")
     args = parser.parse_args()
 
+    label = args.run_label.replace("`", "")
     spec = Path(args.spec)
     if not spec.is_dir():
         raise ToolError(f"{spec} is not a folder")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    plot_sparams(spec, out, args.run_label)
-    plot_burst(spec, out, args.run_label, args.first, args.period)
-    plot_wakeup(spec, out, args.run_label, args.tone)
+    plot_sparams(spec, out, label)
+    plot_burst(spec, out, label, args.first, args.period)
+    plot_wakeup(spec, out, label, args.tone)
 
 
 if __name__ == "__main__":

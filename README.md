@@ -40,7 +40,7 @@ This is release 0.2. Every analog block is a hand-written transistor-level subci
 | VDDA, VSSA | supply | 2.375 to 2.625 V analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V logic supply for the input inverters and level shifters |
 
-Change POL only in the gap between impulses. The delay from a POL edge at the pin to 90% of the new quad drive is at most 0.87 ns over the corners and temperatures (row pol_delay), so a POL edge placed 2.5 ns before an impulse leaves room for the driving logic's own delay. The setup and hold window around an impulse is not characterised yet.
+Change POL only in the gap between impulses. The delay from a POL edge at the pin to 90% of the new quad drive is at most 0.87 ns over the corners and temperatures (row pol_delay), so a POL edge placed 2.5 ns before an impulse leaves room for the driving logic's own delay. The setup and hold window of POL around an impulse, at every corner and both ends of the temperature range, is recorded in `doc/pol_window.md` and printed in the datasheet (`doc/datasheet.md`).
 
 EN may fall and rise at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V, so an EN pulse of any width leaves no junction stressed (rows vce_at_reenable and veb_at_reenable).
 
@@ -114,6 +114,18 @@ Run the whole-modulator benches sparam, active, wakeup and powerdown at the cros
 
 ```
 make crossings
+```
+
+Scan the POL setup and hold window with `benches/pol_window.sp` at tt (-40, 27 and 85 °C) and at slow and fast (-40 and 85 °C), outside CI, and write `doc/pol_window.md`:
+
+```
+make pol-window
+```
+
+Draw the datasheet plots into `doc/datasheet/` and write `doc/datasheet.md` from a finished sign-off run and the records in `doc/`. Name the run folder and describe the run, because every figure on the sheet names it:
+
+```
+make datasheet DATASHEET_RUN=build/signoff DATASHEET_LABEL='`bash .ci/run` on a clean clone (DATE, release 0.3)'
 ```
 
 ### Benches

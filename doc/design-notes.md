@@ -105,3 +105,6 @@ The first crossings run gave 241 mV of quad drive and -6.94 dB of Sds21 at 85 °
 
 ## No power-down operating point in the wakeup bench at two crossings
 At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stops before its transient with "Transient op failed, timestep too small". Adding the railoff node to the bench's `.nodeset` did not help at slow_hot_high, and the change was not kept. The three sign-off corners converge. The crossings are listed in `signoff/pending`.
+
+## POL window scan hid the slower edge
+The first pol_window scan moved the POL edge by 0.1 ns from one impulse to the next, and since POL toggles at every impulse, rising and falling edges took turns. Each edge was therefore seen only every 0.2 ns, and the search for the window mixed both. At tt it gave a setup of 0.41 ns from a falling edge, while a rising edge at a 0.51 ns lead left its impulse at a correlation of 0.9001, so a rising edge 0.41 ns ahead would have failed. The rising edge through the level shifter is about 0.1 ns slower than the falling one. The scan now meets every offset once with a rising and once with a falling edge (62 impulses), setup and hold are found for each edge apart, and the record gives the larger of the two.
