@@ -313,15 +313,13 @@ def main():
     if MAIN not in configs:
         raise ToolError(f"no {MAIN}.toml in {args.signoff}")
     main_config = configs[MAIN]
-    corners = main_config["corners"][:3]
+    corners = main_config["corners"]
     extracted, schematic = extracted_blocks(main_config["report"], main_config["cells"])
     drawn = {name: config for name, config in configs.items() if name != MAIN and config["kind"] == "analog"}
 
+    # signoff labels every whole-modulator value schematic, so the report's notes tell what was extracted
     def main_source(entries):
-        netlists = {netlist for _, _, netlist in entries}
-        if netlists == {"layout"} or (extracted and netlists == {"schematic"}):
-            return "T" if extracted else "S"
-        return "S"
+        return "T" if extracted else "S"
 
     # recorded files
     window, window_command, window_date = read_pol_window(args.pol_window)
@@ -452,6 +450,8 @@ def main():
     if missed:
         add(f"The run missed these rows: {', '.join(missed)}.")
         add("")
+    add("The plots show the tt, slow and fast corners, each at its own supply and temperature.")
+    add("")
     add(f"![Sds21 in both POL states]({args.figures}/sds21.png)")
     add("")
     add(f"![Phase difference between the POL states]({args.figures}/phase.png)")
@@ -502,8 +502,11 @@ def main():
         add(f"| {corner} | {temp:g} | {entry_setup:.2f} | {entry_hold:.2f} |")
     add(f"| worst | | {setup:.2f} | {hold:.2f} |")
     add("")
+    middle = (hold + period - setup) / 2
     add(f"With impulses {period:g} ns apart, a POL edge at the pin must therefore fall between {hold:.2f} ns and "
-        f"{period - setup:.2f} ns after the centre of the impulse before it.")
+        f"{period - setup:.2f} ns after the centre of the impulse before it. If you place it at {middle:.2f} ns, "
+        f"it keeps {middle - hold:.2f} ns to either end, which must cover the spread of the delay from your clock "
+        "to the POL pin.")
     add("")
     add("The polarity drive itself, from the sign-off run:")
     add("")

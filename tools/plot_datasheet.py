@@ -90,7 +90,7 @@ def plot_sparams(spec, out, label):
     shade_band(axes)
     for corner, states in data.items():
         freq = states["on"]["freq"]
-        axes.semilogx(freq, 20 * np.log10(np.abs(states["on"]["s11"])), color=COLOURS[corner], label=corner)
+        axes.semilogx(freq, 20 * np.log10(np.abs(states["on"]["s11"])), color=COLOURS[corner], label=f"{corner}, POL = 1")
     axes.axhline(-8, **LIMIT_STYLE)
     axes.set_xlim(0.5, 40)
     axes.set_xlabel("frequency (GHz)")

@@ -108,6 +108,7 @@ def test_pol_window_worst_and_gap(tmp_path):
     text = write(tmp_path)
     assert "| worst | | 0.80 | 0.20 |" in text
     assert "between 0.20 ns and 4.20 ns after the centre" in text
+    assert "If you place it at 2.20 ns, it keeps 2.00 ns to either end" in text
 
 
 def test_crossings_least_greatest_and_misses(tmp_path):
