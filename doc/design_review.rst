@@ -202,9 +202,13 @@ as a row or a run.
    * - V6
      - moderate
      - The POL setup and hold time around an impulse is not characterised.
-     - Open, for the controller's release. The delay from the POL pin to the
-       quad drive is measured at every corner now.
-     - ``pol_delay``; listed in ``signoff/pending`` under the controller
+     - Characterised. A scan moves one POL edge, rising and falling, across
+       each impulse from a 2 ns lead to a 1 ns lag in 0.1 ns steps, at every
+       corner and at -40 and 85 °C, and gives the setup and hold time of the
+       slower edge. The controller's strobe timing must fit inside that
+       window, which its bench shows.
+     - ``make pol-window`` (``benches/pol_window.sp``, recorded in
+       ``doc/pol_window.md`` and the datasheet); ``pol_delay``
 
 Review of the revised plan
 --------------------------
