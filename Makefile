@@ -79,7 +79,8 @@ pol-window: gds
 	  $$command > build/pol_window/run$$index.log 2>&1; \
 	done
 	$(PYTHON) tools/pol_window_report.py --values build/pol_window/run*/spec/values.csv \
-	  --commands build/pol_window/commands --command "make pol-window" --out doc/pol_window.md \
+	  --commands build/pol_window/commands --logs build/pol_window/run*.log \
+	  --command "make pol-window" --out doc/pol_window.md \
 	  --expect tt:-40 tt:27 tt:85 slow:-40 slow:85 fast:-40 fast:85
 
 # datasheet and its plots from a finished sign-off run and the records in doc/

@@ -164,7 +164,7 @@ def read_pol_window(path):
             continue
         try:
             window.append((row["Corner"], float(row["Temperature (°C)"]), float(row["Setup (ns)"]),
-                           float(row["Hold (ns)"]), row["Netlist"]))
+                           float(row["Hold (ns)"])))
         except (KeyError, ValueError):
             raise ToolError(f"{path} has a garbled row: {row}") from None
     command = re.search(r"^Command: `([^`]+)`, run on (\S+)\.$", text, re.MULTILINE)
@@ -498,7 +498,7 @@ def main():
     add("")
     add("| Corner | Temperature (°C) | Setup (ns) | Hold (ns) |")
     add("|---|---|---|---|")
-    for corner, temp, entry_setup, entry_hold, _ in window:
+    for corner, temp, entry_setup, entry_hold in window:
         add(f"| {corner} | {temp:g} | {entry_setup:.2f} | {entry_hold:.2f} |")
     add(f"| worst | | {setup:.2f} | {hold:.2f} |")
     add("")
