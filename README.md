@@ -116,7 +116,7 @@ Run the whole-modulator benches sparam, active, wakeup and powerdown at the cros
 make crossings
 ```
 
-Scan the POL setup and hold window with `benches/pol_window.sp` at tt (-40, 27 and 85 °C) and at slow and fast (-40 and 85 °C), outside CI, and write `doc/pol_window.md`:
+Scan the POL setup and hold window with `benches/pol_window.sp` at tt (-40, 27 and 85 °C) and at slow and fast (-40 and 85 °C), outside CI, and write `doc/pol_window.md` (seven runs of 335 ns, two at a time, about 55 minutes on a shared 8-core machine):
 
 ```
 make pol-window
