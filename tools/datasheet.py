@@ -48,6 +48,10 @@ def fmt(value):
     return f"{value:.4g}"
 
 
+def word_list(names):
+    return " and ".join([", ".join(names[:-1]), names[-1]]) if len(names) > 1 else "".join(names)
+
+
 def cell_text(text):
     return text.replace("|", "\\|")
 
@@ -167,7 +171,7 @@ def read_pol_window(path):
                            float(row["Hold (ns)"])))
         except (KeyError, ValueError):
             raise ToolError(f"{path} has a garbled row: {row}") from None
-    command = re.search(r"^Command: `([^`]+)`, run on (\S+)\.$", text, re.MULTILINE)
+    command = re.search(r"^Command: `([^`]+)`, run on (\d{4}-\d{2}-\d{2})\.", text, re.MULTILINE)
     if not command:
         raise ToolError(f"{path} does not say which command made it and when")
     return window, command.group(1), command.group(2)
@@ -355,8 +359,8 @@ def main():
         "The Source column says what was simulated:")
     add("")
     if extracted:
-        add(f"- T: the whole modulator at transistor level, with {', '.join(extracted)} from the extracted "
-            f"layout and {', '.join(schematic) or 'no other block'} from the schematic with estimated wire loads.")
+        add(f"- T: the whole modulator at transistor level, with {word_list(extracted)} from the extracted "
+            f"layout and {word_list(schematic) or 'no other block'} from the schematic with estimated wire loads.")
     else:
         add("- S: the whole modulator at transistor level, from the schematics with estimated wire loads.")
     add("- L: one drawn block alone, from its extracted layout.")

@@ -7,4 +7,8 @@ Test case of a POL window record.
 | fast | 85 | 0.40 | -0.20 |
 | worst | | 0.80 | 0.20 |
 
-Command: `make pol-window`, run on 2026-12-22.
+Command: `make pol-window`, run on 2026-12-22. It ran these, one after the other:
+
+```
+signoff sim test
+```
