@@ -159,6 +159,20 @@ def markdown_table(text, path, first_header):
     raise ToolError(f"{path} has no table that starts with '{first_header}'")
 
 
+def first_table(text, path):
+    # the lines of the first markdown table, as they stand
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith("|")), None)
+    if start is None or start + 2 >= len(lines) or not lines[start + 1].startswith("|---"):
+        raise ToolError(f"{path} has no table")
+    table = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        table.append(line)
+    return table
+
+
 def read_pol_window(path):
     text = read_text(path)
     rows = markdown_table(text, path, "Corner")
@@ -538,7 +552,9 @@ def main():
     add("")
     add("The controller (biphase_ctrl, sg13g2_stdcell, 400 MHz clock) raises EN on a burst request, holds MUTE for "
         "the wake count, and latches the polarity only at a strobe-marked clock edge in the gap between impulses. "
-        "When the request falls it asserts MUTE at the next marked gap and lowers EN at the gap after.")
+        "When the request falls it asserts MUTE at the next marked gap and lowers EN at the gap after. "
+        f"Choose the marked clock edge so that, after the delay from the clock to the POL pin, the POL edge falls "
+        f"between {hold:.2f} ns and {period - setup:.2f} ns after an impulse centre (see POL setup and hold).")
     add("")
     add("| Port | Direction | Function |")
     add("|---|---|---|")
@@ -576,7 +592,10 @@ def main():
         add(f"| {cell_text(spec['about'])} (`{spec['name']}`) | {value} | {limit_text(spec)} | M |")
     add("")
     if model_record.exists():
-        add(f"The model's own record is `{model_record.as_posix()}`.")
+        table = first_table(read_text(model_record), model_record)
+        add(f"The model's own record, `{model_record.as_posix()}`, gives:")
+        add("")
+        lines.extend(table)
     else:
         add("No model record is in this tree yet.")
     add("")

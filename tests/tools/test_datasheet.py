@@ -158,3 +158,18 @@ def test_missing_plot_fails(tmp_path):
     case, doc = prepare(tmp_path)
     (doc / "datasheet" / "burst.png").unlink()
     fails("datasheet.py", *arguments(case, doc), message="burst.png is missing")
+
+
+def test_model_record_table_is_copied(tmp_path):
+    case, doc = prepare(tmp_path)
+    (case / "model_record.md").write_text("# Model record\n\nText.\n\n| Figure | Value |\n|---|---|\n| Sign errors | 0 |\n\nMore.\n")
+    result = run_tool("datasheet.py", *arguments(case, doc))
+    assert result.returncode == 0, result.stderr
+    text = (doc / "datasheet.md").read_text()
+    assert "gives:\n\n| Figure | Value |\n|---|---|\n| Sign errors | 0 |\n\n" in text
+
+
+def test_model_record_without_a_table_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    (case / "model_record.md").write_text("# Model record\n\nNo table here.\n")
+    fails("datasheet.py", *arguments(case, doc), message="has no table")

@@ -184,7 +184,7 @@ EN high turns on the bias and the header that makes the switched rail. Keep MUTE
 
 ## Controller
 
-The controller (biphase_ctrl, sg13g2_stdcell, 400 MHz clock) raises EN on a burst request, holds MUTE for the wake count, and latches the polarity only at a strobe-marked clock edge in the gap between impulses. When the request falls it asserts MUTE at the next marked gap and lowers EN at the gap after.
+The controller (biphase_ctrl, sg13g2_stdcell, 400 MHz clock) raises EN on a burst request, holds MUTE for the wake count, and latches the polarity only at a strobe-marked clock edge in the gap between impulses. When the request falls it asserts MUTE at the next marked gap and lowers EN at the gap after. Choose the marked clock edge so that, after the delay from the clock to the POL pin, the POL edge falls between -0.04 ns and 4.14 ns after an impulse centre (see POL setup and hold).
 
 | Port | Direction | Function |
 |---|---|---|
