@@ -624,16 +624,21 @@ def main():
             raise ToolError(f"layout picture {picture} is missing")
         add(f"![{cell} layout]({cell}_layout.png)")
         add("")
+    add("Each drawn block also has its own row, simulated on the block alone:")
+    add("")
+    add("| Block | Parameter | Conditions | Min | Max | Unit | Limit | Status | Source |")
+    add("|---|---|---|---|---|---|---|---|---|")
     for name, config in drawn.items():
         for spec in config["specs"]:
             entries = config["values"].get(spec["name"])
             if not entries:
                 raise ToolError(f"row {name}:{spec['name']} has no value in the run")
             numbers = [value for _, value, _ in entries]
-            add(f"The drawn {name} alone gives {spec['about']} of {fmt(min(numbers))} to {fmt(max(numbers))} "
-                f"{spec.get('unit', '')} over {conditions(entries, config['corners'])} (`{spec['name']}`, "
-                f"limit {limit_text(spec)}, Source L).")
-            add("")
+            status = "met" if met(spec, numbers) else "missed"
+            add(f"| {name} | {cell_text(spec['about'])} (`{spec['name']}`) | {conditions(entries, config['corners'])} "
+                f"| {fmt(min(numbers))} | {fmt(max(numbers))} | {spec.get('unit', '')} | {limit_text(spec)} "
+                f"| {status} | L |")
+    add("")
 
     out.write_text("\n".join(lines).rstrip() + "\n")
     progress(f"wrote {out}")

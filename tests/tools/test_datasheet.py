@@ -81,6 +81,7 @@ def test_extracted_blocks_come_from_the_report(tmp_path):
     assert "with core from the extracted layout and converter from the schematic" in text
     assert "| core | yes | 1,234 | DRC pass, LVS pass |" in text
     assert "| converter | no, simulated from its schematic" in text
+    assert row(text, "core_gain")[:6] == ["core", "gain of the core alone (`core_gain`)", "tt (2.5 V, 27 °C)", "-1.5", "-1.5", "dB"]
 
 
 def test_controller_and_model_figures_absent_are_not_in_the_run(tmp_path):

@@ -226,6 +226,9 @@ No model record is in this tree yet.
 
 ![threshold_switch layout](threshold_switch_layout.png)
 
-The drawn gilbert_core alone gives differential voltage gain of gilbert_core at 6 GHz, quad steered to pass, fed by the input converter and loaded by the output buffer of -2.003 to -1.366 dB over tt, slow, fast (`core_gain`, limit -3.5 to 0 dB, project, Source L).
+Each drawn block also has its own row, simulated on the block alone:
 
-The drawn threshold_switch alone gives the smaller differential quad drive of the two polarity states, the drawn switch driving a quad of npn13G2 halves, bias and switched rail from bias_mirror of 355.3 to 386.5 mV over tt, slow, fast (`quad_drive_min_mv`, limit ≥ 250 mV, project, Source L).
+| Block | Parameter | Conditions | Min | Max | Unit | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| gilbert_core | differential voltage gain of gilbert_core at 6 GHz, quad steered to pass, fed by the input converter and loaded by the output buffer (`core_gain`) | tt, slow, fast | -2.003 | -1.366 | dB | -3.5 to 0 dB, project | met | L |
+| threshold_switch | the smaller differential quad drive of the two polarity states, the drawn switch driving a quad of npn13G2 halves, bias and switched rail from bias_mirror (`quad_drive_min_mv`) | tt, slow, fast | 355.3 | 386.5 | mV | ≥ 250 mV, project | met | L |
