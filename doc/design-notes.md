@@ -141,3 +141,6 @@ With the planted fault fault_circuit_model at the fast corner, the envelope run 
 
 ## Transistor-level controller burst too slow for CI
 The first ctrl_burst deck ran 130 ns with a 2 ps largest step and a 32-cycle minimum power-down, and was stopped after 32 CPU minutes at tt without finishing. A 5 ns slice showed about 8 ms a Newton iteration against 1.6 ms for the modulator alone, so the 89 standard cells cost four times the analog netlist. Two changes brought the run to 10 minutes at tt. The largest step is now 10 ps, with the output still written every 2 ps, because the truncation-error control keeps the steps short through each impulse and clock edge (the plain burst bench at a 10 ps step gave corr_min 0.9903 against 0.9925 at 2 ps). The minimum power-down time is now 16 cycles (40 ns), which a reset also loads, so the first EN rise comes 45 ns after the reset release and the whole burst fits in 89 ns.
+
+## POL window scan hid the slower edge
+The first pol_window scan moved the POL edge by 0.1 ns from one impulse to the next, and since POL toggles at every impulse, rising and falling edges took turns. Each edge was therefore seen only every 0.2 ns, and the search for the window mixed both. At tt it gave a setup of 0.41 ns from a falling edge, while a rising edge at a 0.51 ns lead left its impulse at a correlation of 0.9001, so a rising edge 0.41 ns ahead would have failed. The rising edge through the level shifter is about 0.1 ns slower than the falling one. The scan now meets every offset once with a rising and once with a falling edge (62 impulses), setup and hold are found for each edge apart, and the record gives the larger of the two.
