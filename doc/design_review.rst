@@ -209,10 +209,12 @@ as a row or a run.
      - Characterised. A scan moves one POL edge, rising and falling, across
        each impulse from a 2 ns lead to a 1 ns lag in 0.1 ns steps, at every
        corner and at -40 and 85 °C, and gives the setup and hold time of the
-       slower edge. The controller's strobe timing must fit inside that
-       window, which its bench shows.
+       slower edge (worst 0.86 ns setup and -0.04 ns hold). The controller
+       marks the clock edge 1.25 ns after each impulse centre, so its POL
+       edge reaches the pin well inside that window.
      - ``make pol-window`` (``benches/pol_window.sp``, recorded in
-       ``doc/pol_window.md`` and the datasheet); ``pol_delay``
+       ``doc/pol_window.md`` and the datasheet); ``pol_delay``;
+       ``controller_bench``; ``ctrl_burst`` rows
 
 Review of the revised plan
 --------------------------
