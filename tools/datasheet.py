@@ -27,8 +27,9 @@ GROUPS = [
     ("Polarity drive", ()),
     ("Power, wake-up and power-down", ("wakeup", "powerdown", "reenable")),
     ("Device stress", ()),
+    ("Controller on transistors", ("ctrl_burst",)),
 ]
-OWN_SECTIONS = ("Polarity drive", "Power, wake-up and power-down")
+OWN_SECTIONS = ("Polarity drive", "Power, wake-up and power-down", "Controller on transistors")
 FIGURE_GROUPS = {
     "vce_max_v": "Device stress",
     "veb_reverse_max_v": "Device stress",
@@ -173,6 +174,13 @@ def first_table(text, path):
     return table
 
 
+def power_down_cycles(path):
+    match = re.search(r"parameter\s+int\s+POWER_DOWN_CYCLES\s*=\s*(\d+)", read_text(path))
+    if not match:
+        raise ToolError(f"{path} sets no POWER_DOWN_CYCLES")
+    return int(match.group(1))
+
+
 def read_pol_window(path):
     text = read_text(path)
     rows = markdown_table(text, path, "Corner")
@@ -310,6 +318,7 @@ def main():
     parser.add_argument("--pol-window", default="doc/pol_window.md")
     parser.add_argument("--crossings", default="doc/crossings_table.md")
     parser.add_argument("--model-record", default="doc/model_record.md")
+    parser.add_argument("--controller", default="rtl/biphase_ctrl.sv", help="the controller's RTL, for its constants")
     parser.add_argument("--figures", default="datasheet", help="folder of the plots, relative to the folder of --out")
     parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args()
@@ -554,7 +563,10 @@ def main():
         "the wake count, and latches the polarity only at a strobe-marked clock edge in the gap between impulses. "
         "When the request falls it asserts MUTE at the next marked gap and lowers EN at the gap after. "
         f"Choose the marked clock edge so that, after the delay from the clock to the POL pin, the POL edge falls "
-        f"between {hold:.2f} ns and {period - setup:.2f} ns after an impulse centre (see POL setup and hold).")
+        f"between {hold:.2f} ns and {period - setup:.2f} ns after an impulse centre (see POL setup and hold). "
+        f"EN rises at a marked edge too, and once it has fallen it stays low for at least "
+        f"{power_down_cycles(args.controller)} clock cycles, a count that a reset also loads, so neither a short "
+        f"drop of the request nor a reset gives a short EN pulse.")
     add("")
     add("| Port | Direction | Function |")
     add("|---|---|---|")
@@ -575,6 +587,15 @@ def main():
         value = ", ".join(fmt(number) for _, number, _ in entries) if entries else "not in this run"
         add(f"| {cell_text(spec['about'])} (`{figure}`) | {value} | {limit_text(spec)} | C |")
     add("")
+    if tables["Controller on transistors"]:
+        add("The whole circuit with its logic runs as one bench (ctrl_burst): the flow's synthesised controller, "
+            "at transistor level from the kit's standard-cell SPICE, drives EN, MUTE and POL of the transistor "
+            "modulator through the kit's buffers from a 400 MHz clock, with impulses from before EN rises to after "
+            "it falls.")
+        add("")
+        lines.extend(header)
+        lines.extend(tables["Controller on transistors"])
+        add("")
 
     # model
     add("## Model")

@@ -174,3 +174,17 @@ def test_model_record_without_a_table_fails(tmp_path):
     case, doc = prepare(tmp_path)
     (case / "model_record.md").write_text("# Model record\n\nNo table here.\n")
     fails("datasheet.py", *arguments(case, doc), message="has no table")
+
+
+def test_power_down_count_comes_from_the_rtl(tmp_path):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("module c #(\n    parameter int POWER_DOWN_CYCLES = 13\n) ();\nendmodule\n")
+    text = write(tmp_path, **{"--controller": rtl})
+    assert "stays low for at least 13 clock cycles" in text
+
+
+def test_rtl_without_the_power_down_count_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("module c ();\nendmodule\n")
+    fails("datasheet.py", *arguments(case, doc, **{"--controller": rtl}), message="sets no POWER_DOWN_CYCLES")
