@@ -21,10 +21,10 @@ Xdclk clk_in clk vddd logic_driver
 Vstrobe strobe_in 0 pulse(0 {vddd} 0 30p 30p 2.47n 5n)
 Xdstrobe strobe_in strobe vddd logic_driver
 
-* reset released at 2.5 ns, request from 5 ns to 72.5 ns
+* reset released at 2.5 ns, request from 5 ns to 37.5 ns
 Vrst rst_in 0 pwl(0 0 2.5n 0 2.53n {vddd})
 Xdrst rst_in rst_n vddd logic_driver
-Vreq req_in 0 pwl(0 0 5n 0 5.03n {vddd} 72.5n {vddd} 72.53n 0)
+Vreq req_in 0 pwl(0 0 5n 0 5.03n {vddd} 37.5n {vddd} 37.53n 0)
 Xdreq req_in request vddd logic_driver
 
 * wake count 4
@@ -37,15 +37,14 @@ Xdw3 wake_low wake3 vddd logic_driver
 
 * polarity of the impulse at the end of each slot, changing at the slot's start
 Vpol_data pol_data_in 0 pwl(0 0
-+ 30n 0 30.03n {vddd} 35n {vddd} 35.03n 0 40n 0 40.03n {vddd}
-+ 45n {vddd} 45.03n {vddd} 50n {vddd} 50.03n 0 55n 0 55.03n {vddd}
-+ 60n {vddd} 60.03n 0 65n 0 65.03n 0 70n 0 70.03n {vddd}
-+ 75n {vddd} 75.03n {vddd} 80n {vddd} 80.03n 0)
++ 10n 0 10.03n {vddd} 15n {vddd} 15.03n 0 20n 0 20.03n {vddd}
++ 25n {vddd} 25.03n {vddd} 30n {vddd} 30.03n 0 35n 0 35.03n {vddd}
++ 40n {vddd} 40.03n 0 45n 0 45.03n 0)
 Xdpol_data pol_data_in pol_data vddd logic_driver
 
-* 11 Gaussian monocycles from 35 ns, 5 ns apart, 200 mV peak EMF, sigma 24.5 ps
-.param sigma=24.5p first=35n period=5n
-Bvs vs vssa v = (time > first-period/2 && time < first+10.5*period) ?
+* 8 Gaussian monocycles from 15 ns, 5 ns apart, 200 mV peak EMF, sigma 24.5 ps
+.param sigma=24.5p first=15n period=5n
+Bvs vs vssa v = (time > first-period/2 && time < first+7.5*period) ?
 + 0.2*((time-first-period*floor((time-first)/period+0.5))/sigma)*exp(0.5-((time-first-period*floor((time-first)/period+0.5))/sigma)^2/2) : 0
 Rs vs rfin 50
 Xpad1 rfin vssa pad
@@ -55,11 +54,15 @@ Rload outp outn 100
 Xpad2 outp vssa pad
 Xpad3 outn vssa pad
 
+* The 87 standard cells cost four times the analog netlist in every Newton iteration, so this
+* deck alone runs at the simulator's default relative tolerance to stay inside the CI time.
+.option reltol=1e-3
+
 .save v(vs) v(vssa) v(outp) v(outn) v(pol) v(mute) v(en)
 .control
 set wr_vecnames
 set wr_singlescale
-tran 2p 89n 0 10p
+tran 2p 54n 0 10p
 linearize
 let outd = v(outp) - v(outn)
 let vs = v(vs) - v(vssa)

@@ -1,7 +1,7 @@
 // Biphase modulator controller
 
 module biphase_ctrl #(
-    parameter int POWER_DOWN_CYCLES = 16
+    parameter int POWER_DOWN_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -20,7 +20,7 @@ module biphase_ctrl_tb;
     // pass marks
     parameter real CORRELATION_MIN = 0.9;
     parameter real MUTED_FRACTION = 0.1;
-    parameter real POWER_DOWN_MIN = 40000.0;
+    parameter real POWER_DOWN_MIN = 10000.0;
     parameter int FALL_EDGES = 8;
     parameter int RISE_EDGES = 40;
     parameter int SEED = 7;

@@ -2,7 +2,7 @@
 
 jar-biphase-macro is a BPSK modulator hard macro for impulse-radio UWB transmitters on IHP SG13G2. A double-balanced npn13G2 Gilbert cell passes each impulse from RFIN to the differential output either as it came or inverted, across 3.1 to 10.6 GHz. The polarity bit is applied in the gap between impulses, MUTE balances the quad drive so that nothing reaches the antenna driver while the bias settles, and EN powers the macro down between bursts with a defined wake-up time.
 
-This is release 0.2. Every analog block is a hand-written transistor-level subcircuit, and gilbert_core and threshold_switch are drawn, so every bench of the whole modulator simulates their extracted netlists beside the schematics of the other three blocks. The model, the controller and the datasheet are not built yet (see [Open items](#open-items)).
+This is release 0.3. Every analog block is a hand-written transistor-level subcircuit, and gilbert_core and threshold_switch are drawn, so every bench of the whole modulator simulates their extracted netlists beside the schematics of the other three blocks. A synthesisable controller (`rtl/biphase_ctrl.sv`) sequences EN, MUTE and POL around the impulse gaps and goes through the kit's OpenROAD flow, and a real-number SystemVerilog model (`model/biphase_model.sv`) stands for the macro in logic benches and long records. The datasheet, `doc/datasheet.md`, gives every electrical figure over the corners and is written from the sign-off run by a committed generator.
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -46,51 +46,19 @@ EN may fall and rise at any time. When EN falls, the header opens and the switch
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of this tree on 2026-12-22, which ran `signoff run` on the three configurations in `signoff/` (biphase SIGNOFF OPEN, gilbert_core SIGNOFF PASS, threshold_switch SIGNOFF PASS) in 13.0 minutes on 8 cores. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`. Each figure is the worst over the tt, slow and fast corners and every temperature, supply or mismatch sample that the row names. Rows marked (project) are the project's own, beside the specification's.
+The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/`: RESULT_LINE In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
-| Row | Limit | Worst | Where | Margin |
-|---|---|---|---|---|
-| sds21_min | at least -6 dB | -3.95 dB | slow, 85 °C | 2.05 dB |
-| sds21_max | at most 0 dB | -3.21 dB | fast, -40 °C | 3.21 dB |
-| phase_step | at most 10° | 0.89° | slow, 27 °C | 9.1° |
-| phase_step_mismatch (20 samples a corner) | at most 10° | 1.68° | slow, sample 18 | 8.3° |
-| s11 | at most -8 dB | -12.7 dB | fast, -40 °C | 4.7 dB |
-| stability (mu) | at least 1 | 1.53 | fast, -40 °C | 0.53 |
-| group_delay_variation (stretch) | at most 15 ps | 9.76 ps | fast | 5.2 ps |
-| function_typical | 20 pulses | 20 | tt | met |
-| function | 20 pulses | 20 | every corner | met |
-| pulse_correlation | at least 0.9 | 0.991 | fast | 0.091 |
-| input_p1db (stretch) | at least -5 dBm | -2.71 dBm | slow | 2.3 dB |
-| wake_up | at most 20 ns | 2.96 ns | slow | 17 ns |
-| powerdown_current | at most 1 µA | 0.041 µA | fast | 0.96 µA |
-| powerdown_bases_low | at most 100 mV | 0.004 mV | fast | 100 mV |
-| vce_limit | at most 1.5 V | 1.345 V | fast, 2.625 V | 0.155 V |
-| active_power | at most 100 mW | 58.5 mW | tt | 41.5 mW |
-| model_agreement | at most 1 dB | none | | pending, model not built |
-| controller_bench, controller_reset | 0 | none | | pending, controller not built |
-| controller_slack, controller_violations | at least 0 ns, 0 | none | | pending, flow not built |
-| reverse_vbe_active (project) | at most 0.5 V | -0.038 V (no junction reversed) | fast | 0.54 V |
-| reverse_vbe_powerdown (project) | at most 0.5 V | 0.193 V | fast | 0.31 V |
-| emitter_current (project) | at most 2.25 mA | 1.91 mA | fast | 0.34 mA |
-| vce_at_compression (project) | at most 1.5 V | 1.424 V | fast, 2.625 V | 0.076 V |
-| vce_at_wakeup (project) | at most 1.5 V | 1.420 V | slow, 2.625 V | 0.080 V |
-| mute_depth (project, 20 samples a corner) | at most -20 dB | -31.8 dB | slow, sample 18 | 11.8 dB |
-| pol_delay (project, -40 and 85 °C) | at most 1 ns | 0.87 ns | slow, 85 °C | 0.13 ns |
-| quad_drive_min_mv (project) | at least 250 mV | 315 mV | slow, 85 °C | 65 mV |
-| state_gain_difference_db (project) | at most 0.5 dB | 0.14 dB | slow, 85 °C | 0.36 dB |
-| vce_at_reenable (project) | at most 1.5 V | 1.445 V | slow, 2.625 V | 0.055 V |
-| veb_at_reenable (project) | at most 0.5 V | 0.277 V | slow, 2.625 V | 0.22 V |
-| wake_after_reenable (project) | at most 20 ns | 6.90 ns | tt, 2.625 V | 13 ns |
-| core_gain (project, gilbert_core alone, extracted) | -3.5 to 0 dB | -2.00 dB | slow | 1.5 dB |
-| quad_drive_min_mv (project, threshold_switch alone, extracted) | at least 250 mV | 355 mV | fast | 105 mV |
+The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, its margin and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
-The same run caught both planted faults: `fault_circuit` (the converter's match resistor ten times too long) fails s11, and `fault_layout` (the vias at the ends of Rdeg left out of the core's script) fails LVS.
+The whole circuit with its logic runs in the ctrl_burst bench: the flow's synthesised controller, at transistor level from the kit's standard-cell SPICE, drives EN, MUTE and POL of the transistor modulator through the kit's buffers from a 400 MHz clock, with 8 impulses from before EN rises to after it falls. Its rows ask that the three impulses after the MUTE release pass with their latched sign and a correlation of at least 0.9, and that no muted or powered-down impulse exceeds a tenth of a passed one.
 
-The collector-emitter rows keep less than 0.1 V of margin in three places (compression, wake-up and re-enable), which is less than the rest of the table. At the crossings of the ranges (`doc/crossings.md`) the gain at ss transistors with low-sheet resistors and 85 °C is -6.30 dB, below the specification's -6 dB, and that crossing is listed as open.
+The same run catches the four planted faults: `fault_circuit` (the converter's match resistor ten times too long) fails s11, `fault_layout` (the vias at the ends of Rdeg left out of the core's script) fails LVS, `fault_circuit_model` (the converter's R12 ten times too narrow) fails the model's own gain row, and `fault_logic` (POL latched at every clock edge rather than at strobe edges) fails the controller's bench.
+
+The collector-emitter rows keep less than 0.1 V of margin in three places (compression, wake-up and re-enable). At the crossings of the ranges (`doc/crossings.md`) the gain at ss transistors with low-sheet resistors and 85 °C is -6.30 dB, below the specification's -6 dB, and that crossing is listed as open.
 
 ## Using it
 
-You need the `signoff` command, which this project uses to judge every figure, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff` means signed off. Until the open items are built, the full run ends in SIGNOFF OPEN.
+You need the `signoff` command, which this project uses to judge every figure, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Icarus Verilog and Verilator, and Python 3 with NumPy, Matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff` means signed off.
 
 Run the main job, the 20-pulse burst at typical, and draw its input and output pulses into `doc/burst_tt.png`:
 
@@ -98,7 +66,7 @@ Run the main job, the 20-pulse burst at typical, and draw its input and output p
 make burst
 ```
 
-Run the tests, which are the unit tests of `tools/`, the GDS of both drawn blocks and `signoff run` on every configuration in `signoff/`:
+Run the tests, which are the unit tests of `tools/` and the model, the GDS of both drawn blocks, the controller's SPICE netlist and `signoff run` on every configuration in `signoff/`:
 
 ```
 make test
@@ -114,6 +82,20 @@ Run the whole-modulator benches sparam, active, wakeup and powerdown at the cros
 
 ```
 make crossings
+```
+
+Build the controller through the OpenROAD flow into `build/controller/` (the same script that the flow bench runs), or only its synthesised netlist as kit cells in SPICE (`build/ctrl_netlist/biphase_ctrl.spice`), which the ctrl_burst bench includes:
+
+```
+make controller
+make controller-netlist
+```
+
+Write the model's parameters at tt from the block simulations into `model/params_tt.txt`, which the controller's bench reads, and run the 1,000-impulse record through the model into `doc/model_record.md` and `doc/model_spectrum.png`:
+
+```
+make model-params
+make model-record
 ```
 
 Scan the POL setup and hold window with `benches/pol_window.sp` at tt (-40, 27 and 85 °C) and at slow and fast (-40 and 85 °C), outside CI, and write `doc/pol_window.md` (seven runs of 335 ns, two at a time, about 55 minutes on a shared 8-core machine):
@@ -136,13 +118,17 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 |---|---|---|---|
 | sparam | AC 0.1 to 40 GHz, passing, inverting and muted, with the quad drive of each state | 3 temperatures and 20 mismatch samples | 22 s |
 | burst | 20 Gaussian monocycles (6.5 GHz, 100 mV peak into 50 Ω), 5 ns apart, POL alternating 2.5 ns after each | 1 | 202 s |
-| wakeup | 6.5 GHz tone at -20 dBm, EN rises at 5 ns | 2 (2.5 and 2.625 V) | 91 s |
+| wakeup | 6.5 GHz tone at -20 dBm, active start, EN low from 2 to 20 ns | 2 (2.5 and 2.625 V) | 128 s |
 | powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 25 s |
 | active | four impulses with POL alternating | 4 (2.5 and 2.625 V, -40 and 85 °C) | 50 s |
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
 | reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 88 s |
+| model | block simulations for the model's parameters, the model driven by a 6 GHz tone, the whole modulator's Sds21 at 6 GHz | 1 | 82 s |
+| ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | CTRL_TT |
+| logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |
+| flow | the controller through the OpenROAD flow, routed, and timed at the slow and fast Liberty corners | 1 (no corners) | 106 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, one bench after another on an otherwise idle 8-core machine, with the runs of one bench in parallel. The transient benches take two to three times as long as in release 0.1, whose blocks were all schematics. The whole `.ci/run` took 13.0 minutes there.
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. The first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine; model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. The ctrl_burst bench is the longest run of CI, CTRL_CORNERS, because its 87 standard cells cost four times the analog netlist in every Newton iteration.
 
 ## Layout
 
@@ -174,11 +160,14 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, two of the four planted faults (the model's and the controller's), the datasheet, the gain at the passives_low crossing, the wakeup bench's operating point at two crossings, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the gain at the passives_low crossing, the wakeup bench's operating point at two crossings, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains. None of them is a row of the sign-off configurations, which run only the tt, slow and fast corners.
 
 ## Documents
 
+- `doc/datasheet.md` is the user's datasheet, written by `make datasheet` from the sign-off run, with its plots in `doc/datasheet/`.
 - `doc/design_review.rst` holds the review of the plan, one row for each finding with its fix and the row that covers it.
 - `doc/controller.md` describes the controller, its timing, its testbench and its flow.
 - `doc/design-notes.md` records each design failure met so far, with its cause and fix.
 - `doc/crossings.md` records the benches run at the crossings of the ranges, with `doc/crossings_table.md`, which `make crossings` writes.
+- `doc/pol_window.md` records the POL setup and hold scan of `make pol-window`.
+- `doc/model_record.md` records the model's 1,000-impulse burst of `make model-record`, with `doc/model_spectrum.png`.

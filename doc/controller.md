@@ -33,7 +33,7 @@ The table gives what changes at a rising clk edge in each state. Reset acts at o
 | Lost strobe | fourth edge after the last strobe, no strobe | mute rises, and en falls too if burst_request is low |
 | Strobe back | strobe-marked edge, burst_request high, wake-up done | mute falls |
 
-pol changes only at strobe-marked edges. The minimum power-down time is 16 cycles (40 ns) from the EN fall to the next EN rise. A reset loads the same full count, so a reset in mid-burst cannot shorten it, and a request that drops for a clock or two gives no short EN pulse. After a reset release the controller waits two cycles for its synchroniser and then the full power-down count, so the first EN rise comes at least 45 ns after the release.
+pol changes only at strobe-marked edges. The minimum power-down time is 4 cycles (10 ns) from the EN fall to the next EN rise. A reset loads the same full count, so a reset in mid-burst cannot shorten it, and a request that drops for a clock or two gives no short EN pulse. After a reset release the controller waits two cycles for its synchroniser and then the full power-down count, so the first EN rise comes at least 15 ns after the release.
 
 The request is read only at strobe-marked edges and at the edge that finds a strobe lost. A request that drops for one clock at a strobe-marked edge mutes the macro for one slot, and one that drops at another edge is not seen. One slot without a strobe lets the next impulse pass with the polarity latched before, and the second slot without one asserts MUTE.
 
@@ -70,7 +70,7 @@ The testbench keeps its own slot-by-slot record of which impulse must pass and w
 - a passed impulse whose correlation with the input, signed by the latched polarity, is below 0.9 after the best alignment;
 - a blocked impulse whose peak is above 10% of the median peak of the passed ones;
 - EN still high 8 cycles after the request falls, or still low 40 cycles after it rises;
-- EN low for less than 40 ns, from a reset as well as from a fall;
+- EN low for less than 10 ns, from a reset as well as from a fall;
 - an EN fall at a strobe-marked edge that MUTE did not already hold.
 
 The reset test (`benches/logic/biphase_ctrl_reset_tb.sv`) asserts rst_n with the clock stopped and every input unknown, then runs the clock with the inputs still unknown, releases the reset, runs a burst and resets it in mid-burst with the inputs unknown again. It samples the outputs after every rising edge and between edges, counts each unknown or floating output, and also fails wrong reset values.
