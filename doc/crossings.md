@@ -8,6 +8,8 @@ make crossings
 
 which runs `signoff sim crossings/biphase_crossings.toml BENCH --corner CORNER --samples 0` for every pair and writes `doc/crossings_table.md` with `tools/crossings_report.py`. The configuration lives outside `signoff/`, so CI never runs it. The sparam bench sweeps -40, 27 and 85 °C at every corner, so its rows at fast_hot_low and fast_cold_low are the same runs. The run took 24 minutes on 8 cores that were shared with a CI run.
 
+The wakeup bench was changed afterwards to start active and wake after 18 ns of power-down, because its power-down operating point did not converge at two crossings. Its six runs were then repeated alone with the same commands, into the same folder as the other benches' runs, and `tools/crossings_report.py` rewrote the table. The sparam, active and powerdown rows are those of the full run. The six wakeup runs took 15 minutes, one after another.
+
 | Corner | Process | VDDA | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
 | slow | ss | 2.375 V | -40 °C | wcs | wcs |
@@ -19,7 +21,7 @@ which runs `signoff sim crossings/biphase_crossings.toml BENCH --corner CORNER -
 
 ## Results
 
-Every row that was measured is met, except one.
+Every row is met, except one.
 
 | Figure | Worst over the crossings | Where | State |
 |---|---|---|---|
@@ -28,9 +30,12 @@ Every row that was measured is met, except one.
 | quad_drive_min_mv | 264.5 mV | passives_low, 85 °C | met |
 | pol_delay | 0.87 ns | slow, 85 °C | met |
 | vce_limit | 1.355 V | passives_high, 2.625 V | met |
-| wake_up, vce_at_wakeup | not measured | slow_hot_high; fast_hot_low at 2.375 V | the power-down operating point does not converge, listed |
+| wake_up | 3.35 ns | slow | met |
+| vce_at_wakeup | 1.429 V | fast_cold_low, 2.625 V | met |
+| wakeup_rail_drained | 0.31 mV | slow | met |
+| wakeup_clamps_closed | 0.70 mV | fast_hot_low | met |
 
-The gain follows the sheet resistance of the converter's rppd loads against the fixed 50 ohm source and the 100 ohm load. Across the two passives crossings it spans -1.27 to -6.30 dB, which is wider than the 4 dB between the centring bounds of -5 and -1 dB, so no choice of the loads alone can centre both. The miss is listed in `signoff/pending` as crossing_passives_low_gain, and the wakeup runs that do not converge as crossing_wakeup_convergence.
+The gain follows the sheet resistance of the converter's rppd loads against the fixed 50 ohm source and the 100 ohm load. Across the two passives crossings it spans -1.27 to -6.30 dB, which is wider than the 4 dB between the centring bounds of -5 and -1 dB, so no choice of the loads alone can centre both. The miss is listed in `signoff/pending` as crossing_passives_low_gain.
 
 A first crossings run, before the threshold tails were raised to 0.85 mA, missed quad_drive_min_mv with 241 mV and sds21_min with -6.94 dB at passives_low and 85 °C (see `doc/design-notes.md`).
 
