@@ -174,7 +174,7 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, two of the four planted faults (the model's and the controller's), the datasheet, the gain at the passives_low crossing, the wakeup bench's operating point at two crossings, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains.
+`signoff/pending` lists everything that is not met or not built, and CI prints it. In this release these are the real-number model and its agreement row, the controller with its bench, reset test and OpenROAD flow, two of the four planted faults (the model's and the controller's), the datasheet, the gain at the passives_low crossing, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains.
 
 ## Documents
 
