@@ -104,7 +104,9 @@ After the supply risers were moved over the row ends, `signoff extract` reported
 The first crossings run gave 241 mV of quad drive and -6.94 dB of Sds21 at 85 °C with ss transistors and bcs resistors (passives_low). The low sheet resistance lowers both the quad-drive loads and the reference drop that sets the threshold switch's tails, and hot the degenerated quad then no longer switched fully, which cost 1.1 dB. The threshold tails' emitter resistors were shortened so that each tail runs 0.85 instead of 0.72 mA. The same crossing then gave 265 mV and -6.30 dB, and the slow corner at 85 °C moved from -4.35 to -3.95 dB. The remaining miss follows the converter's load resistors against the fixed 50 ohm source and load, and is listed in `signoff/pending`.
 
 ## No power-down operating point in the wakeup bench at two crossings
-At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stops before its transient with "Transient op failed, timestep too small". Adding the railoff node to the bench's `.nodeset` did not help at slow_hot_high, and the change was not kept. The three sign-off corners converge. The crossings are listed in `signoff/pending`.
+At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stopped before its transient with "Transient op failed, timestep too small". Its operating point was taken in power-down, and adding the railoff node to the bench's `.nodeset` did not help. The bench now starts active like the model bench, lowers EN at 2 ns and raises it at 20 ns, and both wake_up and vce_at_wakeup are taken from that second edge. The `.nodeset` is gone. pd reaches 90% of VDDA 4.8 to 7.3 ns after EN falls over the sign-off corners and the crossings, and the rail stays within 10 mV of VSSA from 7.4 to 9.8 ns after it (tt, slow, fast and slow_hot_high), so the 18 ns of power-down leave margin. Two project rows (wakeup_rail_drained and wakeup_clamps_closed) check the rail and pd as EN rises.
+
+As EN rises, every npn13G2 terminal is within 5 mV of the old power-down operating point at tt and slow, except the nodes that carry the input tone and the reference collector in the bias mirror. That collector floats in power-down, and the clamp edge leaves it at -23 mV at tt and -97 mV at slow, where it stays until EN rises. The DC operating point had it at 0 V. It then has further to charge, so the wake time reads slower, which is the safe side. The tone's phase at the EN edge also moved by half a period, which shifts the settling ripple near 1 dB. With the old bench the wake times were 2.297 ns at tt, 2.964 ns at slow and 1.64 ns at fast, and with the new one they are 2.225, 3.346 and 1.704 ns. A run at slow with the tone started 77 ps earlier, so that its phase at the edge matched the old bench, gave 3.279 ns, so the tone's phase accounts for about 0.07 ns and the reference collector for about 0.3 ns. vce_at_wakeup moved by at most 5 mV (1.420 to 1.421 V at slow, 2.625 V). Both crossings that failed now give figures: 2.387 ns and 1.339 V at slow_hot_high, 2.062 ns at fast_hot_low with 2.375 V and 1.341 V with 2.625 V.
 
 ## Controller: EN rose 0.75 ns before an impulse
 The first run of the logic bench flagged three EN edges 750 ps before an impulse centre at the model's pin. EN rose at the first clock edge after the power-down time, and half of those edges are the ones 1.25 ns before the next impulse, which the 0.5 ns output delay moves into the 1 ns window. EN now rises only at a strobe-marked edge, like every other output edge outside a reset or a lost strobe, which costs at most one clock of wake-up.
