@@ -160,7 +160,7 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the gain at the passives_low crossing, the wakeup bench's operating point at two crossings, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains. None of them is a row of the sign-off configurations, which run only the tt, slow and fast corners.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the gain at the passives_low crossing, below the specification's -6 dB at 85 °C, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains, with three recorded attempts (`doc/design-notes.md`). Neither is a row of the sign-off configurations, which run the tt, slow and fast corners.
 
 ## Documents
 
