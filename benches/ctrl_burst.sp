@@ -55,8 +55,9 @@ Xpad2 outp vssa pad
 Xpad3 outn vssa pad
 
 * The 87 standard cells cost four times the analog netlist in every Newton iteration, so this
-* deck alone runs at the simulator's default relative tolerance to stay inside the CI time.
-.option reltol=1e-3
+* deck alone runs with the KLU solver and at the simulator's default relative tolerance to stay
+* inside the CI time.
+.option reltol=1e-3 klu
 
 .save v(vs) v(vssa) v(outp) v(outn) v(pol) v(mute) v(en)
 .control

@@ -142,7 +142,7 @@ The first `make model-record` stopped with "the record is not evenly sampled". T
 With the planted fault fault_circuit_model at the fast corner, the envelope run of the model bench stopped with "Transient op failed, timestep too small", because its operating point was taken in power-down, as in the wakeup bench. More nodesets did not help. The run now starts active, lowers EN at 2 ns and raises it at 14 ns, and the wake-up is timed from that second edge. The 12 ns of power-down drain the rail and close every clamp first. At tt the model's wake time after such a power-down is 2.28 ns, against 2.06 ns when the same fit starts from a power-down operating point, so the envelope may read slightly slow.
 
 ## Transistor-level controller burst too slow for CI
-The first ctrl_burst deck ran 130 ns with a 2 ps largest step and a 32-cycle minimum power-down, and was stopped after 32 CPU minutes at tt without finishing. A 5 ns slice showed about 8 ms a Newton iteration against 1.6 ms for the modulator alone, so the 87 standard cells cost four times the analog netlist. A second cut with a 10 ps largest step (the output still written every 2 ps; the plain burst bench at a 10 ps step gave corr_min 0.9903 against 0.9925 at 2 ps) and a 16-cycle minimum power-down ran 89 ns and met every row, but took 10 minutes at tt and 45 minutes at slow. Slices of 12 ns at slow took 283 s with the clock stopped and 318 s with the modulator held active, so the slow corner is expensive throughout, not only in power-down. The minimum power-down time is now 4 cycles (10 ns), which a reset also loads, and the deck alone runs at ngspice's default relative tolerance of 1e-3, which took a third off a 12 ns slow slice (376 s against 574 s). With a wake count of 2 the first impulse after the release, 8.75 ns after EN, correlated only 0.902 at slow (0.964 at tt), because the output's DC level was still settling inside its window, although the gain was within 1 dB. The bench now uses a wake count of 4, so that impulse comes 13.75 ns after EN, and runs 54 ns.
+The first ctrl_burst deck ran 130 ns with a 2 ps largest step and a 32-cycle minimum power-down, and was stopped after 32 CPU minutes at tt without finishing. A 5 ns slice showed about 8 ms a Newton iteration against 1.6 ms for the modulator alone, so the 87 standard cells cost four times the analog netlist. A second cut with a 10 ps largest step (the output still written every 2 ps; the plain burst bench at a 10 ps step gave corr_min 0.9903 against 0.9925 at 2 ps) and a 16-cycle minimum power-down ran 89 ns and met every row, but took 10 minutes at tt and 45 minutes at slow. Slices of 12 ns at slow took 283 s with the clock stopped and 318 s with the modulator held active, so the slow corner is expensive throughout, not only in power-down. The minimum power-down time is now 4 cycles (10 ns), which a reset also loads, and the deck alone runs at ngspice's default relative tolerance of 1e-3, which took a third off a 12 ns slow slice (376 s against 574 s). Even so the 54 ns run took 14 to 22 minutes at slow, and the whole CI run 37 minutes, because the standard cells alone cost three times as much at slow as at tt. The KLU solver then cut a 20 ns run of the controller alone at slow from 170 s to 56 s, and the whole bench at slow from 22 minutes to 3.7 minutes with the same figures to four digits (corr_min 0.9894, leak_max 0.0024), so the deck now asks for KLU. KLU is kept out of the other decks, whose .noise and operating points it has not been tried on. With a wake count of 2 the first impulse after the release, 8.75 ns after EN, correlated only 0.902 at slow (0.964 at tt), because the output's DC level was still settling inside its window, although the gain was within 1 dB. The bench now uses a wake count of 4, so that impulse comes 13.75 ns after EN, and runs 54 ns.
 
 ## POL window scan hid the slower edge
 The first pol_window scan moved the POL edge by 0.1 ns from one impulse to the next, and since POL toggles at every impulse, rising and falling edges took turns. Each edge was therefore seen only every 0.2 ns, and the search for the window mixed both. At tt it gave a setup of 0.41 ns from a falling edge, while a rising edge at a 0.51 ns lead left its impulse at a correlation of 0.9001, so a rising edge 0.41 ns ahead would have failed. The rising edge through the level shifter is about 0.1 ns slower than the falling one. The scan now meets every offset once with a rising and once with a falling edge (62 impulses), setup and hold are found for each edge apart, and the record gives the larger of the two.
