@@ -603,13 +603,14 @@ def main():
     add("The real-number SystemVerilog model (biphase_model) stands for the macro in logic testbenches and in "
         "records too long for transistors. Its parameters come from block simulations at the same corner.")
     add("")
-    add("| Figure | Max | Limit | Source |")
-    add("|---|---|---|---|")
+    add("| Figure | Min | Max | Limit | Source |")
+    add("|---|---|---|---|---|")
     for spec in main_config["specs"]:
         if spec["figure"].split(".", 1)[0] not in MODEL_BENCHES:
             continue
         entries = values.get(spec["name"])
-        value = fmt(max(abs(number) for _, number, _ in entries)) if entries else "not in this run"
+        numbers = [number for _, number, _ in entries] if entries else []
+        value = f"{fmt(min(numbers))} | {fmt(max(numbers))}" if numbers else "not in this run | not in this run"
         add(f"| {cell_text(spec['about'])} (`{spec['name']}`) | {value} | {limit_text(spec)} | M |")
     add("")
     if model_record.exists():

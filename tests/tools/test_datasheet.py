@@ -188,3 +188,15 @@ def test_rtl_without_the_power_down_count_fails(tmp_path):
     rtl = tmp_path / "ctrl.sv"
     rtl.write_text("module c ();\nendmodule\n")
     fails("datasheet.py", *arguments(case, doc, **{"--controller": rtl}), message="sets no POWER_DOWN_CYCLES")
+
+
+def test_model_figures_keep_their_sign_in_both_orders(tmp_path):
+    # expect min and max of signed figures, whichever corner comes first
+    case, doc = prepare(tmp_path)
+    values = case / "run" / "biphase" / "spec" / "values.csv"
+    with values.open("a") as handle:
+        handle.write("model_agreement,slow,0.4,dB,schematic\nmodel_agreement,tt,-0.2,dB,schematic\n")
+    result = run_tool("datasheet.py", *arguments(case, doc))
+    assert result.returncode == 0, result.stderr
+    cells = row((doc / "datasheet.md").read_text(), "model_agreement")
+    assert cells[1:3] == ["-0.2", "0.4"]

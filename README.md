@@ -40,15 +40,15 @@ This is release 0.3. Every analog block is a hand-written transistor-level subci
 | VDDA, VSSA | supply | 2.375 to 2.625 V analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V logic supply for the input inverters and level shifters |
 
-Change POL only in the gap between impulses. The delay from a POL edge at the pin to 90% of the new quad drive is at most 0.87 ns over the corners and temperatures (row pol_delay), so a POL edge placed 2.5 ns before an impulse leaves room for the driving logic's own delay. The setup and hold window of POL around an impulse, at every corner and both ends of the temperature range, is recorded in `doc/pol_window.md` and printed in the datasheet (`doc/datasheet.md`).
+Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
 
 EN may fall and rise at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V, so an EN pulse of any width leaves no junction stressed (rows vce_at_reenable and veb_at_reenable).
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/`: RESULT_LINE In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/` on 2026-12-23 in 22.1 minutes on 8 cores, after 213 unit tests had passed. It ended in biphase SIGNOFF PASS, gilbert_core SIGNOFF PASS and threshold_switch SIGNOFF PASS. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
-The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, its margin and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
+The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
 The whole circuit with its logic runs in the ctrl_burst bench: the flow's synthesised controller, at transistor level from the kit's standard-cell SPICE, drives EN, MUTE and POL of the transistor modulator through the kit's buffers from a 400 MHz clock, with 8 impulses from before EN rises to after it falls. Its rows ask that the three impulses after the MUTE release pass with their latched sign and a correlation of at least 0.9, and that no muted or powered-down impulse exceeds a tenth of a passed one.
 
@@ -124,11 +124,11 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
 | reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 88 s |
 | model | block simulations for the model's parameters, the model driven by a 6 GHz tone, the whole modulator's Sds21 at 6 GHz | 1 | 82 s |
-| ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | CTRL_TT |
+| ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | 222 s |
 | logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |
 | flow | the controller through the OpenROAD flow, routed, and timed at the slow and fast Liberty corners | 1 (no corners) | 106 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. The first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine; model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. The ctrl_burst bench is the longest run of CI, CTRL_CORNERS, because its 87 standard cells cost four times the analog netlist in every Newton iteration.
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 250, 235 and 241 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
 
 ## Layout
 
