@@ -41,7 +41,7 @@ The request is read only at strobe-marked edges and at the edge that finds a str
 
 ## Timing
 
-Place the strobe-marked edge 1.25 ns after the centre of each impulse. The next edge is then 1.25 ns before the next impulse, and the controller makes no output edge there. With 1.0 ns from the clock to the output port (the flow's output budget), 0.5 ns for the buffer and wire to the macro pin and at most 0.87 ns from the POL pin to the quad drive, the quad drive has settled 1.4 ns before the next impulse. The POL setup and hold window of the macro around an impulse is not characterised yet, so this margin is not yet checked against it.
+Place the strobe-marked edge 1.25 ns after the centre of each impulse. The next edge is then 1.25 ns before the next impulse, and the controller makes no output edge there. With 1.0 ns from the clock to the output port (the flow's output budget), 0.5 ns for the buffer and wire to the macro pin and at most 0.87 ns from the POL pin to the quad drive, the quad drive has settled 1.4 ns before the next impulse. The POL setup and hold window of the macro around an impulse is not characterised yet, so this margin is not yet checked against it. The POL edge then reaches the pin 1.25 to 2.75 ns after an impulse centre, well inside the window of -0.04 to 4.14 ns in which the macro takes it without touching either impulse (`make pol-window`, recorded in `doc/pol_window.md`).
 
 The flow (`flow/run.sh`, `make controller`) takes the RTL through the PDK's stock OpenROAD flow for ihp-sg13g2 at a 2.5 ns clock, repairing timing at the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together. The figures are then taken from the routed database by `flow/timing.tcl`, one corner a session, with parasitics extracted afresh and scaled by 1.11 at slow and 0.89 at fast, the constraints of `flow/constraint.sdc` and a 5% derate on cells and wires. Port delays count from the registers' mean clock arrival. Synchronous inputs arrive 0.1 to 0.6 ns after it, and outputs must reach their ports within 1.0 ns.
 
