@@ -64,8 +64,31 @@ With the ordered power-down the output tails read 1.43 V after the 7 ns pulse ag
 At slow and 2.625 V the reference transistor read 1.45 V while the rail drained. The helper saturates there and takes IREF into its base, so the 6.5 kohm series resistor carried less current and dropped less. A diode-connected npn13G2 replaces the resistor, which holds the reference's VCE near one VBE in every state. The reenable rows then read 1.411, 1.427 and 1.378 V (tt, slow, fast at 2.625 V) with at most 0.24 V reverse VBE.
 
 ## Time step too small while the rail drains (open)
-A scan of EN pulses of 4.5 to 6.5 ns, whose rises fall while the rail drains, stopped with "Timestep too small" in the beta helper at a POL edge during the drain at tt and slow (and in T9's tail once, with a trial capacitor on the helper collector). The helper and the tails are deeply saturated with base drive there. Turning the helper's self-heating off, a higher detector trip point, trtol=1 and a 5 ps step ceiling did not help. The same scan at fast completed, with 1.478 V in the output tails after a 5.75 ns pulse, so the margin there is small. The reenable bench's widths do not hit the window at any corner, and the scan is not part of it.
+A scan of EN pulses of 4.5 to 6.5 ns, whose rises fall while the rail drains, stopped with "Timestep too small" in the beta helper at a POL edge during the drain at tt and slow (and in T9's tail once, with a trial capacitor on the helper collector). Turning the helper's self-heating off, a higher detector trip point, trtol=1 and a 5 ps step ceiling did not help. The same scan at fast completed, with 1.478 V in the output tails after a 5.75 ns pulse, so the margin there is small. The reenable bench's widths do not hit the window at any corner, and the scan is not part of it.
 
+The stop was traced at tt and 2.625 V in a copy of the reenable deck with one EN pulse from 17.5 to 22.5 ns. The run stops at 22.5 ns, where EN at the pin starts to rise and POL has an edge. That is a breakpoint, where ngspice drops to first order and cuts the step. With the rise moved to 22.4 ns the stop moves with it, now in T9's tail. No node floats and no voltage jumps up to the stop. At that moment the rail has drained to 1.11 V and pd is still low, so IREF still reaches the helper's base. The helper runs with 0.93 V VBE and 0.91 V forward VBC (15 mV VCE), and most of its base current leaves through the collector junction. T9's tail, the core tails and the output tails are saturated too, with 0.64 to 0.88 V forward VBC. By the kit's VBIC parameters the helper's forward and reverse transport currents are then each near 20 mA, ten times its IKF, and cancel to about 60 uA at the terminals. From the breakpoint on, Newton's iteration fails at every step down to 1e-23 s. The failure is thus numerical, but the circuit provokes it, because the bias stays on while the collectors fall and drives the helper and the tails deep into saturation.
+
+Three attempts were made to let the scan cover the window:
+
+1. Simulator settings in the copy of the deck, each on its own: trapezoidal integration, itl4=100, abstol=1e-10, gmin=1e-10 and bypass=0. Every run stopped at 22.5 ns, in the helper or in T9's tail.
+2. In the same copy, a diode-connected npn13G2 from the helper's base to its collector, which holds the helper's VBC near one diode drop. The run stopped at 22.5 ns in T9's tail, which is saturated in the same way.
+3. The IREF switch driven by railoff instead of pd, so that IREF is removed as the header turns off and the bias falls with the rail. Every width from 4.5 to 6.5 ns in steps of 0.25 ns then completed at tt, slow and fast, but both rows fail in the window (table below). The output tails reach 1.611 V after pulses of 5.5 to 6 ns. The header restores the rail within 0.3 ns while the bias is still rising, so the core's loads drop little, and OUTP and OUTN stand one VBE under the rail while the output tails already conduct. T9 reaches 0.520 V reverse VBE, against 0.24 V before, because it loses its tail current while its base is still up and the input capacitor holds its emitter. With the bench's own four widths this variant met the rows (1.446 and 1.398 V, 0.449 and 0.478 V reverse VBE at slow and fast).
+
+The third change was withdrawn, so the bias mirror is unchanged and the bench keeps its four widths. A fix must keep the tails biased while the rail is high and still keep the helper and the tails out of deep saturation below about 1.2 V.
+
+| EN low (ns) | tt VCE (V) | slow VCE (V) | fast VCE (V) | tt reverse VBE (V) | slow reverse VBE (V) | fast reverse VBE (V) |
+|---|---|---|---|---|---|---|
+| 4.5 | 1.450 | 1.426 | 1.446 | – | – | – |
+| 4.75 | 1.451 | 1.436 | 1.475 | – | – | – |
+| 5 | 1.453 | 1.458 | 1.478 | 0.105 | 0.126 | 0.043 |
+| 5.25 | 1.478 | 1.498 | 1.476 | 0.258 | 0.266 | 0.223 |
+| 5.5 | 1.521 | 1.540 | 1.505 | 0.364 | 0.356 | 0.356 |
+| 5.75 | 1.572 | 1.576 | 1.555 | 0.434 | 0.414 | 0.444 |
+| 6 | 1.520 | 1.478 | 1.611 | 0.461 | 0.431 | 0.502 |
+| 6.25 | 1.468 | 1.456 | 1.488 | 0.464 | 0.520 | 0.502 |
+| 6.5 | 1.445 | 1.450 | 1.436 | 0.456 | 0.502 | 0.496 |
+
+The figures are the stress script's, over 17 to 45 ns at 2.625 V. A dash marks a width at which no junction was reversed.
 
 ## Layout of gilbert_core: pd shorted to vssa
 The first extraction of `layout/gilbert_core.py` reported the ports pd and vssa shorted. Each clamp's source came down on Metal2 to a vssa line below the clamps and crossed the Metal2 pd line on its way. The sources now rise to a vssa line above the clamps, and the pd line stays below.
