@@ -72,7 +72,7 @@ Three attempts were made to let the scan cover the window:
 
 1. Simulator settings in the copy of the deck, each on its own: trapezoidal integration, itl4=100, abstol=1e-10, gmin=1e-10 and bypass=0. Every run stopped at 22.5 ns, in the helper or in T9's tail.
 2. In the same copy, a diode-connected npn13G2 from the helper's base to its collector, which holds the helper's VBC near one diode drop. The run stopped at 22.5 ns in T9's tail, which is saturated in the same way.
-3. The IREF switch driven by railoff instead of pd, so that IREF is removed as the header turns off and the bias falls with the rail. Every width from 4.5 to 6.5 ns in steps of 0.25 ns then completed at tt, slow and fast, but both rows fail in the window (table below). The output tails reach 1.611 V after pulses of 5.5 to 6 ns. The header restores the rail within 0.3 ns while the bias is still rising, so the core's loads drop little, and OUTP and OUTN stand one VBE under the rail while the output tails already conduct. T9 reaches 0.520 V reverse VBE, against 0.24 V before, because it loses its tail current while its base is still up and the input capacitor holds its emitter. With the bench's own four widths this variant met the rows (1.446 and 1.398 V, 0.449 and 0.478 V reverse VBE at slow and fast).
+3. The IREF switch driven by railoff instead of pd, so that IREF is removed as the header turns off and the bias falls with the rail. Every width from 4.5 to 6.5 ns in steps of 0.25 ns then completed at tt, slow and fast, but both rows fail in the window (table below). The output tails reach 1.611 V after pulses of 5.5 to 6 ns. The header restores the rail within 0.3 ns while the bias is still rising, so the core's loads drop little, and OUTP and OUTN stand one VBE under the rail while the output tails already conduct. T9 reaches 0.520 V reverse VBE, against 0.22 to 0.28 V with the unchanged mirror, because it loses its tail current while its base is still up and the input capacitor holds its emitter. With the bench's own four widths this variant met the rows (1.446 and 1.398 V, 0.449 and 0.478 V reverse VBE at slow and fast).
 
 The third change was withdrawn, so the bias mirror is unchanged and the bench keeps its four widths. A fix must keep the tails biased while the rail is high and still keep the helper and the tails out of deep saturation below about 1.2 V.
 
