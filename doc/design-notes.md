@@ -169,3 +169,6 @@ The first ctrl_burst deck ran 130 ns with a 2 ps largest step and a 32-cycle min
 
 ## POL window scan hid the slower edge
 The first pol_window scan moved the POL edge by 0.1 ns from one impulse to the next, and since POL toggles at every impulse, rising and falling edges took turns. Each edge was therefore seen only every 0.2 ns, and the search for the window mixed both. At tt it gave a setup of 0.41 ns from a falling edge, while a rising edge at a 0.51 ns lead left its impulse at a correlation of 0.9001, so a rising edge 0.41 ns ahead would have failed. The rising edge through the level shifter is about 0.1 ns slower than the falling one. The scan now meets every offset once with a rising and once with a falling edge (62 impulses), setup and hold are found for each edge apart, and the record gives the larger of the two.
+
+## Thin hold slack of the routed controller
+The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corner with the flow's hold margin at 0.05 ns, met but thin. Raising the margin to 0.15 ns gave 0.131 ns (112 cells), and 0.25 ns gave no more (0.130 ns, now setup at slow, with 142 cells), so the margin is 0.15 ns.
