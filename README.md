@@ -46,7 +46,7 @@ EN may fall and rise at any time. When EN falls, the header opens and the switch
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/` on 2026-12-23 in 22.1 minutes on 8 cores, after 213 unit tests had passed. It ended in biphase SIGNOFF PASS, gilbert_core SIGNOFF PASS and threshold_switch SIGNOFF PASS. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/` on 2026-12-23 in 20.8 minutes on 8 cores, after 214 unit tests had passed. It ended in biphase SIGNOFF PASS, gilbert_core SIGNOFF PASS and threshold_switch SIGNOFF PASS. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
@@ -128,7 +128,7 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |
 | flow | the controller through the OpenROAD flow, routed, and timed at the slow and fast Liberty corners | 1 (no corners) | 106 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 250, 235 and 241 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 225, 226 and 212 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
 
 ## Layout
 
