@@ -28,6 +28,22 @@ def correlate_pulse(table, centre, period, max_delay, step, what, silent_ok=Fals
     return correlation, products / template_energy
 
 
+def half_level(values, name, least):
+    # threshold of a logic waveform at half its high level
+    high = values.max()
+    if high < least:
+        raise ToolError(f"{name} never rises above {least:g} V (max {high:.3g} V), its threshold is undefined")
+    return high / 2
+
+
+def check_windows(time, first, count, period, max_delay):
+    # every impulse window, with the delay search, inside the table
+    start = first - period / 2
+    stop = first + (count - 1) * period + period / 2 + max_delay
+    if start < time[0] or stop > time[-1]:
+        raise ToolError(f"the pulse windows span {start:.4g} to {stop:.4g} s, the table covers {time[0]:.4g} to {time[-1]:.4g} s")
+
+
 def main():
     parser = argparse.ArgumentParser(description="count the output pulses of right polarity and their correlation")
     parser.add_argument("--table", required=True, help="wrdata table with time, vs, outd, pol")
@@ -43,17 +59,8 @@ def main():
     table = read_table(args.table, ["time", "vs", "outd", "pol"])
     time = table["time"]
 
-    # polarity threshold
-    pol_high = table["pol"].max()
-    if pol_high < 0.1:
-        raise ToolError(f"pol never rises above 0.1 V (max {pol_high:.3g} V), its threshold is undefined")
-    threshold = pol_high / 2
-
-    # check coverage of every window
-    start = args.first - args.period / 2
-    stop = args.first + (args.count - 1) * args.period + args.period / 2 + args.max_delay
-    if start < time[0] or stop > time[-1]:
-        raise ToolError(f"the pulse windows span {start:.4g} to {stop:.4g} s, the table covers {time[0]:.4g} to {time[-1]:.4g} s")
+    threshold = half_level(table["pol"], "pol", 0.1)
+    check_windows(time, args.first, args.count, args.period, args.max_delay)
 
     right = 0
     correlations = []

@@ -5,26 +5,15 @@ import argparse
 
 import numpy as np
 
-from burst_figures import correlate_pulse
+from burst_figures import check_windows, correlate_pulse, half_level
 from waveforms import ToolError, figure, progress, read_table, run
-
-
-def logic_threshold(values, name):
-    high = values.max()
-    if high < 0.3:
-        raise ToolError(f"{name} never rises above 0.3 V (max {high:.3g} V), its threshold is undefined")
-    return high / 2
 
 
 def classify(table, first, period, pattern, max_delay, step, leak):
     time = table["time"]
-    en_level = logic_threshold(table["en"], "en")
-    mute_level = logic_threshold(table["mute"], "mute")
-
-    start = first - period / 2
-    stop = first + (len(pattern) - 1) * period + period / 2 + max_delay
-    if start < time[0] or stop > time[-1]:
-        raise ToolError(f"the pulse windows span {start:.4g} to {stop:.4g} s, the table covers {time[0]:.4g} to {time[-1]:.4g} s")
+    en_level = half_level(table["en"], "en", 0.3)
+    mute_level = half_level(table["mute"], "mute", 0.3)
+    check_windows(time, first, len(pattern), period, max_delay)
 
     pulses = []
     for index, bit in enumerate(pattern):

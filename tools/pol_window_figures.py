@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from burst_figures import correlate_pulse
+from burst_figures import check_windows, correlate_pulse, half_level
 from waveforms import ToolError, crossings, figure, progress, read_table, run
 
 
@@ -48,16 +48,8 @@ def main():
     time = table["time"]
 
     # POL edges at the pin, at half the high level
-    pol_high = table["pol"].max()
-    if pol_high < 0.1:
-        raise ToolError(f"pol never rises above 0.1 V (max {pol_high:.3g} V), its threshold is undefined")
-    rising, falling = crossings(time, table["pol"], pol_high / 2)
-
-    # check coverage of every window
-    start = args.first - args.period / 2
-    stop = args.first + (args.count - 1) * args.period + args.period / 2 + args.max_delay
-    if start < time[0] or stop > time[-1]:
-        raise ToolError(f"the pulse windows span {start:.4g} to {stop:.4g} s, the table covers {time[0]:.4g} to {time[-1]:.4g} s")
+    rising, falling = crossings(time, table["pol"], half_level(table["pol"], "pol", 0.1))
+    check_windows(time, args.first, args.count, args.period, args.max_delay)
 
     # correlate each impulse with both signs
     scans = {"rise": ([], [], []), "fall": ([], [], [])}
