@@ -46,7 +46,35 @@ EN may fall and rise at any time. When EN falls, the header opens and the switch
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/` on 2026-12-23 in 20.8 minutes on 8 cores, after 214 unit tests had passed. It ended in biphase SIGNOFF PASS, gilbert_core SIGNOFF PASS and threshold_switch SIGNOFF PASS. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/` on 2026-12-23 in 19.1 minutes on 8 cores, after 214 unit tests had passed. It ended in biphase SIGNOFF PASS, gilbert_core SIGNOFF PASS and threshold_switch SIGNOFF PASS. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+
+Each figure below is the worst over tt, slow and fast and every temperature, supply or mismatch sample that its row names, from that run. Source T is the whole modulator on transistors with gilbert_core and threshold_switch extracted and the other blocks schematic, M the model against those transistors, C the controller's logic simulation or flow, and T+C the synthesised controller on transistors driving the modulator.
+
+| Row | Limit | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|
+| sds21_min | at least -6 dB | -3.95 dB | slow, 85 °C | 2.05 dB | T |
+| sds21_max | at most 0 dB | -3.21 dB | fast, -40 °C | 3.21 dB | T |
+| phase_step | at most 10° | 0.89° | slow, 27 °C | 9.1° | T |
+| phase_step_mismatch (20 samples a corner) | at most 10° | 1.68° | slow, sample 18 | 8.3° | T |
+| s11 | at most -8 dB | -12.7 dB | fast, -40 °C | 4.7 dB | T |
+| stability (mu) | at least 1 | 1.53 | fast, -40 °C | 0.53 | T |
+| function, function_typical | 20 pulses | 20 | every corner | met | T |
+| pulse_correlation | at least 0.9 | 0.991 | fast | 0.091 | T |
+| wake_up | at most 20 ns | 3.35 ns | slow | 16.7 ns | T |
+| powerdown_current | at most 1 µA | 0.041 µA | fast | 0.96 µA | T |
+| vce_limit | at most 1.5 V | 1.345 V | fast, 2.625 V | 0.155 V | T |
+| active_power | at most 100 mW | 58.5 mW | tt | 41.5 mW | T |
+| model_agreement | at most 1 dB | 0.030 dB | slow | 0.97 dB | M |
+| controller_bench, controller_reset | 0 | 0, 0 | no corners | met | C |
+| controller_slack | at least 0 ns | 0.131 ns | hold, fast Liberty | 0.131 ns | C |
+| controller_violations | 0 | 0 | no corners | met | C |
+| ctrl_burst_correlation (project) | at least 0.9 | 0.987 | fast | 0.087 | T+C |
+| ctrl_burst_leaked (project) | 0 | 0 (largest 5.1% of a passed impulse) | fast | met | T+C |
+| vce_at_wakeup (project) | at most 1.5 V | 1.421 V | slow, 2.625 V | 0.079 V | T |
+| vce_at_compression (project) | at most 1.5 V | 1.424 V | fast, 2.625 V | 0.076 V | T |
+| vce_at_reenable (project) | at most 1.5 V | 1.445 V | slow, 2.625 V | 0.055 V | T |
+| mute_depth (project) | at most -20 dB | -31.8 dB | slow, sample 18 | 11.8 dB | T |
+| pol_delay (project) | at most 1 ns | 0.87 ns | slow, 85 °C | 0.13 ns | T |
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
@@ -128,7 +156,7 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |
 | flow | the controller through the OpenROAD flow, routed, and timed at the slow and fast Liberty corners | 1 (no corners) | 106 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 225, 226 and 212 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 238, 224 and 234 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
 
 ## Layout
 

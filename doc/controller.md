@@ -51,7 +51,7 @@ The flow (`flow/run.sh`, `make controller`) takes the RTL through the PDK's stoc
 | Worst hold slack | 0.320 ns | 0.131 ns |
 | Slew, capacitance and fanout violations | 0 | 0 |
 
-The routed controller has 112 cells (1822 µm² without fill) in a 108 µm square die, no routing DRC or antenna violation, and no marker of the kit's minimal KLayout deck apart from the 15 global density rules, which the finished chip meets with fill. `violations` leaves those 15 markers out and the flow's log prints their count. These figures come from the flow bench of the CI run named in the README (`bash .ci/run` on 2026-12-23), where it took 119 s on two cores.
+The routed controller has 112 cells (1822 µm² without fill) in a 108 µm square die, no routing DRC or antenna violation, and no marker of the kit's minimal KLayout deck apart from the 15 global density rules, which the finished chip meets with fill. `violations` leaves those 15 markers out and the flow's log prints their count. These figures come from the flow bench of the CI run named in the README (`bash .ci/run` on 2026-12-23), where it took 113 s on two cores.
 
 ## Testbench
 
