@@ -16,10 +16,10 @@ probes:
 # drawn blocks, never committed
 gds: build/gds/gilbert_core.gds build/gds/threshold_switch.gds
 
-build/gds/gilbert_core.gds: layout/gilbert_core.py
+build/gds/gilbert_core.gds: layout/gilbert_core.py layout/current_density.py
 	$(PYTHON_EXE) layout/gilbert_core.py --gds $@
 
-build/gds/threshold_switch.gds: layout/threshold_switch.py
+build/gds/threshold_switch.gds: layout/threshold_switch.py layout/current_density.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/threshold_switch.py --gds $@
 
@@ -32,7 +32,7 @@ layout-png: gds
 test: unit gds controller-netlist signoff
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib klayout
 
 unit: deps
 	$(PYTHON) tools/npn_probes.py --check
