@@ -11,7 +11,9 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from waveforms import ToolError, progress, run, read_text
+import numpy as np
+
+from waveforms import ToolError, progress, read_table, read_text, run
 
 MAIN = "biphase"
 MODEL_BENCHES = ("model",)
@@ -41,6 +43,8 @@ FIGURE_GROUPS = {
     "state_gain_difference_db": "Polarity drive",
 }
 PLOTS = ("sds21.png", "phase.png", "s11.png", "burst.png", "wakeup.png")
+SPARAM_COLUMNS = ["frequency"] + [f"{name}_{part}" for name in ("s11", "s21", "s12", "s22") for part in ("re", "im")]
+BAND = (3.1e9, 10.6e9)
 
 
 def fmt(value):
@@ -308,6 +312,45 @@ def characteristics(specs, values, corners, source):
     return tables, missed
 
 
+def output_reflection(spec_dir, corners, source):
+    """Highest S22 over the band in both POL states, at every corner and temperature of the sparam bench."""
+    entries = []
+    folder = spec_dir / "sparam"
+    for run_folder in sorted(folder.glob("*_temp_*")):
+        corner, temp = run_folder.name.split("_temp_", 1)
+        worst = None
+        for state in ("on", "off"):
+            table = read_table(run_folder / f"sparam_{state}.txt", SPARAM_COLUMNS)
+            band = (table["frequency"] >= BAND[0] * (1 - 1e-9)) & (table["frequency"] <= BAND[1] * (1 + 1e-9))
+            if band.sum() < 2:
+                raise ToolError(f"{run_folder / f'sparam_{state}.txt'} has fewer than two points in the band")
+            magnitude = np.abs(table["s22_re"][band] + 1j * table["s22_im"][band])
+            if np.any(magnitude == 0):
+                raise ToolError(f"{run_folder / f'sparam_{state}.txt'} has an S22 of zero")
+            highest = float(20 * np.log10(magnitude.max()))
+            worst = highest if worst is None else max(worst, highest)
+        entries.append((f"{corner} temp={temp}", worst, ""))
+    if not entries:
+        raise ToolError(f"{folder} holds no sparam run at a corner and temperature")
+    numbers = [value for _, value, _ in entries]
+    return (f"| Output reflection S22, 100 Ω differential, highest over 3.1 to 10.6 GHz in both POL states "
+            f"| {conditions(entries, corners)} | {fmt(min(numbers))} | {fmt(typical(entries))} | {fmt(max(numbers))} "
+            f"| dB | none | – | {source(entries)} |")
+
+
+def density_markers(spec_dir):
+    """Global density markers that the flow bench counted apart from its violations."""
+    logs = sorted((spec_dir / "flow").glob("*/command.log"))
+    if not logs:
+        raise ToolError(f"{spec_dir / 'flow'} holds no flow bench log")
+    pattern = re.compile(r"KLayout DRC (\d+) \((\d+) global density markers left to chip fill\)")
+    for path in logs:
+        match = pattern.search(read_text(path))
+        if match:
+            return int(match.group(2))
+    raise ToolError(f"no flow bench log in {spec_dir / 'flow'} counts the global density markers")
+
+
 # the document
 
 def main():
@@ -359,6 +402,7 @@ def main():
     progress(f"pol window: {len(window)} corners, crossings: {len(crossings)} rows")
 
     tables, missed = characteristics(main_config["specs"], main_config["values"], main_config["corners"], main_source)
+    tables["Small-signal"].append(output_reflection(run_dir / MAIN / "spec", corners, main_source))
     specs = {spec["name"]: spec for spec in main_config["specs"]}
     values = main_config["values"]
 
@@ -586,6 +630,12 @@ def main():
         entries = values.get(spec["name"])
         value = ", ".join(fmt(number) for _, number, _ in entries) if entries else "not in this run"
         add(f"| {cell_text(spec['about'])} (`{figure}`) | {value} | {limit_text(spec)} | C |")
+    add("")
+    markers = density_markers(run_dir / MAIN / "spec")
+    add(f"The violations figure counts every rule of the kit's KLayout deck except its global density rules "
+        f"(Activ, GatPoly, Metal1 to Metal5 and the two top metals), which left {markers} markers in this run. "
+        "Those rules hold for a finished chip with its fill, which a block of this size alone cannot meet, so the "
+        "flow prints their count apart and the chip-level fill must meet them.")
     add("")
     if tables["Controller on transistors"]:
         add("The whole circuit with its logic runs as one bench (ctrl_burst): the flow's synthesised controller, "

@@ -10,9 +10,34 @@ CASE = f"{CASES}/datasheet"
 PLOTS = ("sds21.png", "phase.png", "s11.png", "burst.png", "wakeup.png")
 
 
-def prepare(tmp_path):
+# output reflection of each sparam run: |S22| in POL = 1 and POL = 0, flat over the frequencies
+S22 = {"tt_temp_27": (0.5, 0.5), "slow_temp_85": (0.4, 0.6), "fast_temp_-40": (0.3, 0.2)}
+
+
+def write_sparam(folder, magnitudes):
+    folder.mkdir(parents=True)
+    for state, magnitude in zip(("on", "off"), magnitudes):
+        rows = ["frequency s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im"]
+        for frequency in (1e9, 3e9, 4e9, 6e9, 8e9, 10e9, 12e9):
+            # the out-of-band points are larger, so a band mistake shows
+            value = magnitude if 3.1e9 <= frequency <= 10.6e9 else 0.9
+            rows.append(f"{frequency:g} 0.1 0 0.6 0 0.01 0 0 {value}")
+        (folder / f"sparam_{state}.txt").write_text("\n".join(rows) + "\n")
+
+
+FLOW_LOG = ("flow_figures: worst slack is hold at fast; routing DRC 0, KLayout DRC 0 (17 global density markers "
+            "left to chip fill), antenna 0, slew, capacitance and fanout 0\n")
+
+
+def prepare(tmp_path, s22=S22, flow_log=FLOW_LOG):
     # a copy of the case, with empty pictures where the plots and the layout picture go
     shutil.copytree(CASE, tmp_path / "case")
+    for name, magnitudes in s22.items():
+        write_sparam(tmp_path / "case" / "run" / "biphase" / "spec" / "sparam" / name, magnitudes)
+    if flow_log is not None:
+        folder = tmp_path / "case" / "run" / "biphase" / "spec" / "flow" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(flow_log)
     doc = tmp_path / "doc"
     (doc / "datasheet").mkdir(parents=True)
     for name in PLOTS:
@@ -200,3 +225,38 @@ def test_model_figures_keep_their_sign_in_both_orders(tmp_path):
     assert result.returncode == 0, result.stderr
     cells = row((doc / "datasheet.md").read_text(), "model_agreement")
     assert cells[1:3] == ["-0.2", "0.4"]
+
+
+def test_output_reflection_over_the_sparam_runs(tmp_path):
+    text = write(tmp_path)
+    found = [line for line in text.splitlines() if line.startswith("| Output reflection S22")]
+    assert len(found) == 1
+    cells = [cell.strip() for cell in found[0].strip("|").split("|")]
+    assert cells[1] == "tt, slow, fast at -40, 27, 85 °C"
+    # fast 0.3 against 0.2, tt 0.5, slow 0.6 against 0.4: the larger state counts, out of band never
+    assert cells[2:6] == ["-10.46", "-6.021", "-4.437", "dB"]
+    assert cells[6:] == ["none", "–", "T"]
+
+
+def test_missing_sparam_runs_fail(tmp_path):
+    case, doc = prepare(tmp_path, s22={})
+    fails("datasheet.py", *arguments(case, doc), message="holds no sparam run")
+
+
+def test_garbled_sparam_table_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    table = case / "run" / "biphase" / "spec" / "sparam" / "tt_temp_27" / "sparam_off.txt"
+    table.write_text(table.read_text().replace("0.9", "x"))
+    fails("datasheet.py", *arguments(case, doc), message="non-numeric")
+
+
+def test_density_markers_beside_the_violations(tmp_path):
+    text = write(tmp_path)
+    assert "which left 17 markers in this run" in text
+
+
+def test_missing_density_count_fails(tmp_path):
+    case, doc = prepare(tmp_path, flow_log="flow_figures: worst slack is hold at fast\n")
+    fails("datasheet.py", *arguments(case, doc), message="counts the global density markers")
+    case, doc = prepare(tmp_path / "again", flow_log=None)
+    fails("datasheet.py", *arguments(case, doc), message="holds no flow bench log")

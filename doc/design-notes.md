@@ -172,3 +172,6 @@ The first pol_window scan moved the POL edge by 0.1 ns from one impulse to the n
 
 ## Thin hold slack of the routed controller
 The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corner with the flow's hold margin at 0.05 ns, met but thin. Raising the margin to 0.15 ns gave 0.131 ns (112 cells), and 0.25 ns gave no more (0.130 ns, now setup at slow, with 142 cells), so the margin is 0.15 ns.
+
+## Layout of gilbert_core: leads too narrow for their current
+The drawn core carried its whole load current, 5.8 mA at 85 °C, from the vsw port to RLc on a 1 um Metal2 line, which the SG13G2 Process Specification (section 2.15, Maximum Current Densities) rates at 2 mA. Every quad and tail lead had two Via1 (0.8 mA at 0.4 mA a cut) for up to 1.45 mA, each load head three Via1 for 2.9 mA, and the tracks and risers that carry a whole lower-pair current (c5, c6, e5 and e6) were 0.8 um wide (1.6 mA) for 2.9 mA. `layout/current_density.py` now measures the drawn width of each DC path and counts its cuts, and the core's script fails before it writes the GDS when a section carries more than the rule allows. Its currents are the largest collector currents of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added. The leads now have two rows of Via1 on Metal1 grown from the collector bars and resistor heads, the load heads two to three columns, the vsw line is 3.45 um wide, and the wide tracks and risers are 2 um. A first version drew the wide tracks 1.6 um, exactly the rule for 2 x 1.45 mA but not for the figure with its margin, and the check failed them. The block grew from 91.6 x 118.9 to 91.6 x 127.3 um, stays DRC-clean and LVS-matched, and Sds21 moved by less than 0.02 dB at tt, slow and fast (`signoff sim signoff/biphase.toml sparam --corner tt,slow,fast --samples 0`).
