@@ -269,8 +269,9 @@ def npn_unit(drawing, name, x, y, tracks, collector_up=True):
     marks["collector_line"] = (x, (collector_y + top) / 2)
     marks["collector_drop"] = (x - 1.5, top - 0.5, x + 1.5, top + 0.5)
 
-    # base to its track below, at the end of the base bar for Nx=2 to leave the emitter lead wide
-    base_x = x + (0.7 if nx == 1 else 1.6)
+    # base to its track below, at the end of the base bar of a wider device to leave the emitter lead wide
+    half = 0.925 * nx
+    base_x = x + (0.7 if nx == 1 else half - 0.25)
     base_y = y + NPN_BASE_Y
     drawing.rect("Via1", base_x - 0.095, base_y - 0.095, base_x + 0.095, base_y + 0.095)
     drawing.rect("Metal2", base_x - 0.2, tracks[base] - TRACK / 2, base_x + 0.2, base_y + 0.1)
@@ -294,8 +295,9 @@ def npn_unit(drawing, name, x, y, tracks, collector_up=True):
         marks["foot_drop"] = (x - 1.2, tracks[far] - 0.5, x + 0.2, tracks[far] + 0.5)
         marks["body"] = params["w"]
     else:
-        left, right = (x - 0.925, x + 0.125) if nx == 1 else (x - 1.85, x + 1.15)
+        left, right = (x - 0.925, x + 0.125) if nx == 1 else (x - half, base_x - 0.45)
         drawing.rect("Metal2", left, tracks[emitter] - TRACK / 2, right, y - 0.7)
+        columns = min(8, int((right - left - 0.2 + 0.22) / 0.41))
         drawing.via((left + right) / 2, tracks[emitter], "Metal2", "Metal3", columns=columns, rows=2, pads=False)
         marks["emitter_line"] = ((left + right) / 2, (tracks[emitter] + y - 0.7) / 2)
         marks["emitter_drop"] = (left, tracks[emitter] - 0.5, right, tracks[emitter] + 0.5)
