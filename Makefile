@@ -67,6 +67,7 @@ burst: deps gds
 	$(PYTHON) tools/plot_burst.py build/signoff/biphase.sim.burst/spec/burst/tt/burst.txt doc/burst_tt.png
 
 # each whole-modulator bench once at every crossing of the ranges, outside CI
+# the sparam rows of the two passives crossings run in CI as well, from signoff/crossings.toml
 CROSSING_CONFIG := crossings/biphase_crossings.toml
 CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high passives_high passives_low
 CROSSING_BENCHES := sparam active wakeup powerdown

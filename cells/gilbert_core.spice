@@ -16,8 +16,8 @@ XRm2 vbm vssa vssa rppd w=1e-6 l=31.5e-6 ; 8.2 kohm, 0.1 mA through the divider
 XCbl vbl vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, holds vbl against the base current at RF
 
 * lower pair, and its tails in two halves each for the interdigitated row
-XQ5 c5 b5 e5 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
-XQ6 c6 b6 e6 vssa npn13G2 Nx=2 ; 2 emitters, 1.5 mA each at 2.9 mA
+XQ5 c5 b5 e5 vssa npn13G2 Nx=4 ; 4 emitters, halves the emitter resistance against Rdeg over the corners
+XQ6 c6 b6 e6 vssa npn13G2 Nx=4 ; 4 emitters, halves the emitter resistance against Rdeg over the corners
 XQ5ta e5 vbias e5ta vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
 XQ5tb e5 vbias e5tb vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
 XQ6ta e6 vbias e6ta vssa npn13G2 Nx=1 ; one emitter, mirrors vbias to 1.45 mA
@@ -28,7 +28,7 @@ XR6ta e6ta vssa vssa rppd w=2.5e-6 l=0.815e-6 ; 108 ohm, twice the full tail's 5
 XR6tb e6tb vssa vssa rppd w=2.5e-6 l=0.815e-6 ; 108 ohm, twice the full tail's 54 ohm for half its current
 
 * degeneration and peaking, zero near 15 GHz
-XRdeg e5 e6 vssa rsil w=1e-6 l=24e-6 ; 173 ohm, sets the core gain near -1 dB
+XRdeg e5 e6 vssa rsil w=1e-6 l=26.5e-6 ; 190 ohm, sets the core gain near -1 dB
 XC1 e5 e6 cap_cmim w=5e-6 l=5e-6 ; 38 fF, zero near 24 GHz with Rdeg
 
 * switching quad, each device in two halves for the common-centroid rows, degenerated so its own area mismatch leaks less when muted

@@ -4,8 +4,8 @@
 * loads, 0.38 V of quad drive below a common 0.17 V drop
 XRqc vsw qtop vssa rppd w=4e-6 l=3.1e-6 ; 200 ohm, lowers the quad emitters so the lower pair stays below 1.5 V VCE
 XCqc qtop vsw cap_cmim w=26e-6 l=26e-6 ; 1 pF to the rail, so the quad drive rises with the quad collectors at wake-up
-XRqp qtop qp vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.38 V of quad drive at 0.85 mA
-XRqn qtop qn vssa rppd w=2e-6 l=3.28e-6 ; 460 ohm, 0.38 V of quad drive at 0.85 mA
+XRqp qtop qp vssa rppd w=1.34e-6 l=3.28e-6 ; 690 ohm, 0.55 V of quad drive at 0.8 mA, so the degenerated quad switches fully hot
+XRqn qtop qn vssa rppd w=1.34e-6 l=3.28e-6 ; 690 ohm, 0.55 V of quad drive at 0.8 mA, so the degenerated quad switches fully hot
 
 * polarity pair, POL high pulls bp below vref so qp rises
 XQ7 qp bp s1 vssa npn13G2 Nx=1 ; one emitter, 0.85 mA is far below the knee

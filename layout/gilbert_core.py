@@ -30,7 +30,7 @@ DEVICES = {
     "XRm1": ("rppd", {"w": 1, "l": 9.6}),
     "XRm2": ("rppd", {"w": 1, "l": 31.5}),
     "XCbl": ("cmim", {"w": 26, "l": 26}),
-    "XRdeg": ("rsil", {"w": 1, "l": 24}),
+    "XRdeg": ("rsil", {"w": 1, "l": 26.5}),
     "XC1": ("cmim", {"w": 5, "l": 5}),
     "XRLc": ("rsil", {"w": 6, "l": 7}),
     "XRLp": ("rsil", {"w": 2, "l": 27}),
@@ -48,8 +48,8 @@ for _half in "ab":
     for _side in "56":
         DEVICES[f"XQ{_side}t{_half}"] = ("npn13G2", {"Nx": 1})
         DEVICES[f"XR{_side}t{_half}"] = ("rppd", TAIL_RESISTOR)
-DEVICES["XQ5"] = ("npn13G2", {"Nx": 2})
-DEVICES["XQ6"] = ("npn13G2", {"Nx": 2})
+DEVICES["XQ5"] = ("npn13G2", {"Nx": 4})
+DEVICES["XQ6"] = ("npn13G2", {"Nx": 4})
 for _index in range(1, 9):
     DEVICES[f"XQd{_index}"] = ("npn13G2", {"Nx": 1})
 
@@ -58,9 +58,9 @@ for _index in range(1, 9):
 # array centre, and the left half mirrors the right with outp, c5 and e5 exchanged for outn, c6 and e6.
 QUAD_ROW1 = ["XQd1", "XQ1a", "XQ3a", "XQ2a", "XQ4a", "XQd2"]
 QUAD_ROW2 = ["XQd3", "XQ4b", "XQ2b", "XQ3b", "XQ1b", "XQd4"]
-# the lower pair stays two Nx=2 devices: parallel halves would lose their names in extraction
+# the lower pair stays two Nx=4 devices: parallel halves would lose their names in extraction
 PAIR_ROW = ["XQd5", "XQ5", "XQ6", "XQd6"]
-PAIR_COLUMNS = [-13.2, -5.0, 5.0, 13.2]
+PAIR_COLUMNS = [-16.9, -6.85, 6.85, 16.9]
 TAIL_ROW = ["XQd7", "XQ5ta", "XQ6ta", "XQ5tb", "XQ6tb", "XQd8"]
 
 # terminals of each row device: collector, base, emitter (or its resistor and the far end)
@@ -214,7 +214,7 @@ def npn_unit(drawing, name, x, y, tracks, collector_up=True):
     """Draw a row device at (x, y) and drop its terminals to their tracks.
 
     tracks maps a net to the y of its track. The collector rises, base and emitter drop.
-    x is the middle of the device, which for Nx=2 lies between its two emitters."""
+    x is the middle of the device, which for an even Nx lies between its two middle emitters."""
     drawing.place(name, x - 0.925 * (DEVICES[name][1]["Nx"] - 1), y)
     collector, base, emitter = TERMINALS[name]
 
@@ -453,7 +453,7 @@ def main():
 
     # degeneration, mirror image about the axis
     y_deg = tail_tracks["vssa"] - 2.0
-    drawing.place("XRdeg", 12.0, y_deg, rotation=1)
+    drawing.place("XRdeg", 13.25, y_deg, rotation=1)
     deg_left, deg_right = sorted(drawing.pins("XRdeg", "Metal1"))
     for head, net in ((deg_left, "e5"), (deg_right, "e6")):
         hx, hy = center(head)

@@ -19,8 +19,8 @@ CELL = "threshold_switch"
 DEVICES = {
     "XRqc": ("rppd", {"w": 4, "l": 3.1}),
     "XCqc": ("cmim", {"w": 26, "l": 26}),
-    "XRqp": ("rppd", {"w": 2, "l": 3.28}),
-    "XRqn": ("rppd", {"w": 2, "l": 3.28}),
+    "XRqp": ("rppd", {"w": 1.34, "l": 3.28}),
+    "XRqn": ("rppd", {"w": 1.34, "l": 3.28}),
     "XQ7": ("npn13G2", {"Nx": 1}),
     "XQ8": ("npn13G2", {"Nx": 1}),
     "XQb": ("npn13G2", {"Nx": 1}),
@@ -335,8 +335,8 @@ def draw():
 
     # loads above the row, qp and qn in mirror image
     y_load = 4.8
-    drawing.place("XRqp", columns[1] - 1.0, y_load)
-    drawing.place("XRqn", columns[3] - 1.0, y_load)
+    drawing.place("XRqp", columns[1] - DEVICES["XRqp"][1]["w"] / 2, y_load)
+    drawing.place("XRqn", columns[3] - DEVICES["XRqn"][1]["w"] / 2, y_load)
     drawing.place("XRqc", columns[2] - 2.0, y_load)
     for name, x, net in (("XQ7", columns[1], "qp"), ("XQ8", columns[3], "qn"), ("XQb", columns[2], "qtop")):
         load = {"XQ7": "XRqp", "XQ8": "XRqn", "XQb": "XRqc"}[name]

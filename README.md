@@ -20,9 +20,9 @@ This is release 0.3. Every analog block is a hand-written transistor-level subci
 
 | Block | File | Job |
 |---|---|---|
-| input_converter | `cells/input_converter.spice` | Splits the 50 Ω single-ended input into a differential current with a common-base (T9) and a cascoded common-emitter (T10) branch, 4.4 and 3.9 mA at tt, into 38.5 Ω rppd loads |
+| input_converter | `cells/input_converter.spice` | Splits the 50 Ω single-ended input into a differential current with a common-base (T9) and a cascoded common-emitter (T10) branch, 5.3 and 5.6 mA at tt, into 37.3 Ω rppd loads |
 | gilbert_core | `cells/gilbert_core.spice` | Degenerated lower pair with split tails (2.9 mA each) and the switching quad on 97 Ω loads, each quad device in two halves with 60 Ω emitter resistors (drawn) |
-| threshold_switch | `cells/threshold_switch.spice` | Shifts POL onto the switched rail, turns it into a quad drive of about 0.4 V (0.85 mA into 460 Ω), and balances the drive when MUTE is asserted (drawn) |
+| threshold_switch | `cells/threshold_switch.spice` | Shifts POL onto the switched rail, turns it into a quad drive of about 0.55 V (0.8 mA into 690 Ω), and balances the drive when MUTE is asserted (drawn) |
 | output_buffer | `cells/output_buffer.spice` | Six-emitter followers with 3.6 mA tails into the 100 Ω differential load |
 | bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header, drains the switched rail when EN falls and asserts the power-down clamps only once the rail is drained |
 | biphase_modulator | `cells/biphase_modulator.spice` | The five blocks, decoupling and the estimated wire loads between blocks |
@@ -82,7 +82,7 @@ The whole circuit with its logic runs in the ctrl_burst bench: the flow's synthe
 
 The same run catches the four planted faults: `fault_circuit` (the converter's match resistor ten times too long) fails s11, `fault_layout` (the vias at the ends of Rdeg left out of the core's script) fails LVS, `fault_circuit_model` (the converter's R12 ten times too narrow) fails the model's own gain row, and `fault_logic` (POL latched at every clock edge rather than at strobe edges) fails the controller's bench.
 
-The collector-emitter rows keep less than 0.1 V of margin in three places (compression, wake-up and re-enable). At the crossings of the ranges (`doc/crossings.md`) the gain at ss transistors with low-sheet resistors and 85 °C is -6.30 dB, below the specification's -6 dB, and that crossing is listed as open.
+The collector-emitter rows keep less than 0.1 V of margin in three places (compression, wake-up and re-enable). The passives crossings (ss transistors with bcs resistors and capacitors, ff with wcs, at 2.5 V) are judged in CI by their own configuration, `signoff/crossings.toml`, at -40, 27 and 85 °C (`doc/crossings.md`).
 
 ## Using it
 
@@ -176,7 +176,7 @@ Each block has its own configuration of kind analog (`signoff/gilbert_core.toml`
 
 ### gilbert_core
 
-The quad halves sit diagonally across two rows, so every quad device has its centroid at the array centre, and dummies close every npn13G2 row. The RF nets (outp and outn to the loads, c5 and c6, e5 and e6 with Rdeg and C1) are drawn in mirror image about the vertical axis, and where two of them must cross they swap tracks at the axis. The tails are split into halves and interdigitated. The lower pair stays two Nx=2 devices side by side, because halves in parallel lose their names in extraction and the npn13G2 probe lists need them. The three 1 pF MIM capacitors take most of the area. Its own row, core_gain, is the core's differential gain at 6 GHz with the quad steered, between the input converter and the output buffer (`benches/blocks/core_gain.sp`).
+The quad halves sit diagonally across two rows, so every quad device has its centroid at the array centre, and dummies close every npn13G2 row. The RF nets (outp and outn to the loads, c5 and c6, e5 and e6 with Rdeg and C1) are drawn in mirror image about the vertical axis, and where two of them must cross they swap tracks at the axis. The tails are split into halves and interdigitated. The lower pair stays two Nx=4 devices side by side, because halves in parallel lose their names in extraction and the npn13G2 probe lists need them. The three 1 pF MIM capacitors take most of the area. Its own row, core_gain, is the core's differential gain at 6 GHz with the quad steered, between the input converter and the output buffer (`benches/blocks/core_gain.sp`).
 
 ![gilbert_core layout](doc/gilbert_core_layout.png)
 
@@ -188,7 +188,7 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the gain at the passives_low crossing, below the specification's -6 dB at 85 °C, and EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains, with three recorded attempts (`doc/design-notes.md`). Neither is a row of the sign-off configurations, which run the tt, slow and fast corners.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains, with three recorded attempts (`doc/design-notes.md`). They are not a row of the sign-off configurations, which run the tt, slow and fast corners.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow transistors with cold, low supply and high-sheet resistors, and fast transistors with hot, high supply and low-sheet resistors. The crossings below take the same ranges in the other combinations. Each whole-modulator bench that is short enough (sparam, active, wakeup, powerdown) was run once at each crossing, on the tree of this release with the extracted gilbert_core and threshold_switch, by
+The sign-off corners pair slow transistors with cold, low supply and high-sheet resistors, and fast transistors with hot, high supply and low-sheet resistors. The crossings below take the same ranges in the other combinations. Each whole-modulator bench that is short enough (sparam, active, wakeup, powerdown) was run once at each crossing, on the tree of release 0.3 with the extracted gilbert_core and threshold_switch, by
 
 ```
 make crossings
@@ -19,13 +19,36 @@ The wakeup bench was changed afterwards to start active and wake after 18 ns of 
 | passives_high | ff | 2.5 V | 27 °C | wcs | bcs |
 | passives_low | ss | 2.5 V | 27 °C | bcs | wcs |
 
-## Results
+## Passives crossings in CI
 
-Every row is met, except one.
+The two passives crossings are judged in CI by a configuration of their own, `signoff/crossings.toml`, which runs the sparam bench at -40, 27 and 85 °C at each of them with the extracted gilbert_core and threshold_switch. Its rows use the specification's limits for Sds21, the phase step and S11. You can run it alone:
+
+```
+signoff run signoff/crossings.toml
+```
+
+It took 25 s on 2 cores. These are its figures:
+
+| Corner | Temperature | sds21_min | sds21_max | phase_step | s11 |
+|---|---|---|---|---|---|
+| passives_low | -40 °C | -5.06 dB | -4.84 dB | 0.72° | -13.1 dB |
+| passives_low | 27 °C | -5.25 dB | -5.07 dB | 0.79° | -13.1 dB |
+| passives_low | 85 °C | -5.61 dB | -5.43 dB | 0.84° | -13.1 dB |
+| passives_high | -40 °C | -2.02 dB | -1.67 dB | 0.78° | -14.3 dB |
+| passives_high | 27 °C | -2.31 dB | -1.74 dB | 0.84° | -14.3 dB |
+| passives_high | 85 °C | -2.63 dB | -1.90 dB | 0.87° | -14.2 dB |
+
+The gain follows the sheet resistance of the converter's loads against the fixed 50 ohm source and 100 ohm load, and the HBT corner's emitter resistance. In release 0.3 the two crossings spanned -6.30 to -1.27 dB. The converter's and the lower pair's devices now have twice the emitters, both converter tails follow the loads' rppd, and the quad drive is large enough to switch the degenerated quad fully when hot, so the span is -5.61 to -1.67 dB (see `doc/design-notes.md`). The margin at passives_low and 85 °C is 0.39 dB.
+
+## Results of make crossings
+
+The table below and `doc/crossings_table.md` come from the run of release 0.3, before the gain repair. `make crossings` was not run again on this tree. Of its benches, only the sparam bench at slow_hot_high, fast_hot_low and fast_cold_low was repeated, by `signoff sim crossings/biphase_crossings.toml sparam --corner CORNER --samples 0`, and its figures are in the second table.
+
+Every row was met, except one.
 
 | Figure | Worst over the crossings | Where | State |
 |---|---|---|---|
-| sds21_min | -6.30 dB | passives_low, 85 °C | missed (limit -6 dB), listed |
+| sds21_min | -6.30 dB | passives_low, 85 °C | missed (limit -6 dB), since repaired |
 | sds21_max | -1.27 dB | passives_high, 27 °C | met |
 | quad_drive_min_mv | 264.5 mV | passives_low, 85 °C | met |
 | pol_delay | 0.87 ns | slow, 85 °C | met |
@@ -35,8 +58,13 @@ Every row is met, except one.
 | wakeup_rail_drained | 0.31 mV | slow | met |
 | wakeup_clamps_closed | 0.70 mV | fast_hot_low | met |
 
-The gain follows the sheet resistance of the converter's rppd loads against the fixed 50 ohm source and the 100 ohm load. Across the two passives crossings it spans -1.27 to -6.30 dB, which is wider than the 4 dB between the centring bounds of -5 and -1 dB, so no choice of the loads alone can centre both. The miss is listed in `signoff/pending` as crossing_passives_low_gain.
+These are the sparam runs repeated on this tree, worst over -40, 27 and 85 °C. fast_hot_low and fast_cold_low differ only in their own temperature, which the sparam bench replaces with all three, so their figures are the same.
+
+| Corner | sds21_min | sds21_max | phase_step | s11 | stability | quad_drive_min_mv |
+|---|---|---|---|---|---|---|
+| slow_hot_high | -3.72 dB | -3.04 dB | 0.89° | -13.7 dB | 1.74 | 523 mV |
+| fast_hot_low, fast_cold_low | -4.30 dB | -3.56 dB | 0.84° | -12.7 dB | 1.58 | 488 mV |
 
 A first crossings run, before the threshold tails were raised to 0.85 mA, missed quad_drive_min_mv with 241 mV and sds21_min with -6.94 dB at passives_low and 85 °C (see `doc/design-notes.md`).
 
-The full table, with the command of every run, is in `doc/crossings_table.md`.
+The full table of release 0.3, with the command of every run, is in `doc/crossings_table.md`.

@@ -126,6 +126,21 @@ After the supply risers were moved over the row ends, `signoff extract` reported
 ## Quad drive and gain falling hot at the passives crossing
 The first crossings run gave 241 mV of quad drive and -6.94 dB of Sds21 at 85 °C with ss transistors and bcs resistors (passives_low). The low sheet resistance lowers both the quad-drive loads and the reference drop that sets the threshold switch's tails, and hot the degenerated quad then no longer switched fully, which cost 1.1 dB. The threshold tails' emitter resistors were shortened so that each tail runs 0.85 instead of 0.72 mA. The same crossing then gave 265 mV and -6.30 dB, and the slow corner at 85 °C moved from -4.35 to -3.95 dB. The remaining miss follows the converter's load resistors against the fixed 50 ohm source and load, and is listed in `signoff/pending`.
 
+## Gain following the resistor and transistor corners
+At the passives_low crossing (ss transistors, HBT wcs, bcs resistors and capacitors, 2.5 V) the sparam bench gave -5.63, -5.60 and -6.30 dB at -40, 27 and 85 °C, and passives_high gave up to -1.27 dB, against -3.36 dB at tt and 27 °C. Copies of the sparam deck with the kit's corner libraries mixed split the loss at 85 °C against -3.57 dB at tt: the resistor and capacitor corner alone gave -4.73 dB, the transistor corner alone -4.79 dB, and both -6.30 dB. Of the transistor part, 0.03 dB came from the MOS corner and 1.2 dB from the HBT corner. A current pulled from qn to raise the quad drive from 301 to 393 mV brought ss transistors at typical resistors back to -4.44 dB, so 0.37 dB was the degenerated quad switching incompletely. The rest is the HBT corner's emitter resistance (1.27 times typical) and current gain, which cost 0.3 dB in the converter, 0.4 dB in the core and 0.2 dB in the output followers at 6.4 GHz.
+
+There were three causes:
+
+1. The threshold tails take their current from IREF across the bias mirror's rppd emitter resistor less the tail's VBE offset, its emitter resistance and the drop of its base current in the 20 kohm feed. At passives_low and 85 °C that left 0.68 instead of 0.85 mA, and with low-sheet loads the drive was 265 mV. Each quad half has 60 ohm outside and about 36 ohm inside its emitter when hot at HBT wcs, so it needs about 0.4 V to switch fully.
+2. The converter turns the input current, set by the 50 ohm source and its own input resistance, into a voltage in its rppd loads. Only the sheet part of R11 followed the loads, while the devices' emitter resistance and re did not.
+3. The lower pair's emitter resistance (about 14 ohm a side at two emitters) does not follow the rsil degeneration, which cost most when cold, where rsil is lowest.
+
+The quad-drive loads are now 690 ohm (the same length, a narrower body), which gives 393 mV at passives_low and 85 °C and 566 mV at tt. T9 and T10 have 8 emitters each, and R11 and R12 were raised to 33 ohm to keep the input match. T9's tail now comes from its own replica fed from the switched rail through rppd, as T10's does, and T10's replica resistor is rppd, so both branch currents follow the loads' sheet resistance. The lower pair has 4 emitters a side and Rdeg was raised from 173 to 190 ohm, and the converter loads were lowered to 37.3 ohm, which centres Sds21 at -3.49 dB at 6.5 GHz at tt. The passives crossings now read -5.06, -5.25 and -5.61 dB at passives_low and at most -1.67 dB at passives_high, all with the drawn blocks extracted. The repeat of the split at 85 °C gives -4.54 dB for ss transistors alone and -4.69 dB for the resistor corner alone, against -3.70 dB at tt.
+
+What is left at passives_low and 85 °C is mostly the fall of gain hot, which tt shows too (-3.49 dB at 27 °C and -3.79 dB at 85 °C at 6.5 GHz): the re of the converter's and the followers' devices rises with temperature at constant current. The 0.5 dB margin that was aimed for is not reached there (0.39 dB).
+
+The first try lengthened the quad-drive loads to 4.9 um at 2 um width. The extracted switch then read -1.8 mV of quad drive at tt, although the layout script reported no wiring problem, so the longer bodies had joined qp or qn to another net above them. The loads were drawn again at the old length with a 1.34 um body, which LVS matches.
+
 ## No power-down operating point in the wakeup bench at two crossings
 At the slow_hot_high crossing, and at fast_hot_low with 2.375 V, the wakeup bench stopped before its transient with "Transient op failed, timestep too small". Its operating point was taken in power-down, and adding the railoff node to the bench's `.nodeset` did not help. The bench now starts active like the model bench, lowers EN at 2 ns and raises it at 20 ns, and both wake_up and vce_at_wakeup are taken from that second edge. The `.nodeset` is gone. pd reaches 90% of VDDA 4.8 to 7.3 ns after EN falls over the sign-off corners and the crossings, and the rail stays within 10 mV of VSSA from 7.4 to 9.8 ns after it (tt, slow, fast and slow_hot_high), so the 18 ns of power-down leave margin. Two project rows (wakeup_rail_drained and wakeup_clamps_closed) check the rail and pd as EN rises.
 
