@@ -8,12 +8,17 @@ import time
 
 import klayout.db as db
 
+import current_density as density
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 CELL = "threshold_switch"
+
+# largest tail current in mA, 0.86 mA at fast, 2.625 V and 85 C with 10% added
+TAIL_MA = 0.95
 
 # device table, as in cells/threshold_switch.spice (um)
 DEVICES = {
@@ -79,6 +84,7 @@ NPN_PITCH = 6.7
 
 # MOS wiring about the Activ: bars beyond the fingers, gate contact left of the Activ
 BAR_GAP = 0.25
+COLLECTOR = 1.62
 BAR = 0.3
 GATE_Y = -1.0
 GATE_X = -0.2
@@ -95,6 +101,7 @@ class Drawing:
         self.top = self.layout.create_cell(CELL)
         self.instances = {}
         self.wires = {}
+        self.paths = []
 
     def layer(self, name, purpose=None):
         number, datatype = LAYERS[name]
@@ -189,15 +196,28 @@ def center(box):
     return (left + right) / 2, (bottom + top) / 2
 
 
+def cut_row(drawing, layer, x, y, count, pitch=0.41):
+    """A row of minimum cuts centred on (x, y); returns the box around it with 0.1 um to spare."""
+    span = count * CUT + (count - 1) * (pitch - CUT)
+    for index in range(count):
+        drawing.square(layer, x - span / 2 + CUT / 2 + index * pitch, y, CUT / 2)
+    return (x - span / 2 - 0.1, y - 0.2, x + span / 2 + 0.1, y + 0.2)
+
+
 def npn(drawing, name, x, y):
     drawing.place(name, x, y)
 
 
 def npn_collector_up(drawing, net, x, y, top):
-    """Collector strip up on Metal2 to the height top."""
-    for dx in (-0.3, 0.3):
-        drawing.square("Via1", x + dx, y + NPN_COLLECTOR_Y, CUT / 2)
-    drawing.rect("Metal2", x - 0.45, y + NPN_COLLECTOR_Y - 0.1, x + 0.45, top, net)
+    """Collector strip up on Metal2 to the height top; returns the box around its Via1.
+
+    Two rows of four Via1 sit on Metal1 grown up from the collector bar, so the lead carries 3.2 mA."""
+    collector_y = y + NPN_COLLECTOR_Y
+    low = cut_row(drawing, "Via1", x, collector_y, 4)
+    high = cut_row(drawing, "Via1", x, collector_y + 0.41, 4)
+    drawing.rect("Metal1", low[0] + 0.04, collector_y - 0.1, low[2] - 0.04, collector_y + 0.56)
+    drawing.rect("Metal2", x - COLLECTOR / 2, collector_y - 0.1, x + COLLECTOR / 2, top, net)
+    return (low[0], low[1], high[2], high[3])
 
 
 def npn_base_down(drawing, net, x, y, track):
@@ -209,7 +229,8 @@ def npn_base_down(drawing, net, x, y, track):
 
 
 def npn_emitter_down(drawing, net, x, y, bottom):
-    drawing.rect("Metal2", x - 0.925, bottom, x, y - 0.7, net)
+    """Emitter strip down on Metal2, wide enough for three cuts side by side and clear of the base drop."""
+    drawing.rect("Metal2", x - 1.3, bottom, x + 0.2, y - 0.7, net)
 
 
 def npn_dummy(drawing, name, x, y, side):
@@ -308,7 +329,7 @@ def draw():
     columns = [-2 * NPN_PITCH, -NPN_PITCH, 0.0, NPN_PITCH, 2 * NPN_PITCH]
 
     # frame risers on Metal4 over the row ends, VSSA outside VSW
-    frame = {"vssa_left": -16.2, "vssa_right": 16.2, "vsw_left": -15.4, "vsw_right": 15.4}
+    frame = {"vssa_left": -16.5, "vssa_right": 16.5, "vsw_left": -15.4, "vsw_right": 15.4}
     left_edge = -16.6
     frame_net = {"vssa_left": "vssa", "vssa_right": "vssa", "vsw_left": "vsw", "vsw_right": "vsw"}
     y_frame_top, y_frame_bottom = 10.3, -52.1
@@ -316,7 +337,7 @@ def draw():
     # polarity row: dummy, Q7, Qb, Q8, dummy
     y_row = 0.0
     y_qtop, y_vsw = 9.3, 10.3
-    band_b = {"vref": -4.2, "bp": -5.0, "s2": -5.8, "s1": -6.6}
+    band_b = {"vref": -4.2, "bp": -5.0, "s2": -5.8, "s1": -6.7}
     for name, x, side in (("XQd1", columns[0], -1), ("XQd2", columns[4], 1)):
         edge = npn_dummy(drawing, name, x, y_row, side)
         riser = frame["vssa_left"] if side < 0 else frame["vssa_right"]
@@ -326,40 +347,63 @@ def draw():
     pair = {"XQ7": (columns[1], "qp", "bp", "s1"), "XQb": (columns[2], "qtop", "vref", "s2"),
             "XQ8": (columns[3], "qn", "vref", "s1")}
     drops = {}
+    emitter_paths = {}
     for name, (x, collector, base, emitter) in pair.items():
         npn(drawing, name, x, y_row)
         drops[name] = npn_base_down(drawing, base, x, y_row, band_b[base])
-        npn_emitter_down(drawing, emitter, x, y_row, band_b[emitter] - 0.2)
-        for dx in (-0.7, -0.25):
-            drawing.via2(emitter, x + dx, band_b[emitter])
+        npn_emitter_down(drawing, emitter, x, y_row, band_b[emitter] - 0.3)
+        emitter_paths[name] = [density.Line("Metal2", x - 0.55, band_b[emitter] + 0.5, "y"),
+                               density.Cuts("Via2", cut_row(drawing, "Via2", x - 0.74, band_b[emitter], 3))]
 
     # loads above the row, qp and qn in mirror image
     y_load = 4.8
     drawing.place("XRqp", columns[1] - DEVICES["XRqp"][1]["w"] / 2, y_load)
     drawing.place("XRqn", columns[3] - DEVICES["XRqn"][1]["w"] / 2, y_load)
     drawing.place("XRqc", columns[2] - 2.0, y_load)
+    collector_paths = {}
     for name, x, net in (("XQ7", columns[1], "qp"), ("XQ8", columns[3], "qn"), ("XQb", columns[2], "qtop")):
         load = {"XQ7": "XRqp", "XQ8": "XRqn", "XQb": "XRqc"}[name]
         low_head = min(drawing.pins(load), key=lambda box: box[1])
         head_y = center(low_head)[1]
-        top = head_y + 0.145 if net != "qtop" else y_qtop + 0.2
-        npn_collector_up(drawing, net, x, y_row, top)
-        for dx in (-0.3, 0.3):
-            drawing.square("Via1", x + dx, head_y, CUT / 2)
-    drawing.via2("qtop", columns[2], y_qtop)
+        top = head_y + 0.145 if net != "qtop" else y_qtop + 0.3
+        collector_paths[name] = [density.Cuts("Via1", npn_collector_up(drawing, net, x, y_row, top)),
+                                 density.Line("Metal2", x, y_row + 2.5, "y"),
+                                 density.Cuts("Via1", cut_row(drawing, "Via1", x, head_y, 4 if net == "qtop" else 3))]
+    qtop_cuts = cut_row(drawing, "Via2", columns[2], y_qtop, 3)
+    load_paths = {}
     for load, x in (("XRqp", columns[1]), ("XRqn", columns[3])):
         high_head = max(drawing.pins(load), key=lambda box: box[1])
         head_y = center(high_head)[1]
-        for dx in (-0.3, 0.3):
-            drawing.square("Via1", x + dx, head_y, CUT / 2)
-        drawing.rect("Metal2", x - 0.45, head_y - 0.145, x + 0.45, y_qtop + 0.2, "qtop")
-        drawing.via2("qtop", x, y_qtop)
+        head_cuts = cut_row(drawing, "Via1", x, head_y, 3)
+        drawing.rect("Metal2", x - 0.6, head_y - 0.145, x + 0.6, y_qtop + 0.3, "qtop")
+        load_paths[load] = [density.Cuts("Via2", cut_row(drawing, "Via2", x, y_qtop, 3)),
+                            density.Line("Metal2", x, (head_y + y_qtop) / 2, "y"),
+                            density.Cuts("Via1", head_cuts), density.Body(DEVICES[load][1]["w"])]
+
+    # Rqc from the rail by two drops of two cuts, each drop wide enough for the whole current
     high_head = max(drawing.pins("XRqc"), key=lambda box: box[1])
     head_y = center(high_head)[1]
-    for dx in (-1.4, 1.4):
-        drawing.via1("vsw", dx, head_y, m1=False)
-        drawing.drop("vsw", dx, head_y, y_vsw)
-    drawing.hwire("Metal3", "qtop", y_qtop, columns[1], 13.6)
+    for side in (-1, 1):
+        drop_x = side * 1.5
+        cut_row(drawing, "Via1", drop_x, head_y, 2)
+        drawing.rect("Metal2", drop_x - 0.4, head_y - 0.15, drop_x + 0.4, y_vsw + 0.3, "vsw")
+        cut_row(drawing, "Via2", drop_x, y_vsw, 2)
+    drawing.hwire("Metal3", "qtop", y_qtop, columns[1] - 0.4, 13.6, 0.6)
+    low_head = min(drawing.pins("XRqc"), key=lambda box: box[1])
+    drawing.paths.append(density.DcPath("vsw to the quad-drive loads", TAIL_MA, [
+        density.Line("Metal3", 0.0, y_vsw, "x"),
+        density.Cuts("Via2", (-2.0, y_vsw - 0.2, 2.0, y_vsw + 0.2)),
+        density.Line("Metal2", 1.5, (head_y + y_vsw) / 2, "y"),
+        density.Cuts("Via1", (-2.0, head_y - 0.2, 2.0, head_y + 0.2)),
+        density.Body(DEVICES["XRqc"][1]["w"]),
+        collector_paths["XQb"][2],
+        density.Line("Metal2", columns[2], (center(low_head)[1] + y_qtop) / 2, "y"),
+        density.Cuts("Via2", qtop_cuts)]))
+    for load, name, side in (("XRqp", "XQ7", -1), ("XRqn", "XQ8", 1)):
+        drawing.paths.append(density.DcPath(f"qtop through {load[1:]} to {name[1:]}", TAIL_MA, [
+            density.Line("Metal3", side * NPN_PITCH / 2, y_qtop, "x")] + load_paths[load]
+            + collector_paths[name][::-1]))
+    drawing.paths.append(density.DcPath("qtop to Qb when muted", TAIL_MA, collector_paths["XQb"][:2]))
     drawing.hwire("Metal3", "vsw", y_vsw, frame["vsw_left"], frame["vsw_right"], 0.6)
     for key in ("vsw_left", "vsw_right"):
         drawing.via3("vsw", frame[key], y_vsw)
@@ -367,23 +411,42 @@ def draw():
     # tails below the pair, emitter resistors below them
     y_tail = -8.6
     tails = {"XQta": (-NPN_PITCH / 2, "s1", "ba", "XRea"), "XQtb": (NPN_PITCH / 2, "s2", "bb", "XReb")}
-    band_t = {"vssa": -15.6, "pd": -16.4, "mute": -17.2, "ba": -18.0, "bb": -18.0, "vbias": -18.8,
+    band_t = {"vssa": -15.4, "pd": -16.4, "mute": -17.2, "ba": -18.0, "bb": -18.0, "vbias": -18.8,
               "vref": -19.6, "bp": -20.4, "vsw": -21.2, "ls": -21.2, "muteb": -22.0}
     y_emitter_resistor = -14.5
+    tail_paths = {}
     for name, (x, collector, base, resistor) in tails.items():
         npn(drawing, name, x, y_tail)
-        npn_collector_up(drawing, collector, x, y_tail, band_b[collector] + 0.2)
-        drawing.via2(collector, x, band_b[collector])
+        collector_cuts = npn_collector_up(drawing, collector, x, y_tail, band_b[collector] + 0.3)
+        tail_collector = [density.Cuts("Via2", cut_row(drawing, "Via2", x, band_b[collector], 3)),
+                          density.Line("Metal2", x, y_tail + 1.7, "y"), density.Cuts("Via1", collector_cuts)]
         drops[name] = npn_base_down(drawing, base, x, y_tail, band_t[base])
         drawing.place(resistor, x - 1.0, y_emitter_resistor)
         low_head, high_head = sorted(drawing.pins(resistor), key=lambda box: box[1])
         head_y = center(high_head)[1]
         npn_emitter_down(drawing, f"e_{name}", x, y_tail, head_y - 0.145)
-        for dx in (-0.75, -0.3):
-            drawing.square("Via1", x + dx, head_y, CUT / 2)
+        head_cuts = cut_row(drawing, "Via1", x - 0.44, head_y, 3)
+
+        # foot to VSSA, clear of the base drop on the right
         foot_y = center(low_head)[1]
-        drawing.via1("vssa", x - 0.5, foot_y, m1=False)
-        drawing.drop("vssa", x - 0.5, foot_y, band_t["vssa"])
+        foot_cuts = cut_row(drawing, "Via1", x - 0.44, foot_y, 3)
+        drawing.rect("Metal2", x - 1.0, band_t["vssa"] - 0.3, x + 0.15, foot_y + 0.15, "vssa")
+        foot_drop = cut_row(drawing, "Via2", x - 0.44, band_t["vssa"], 3)
+        riser = frame["vssa_left"] if x < 0 else frame["vssa_right"]
+        tail_paths[name] = (tail_collector, [
+            density.Line("Metal2", x - 0.55, y_tail - 1.5, "y"), density.Cuts("Via1", head_cuts),
+            density.Body(DEVICES[resistor][1]["w"]), density.Cuts("Via1", foot_cuts),
+            density.Line("Metal2", x - 0.44, band_t["vssa"] + 0.6, "y"), density.Cuts("Via2", foot_drop),
+            density.Line("Metal3", (x + riser) / 2, band_t["vssa"], "x"),
+            density.Cuts("Via3", (riser - 0.5, band_t["vssa"] - 0.5, riser + 0.5, band_t["vssa"] + 0.5)),
+            density.Line("Metal4", riser, band_t["vssa"] - 3.0, "y")])
+    for name, tail in (("XQ7", "XQta"), ("XQ8", "XQta"), ("XQb", "XQtb")):
+        emitter_x = pair[name][0]
+        tail_x = tails[tail][0]
+        drawing.paths.append(density.DcPath(f"{name[1:]} to its tail and VSSA", TAIL_MA,
+                                            emitter_paths[name] + [density.Line("Metal3", (emitter_x + tail_x) / 2,
+                                                                                band_b[pair[name][3]], "x")]
+                                            + tail_paths[tail][0] + tail_paths[tail][1]))
 
     # power-down clamps and tail switches beside the tails
     y_side = -10.0
@@ -405,8 +468,8 @@ def draw():
         drawing.via2("vssa", tie_x + 0.39, -7.8, 0.4)
 
     # band B tracks
-    drawing.hwire("Metal3", "s1", band_b["s1"], side_x["XMc1"]["top"], columns[3] - 0.3)
-    drawing.hwire("Metal3", "s2", band_b["s2"], columns[2] - 0.6, side_x["XMc2"]["top"])
+    drawing.hwire("Metal3", "s1", band_b["s1"], side_x["XMc1"]["top"], columns[3] - 0.3, 0.6)
+    drawing.hwire("Metal3", "s2", band_b["s2"], columns[2] - 1.1, side_x["XMc2"]["top"], 0.6)
     riser_x = {"bp": -4.8, "vref": -5.6, "ls_cap": -6.4, "ls": 5.6}
     drawing.hwire("Metal3", "bp", band_b["bp"], drops["XQ7"], riser_x["bp"])
     drawing.hwire("Metal3", "vref", band_b["vref"], riser_x["vref"], drops["XQ8"])
@@ -458,9 +521,15 @@ def draw():
     track_x["mute"] = [riser_x["mute"], side_x["XMta"]["gate"]]
     track_x["muteb"] = [riser_x["muteb"], side_x["XMtb"]["gate"]]
     for net, xs in track_x.items():
-        drawing.hwire("Metal3", net, band_t[net], min(xs), max(xs))
+        drawing.hwire("Metal3", net, band_t[net], min(xs), max(xs), 1.0 if net == "vssa" else TRACK)
+
+    # tail return onto each VSSA riser through four Via3
     for key in ("vssa_left", "vssa_right"):
-        drawing.via3("vssa", frame[key], band_t["vssa"])
+        x = frame[key]
+        drawing.square("Metal3", x, band_t["vssa"], 0.5, "vssa")
+        drawing.square("Metal4", x, band_t["vssa"], 0.5, "vssa")
+        for dy in (-0.205, 0.205):
+            cut_row(drawing, "Via3", x, band_t["vssa"] + dy, 2)
     drawing.via3("vsw", frame["vsw_left"], band_t["vsw"])
     for net in ("vref", "bp", "ls", "mute", "muteb"):
         drawing.via3(net, riser_x[net], band_t[net])
@@ -547,7 +616,8 @@ def draw():
 
     # frame risers
     for key, x in frame.items():
-        drawing.vwire("Metal4", frame_net[key], x, y_frame_bottom, y_frame_top)
+        width = 0.6 if frame_net[key] == "vssa" else RISER
+        drawing.vwire("Metal4", frame_net[key], x, y_frame_bottom, y_frame_top, width)
 
     # band B to band T risers
     y_bp_island = -33.0
@@ -601,6 +671,13 @@ def main():
 
     print("checking the drawn wiring")
     problems = drawing.check()
+
+    # current density of the tail paths, before anything is written
+    lines, failures = density.check(drawing.layout, drawing.top, LAYERS, drawing.paths)
+    for line in lines:
+        print(line)
+    if failures:
+        sys.exit(f"{CELL}: {failures} DC path sections above the current-density rule, no GDS written")
 
     # origin at the lower left corner
     box = drawing.top.bbox()

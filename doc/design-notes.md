@@ -190,3 +190,5 @@ The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corne
 
 ## Layout of gilbert_core: leads too narrow for their current
 The drawn core carried its whole load current, 5.8 mA at 85 °C, from the vsw port to RLc on a 1 um Metal2 line, which the SG13G2 Process Specification (section 2.15, Maximum Current Densities) rates at 2 mA. Every quad and tail lead had two Via1 (0.8 mA at 0.4 mA a cut) for up to 1.45 mA, each load head three Via1 for 2.9 mA, and the tracks and risers that carry a whole lower-pair current (c5, c6, e5 and e6) were 0.8 um wide (1.6 mA) for 2.9 mA. `layout/current_density.py` now measures the drawn width of each DC path and counts its cuts, and the core's script fails before it writes the GDS when a section carries more than the rule allows. Its currents are the largest collector currents of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added. The leads now have two rows of Via1 on Metal1 grown from the collector bars and resistor heads, the load heads two to three columns, the vsw line is 3.45 um wide, and the wide tracks and risers are 2 um. A first version drew the wide tracks 1.6 um, exactly the rule for 2 x 1.45 mA but not for the figure with its margin, and the check failed them. The block grew from 91.6 x 118.9 to 91.6 x 127.3 um, stays DRC-clean and LVS-matched, and Sds21 moved by less than 0.02 dB at tt, slow and fast (`signoff sim signoff/biphase.toml sparam --corner tt,slow,fast --samples 0`).
+
+The threshold switch had the same fault. Its tails run 0.86 mA at fast, 2.625 V and 85 °C (an operating point of the sparam deck at that corner), and each of its leads had two Via1 or one Via2 (0.4 to 0.8 mA), the qtop, s1 and s2 tracks were 0.4 um wide and the VSSA risers 0.4 um (0.8 mA). The switch's script now checks every path of the tail current at 0.95 mA, from the vsw track through Rqc and the loads to the pair, and from the pair through a tail to the VSSA risers. The collectors have eight Via1, every head and drop three or four cuts, the emitter strips are 1.5 um wide, the carrying tracks 0.6 um, the VSSA track under the tails 1 um with four Via3 onto each 0.6 um riser. The block grew from 33.55 x 62.90 to 34.00 x 63.00 um and signs off (`signoff run signoff/threshold_switch.toml`).
