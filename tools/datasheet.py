@@ -338,6 +338,29 @@ def output_reflection(spec_dir, corners, source):
             f"| dB | none | – | {source(entries)} |")
 
 
+def passives_crossings(config):
+    """Rows of the crossings configuration, worst over temperature at each passives crossing."""
+    corner_names = [corner["name"] for corner in config["corners"]]
+    lines = ["| Row | " + " | ".join(corner_names) + " | Limit | Status |",
+             "|---|" + "---|" * len(corner_names) + "---|---|"]
+    for spec in config["specs"]:
+        entries = config["values"].get(spec["name"])
+        if not entries:
+            raise ToolError(f"the crossings run has no value of row {spec['name']}")
+        worst = []
+        for name in corner_names:
+            numbers = [value for where, value, _ in entries if where.split()[0] == name]
+            if not numbers:
+                raise ToolError(f"the crossings run has no value of row {spec['name']} at {name}")
+            worst.append(min(numbers) if "min" in spec else max(numbers))
+        limit = limit_text(spec).rsplit(",", 1)[0]
+        status = "met" if met(spec, worst) else "missed"
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        cells = [f"{fmt(value)}{unit}" for value in worst]
+        lines.append(f"| `{spec['name']}` | " + " | ".join(cells) + f" | {limit} | {status} |")
+    return lines
+
+
 def density_markers(spec_dir):
     """Global density markers that the flow bench counted apart from its violations."""
     logs = sorted((spec_dir / "flow").glob("*/command.log"))
@@ -540,6 +563,16 @@ def main():
         "recorded in `doc/crossings_table.md` by `make crossings`. The table gives the least and greatest value of "
         "each row over those crossings.")
     add("")
+    if "crossings" in configs:
+        add("The two passives crossings, slow transistors with low-sheet resistors and small capacitors "
+            "(passives_low) and the reverse (passives_high), both at 2.5 V, are also judged in every sign-off run by "
+            "a configuration of their own (`signoff/crossings.toml`), which runs the sparam bench at -40, 27 and "
+            f"85 °C with the specification's limits. Its verdict in {args.run_label} was "
+            f"{configs['crossings']['report']['verdict']}, and the table gives the worst value over temperature.")
+        add("")
+        for line in passives_crossings(configs["crossings"]):
+            add(line)
+        add("")
     add("| Row | Least | Greatest | Unit | Limit | Status |")
     add("|---|---|---|---|---|---|")
     for name, entries in crossings.items():

@@ -260,3 +260,24 @@ def test_missing_density_count_fails(tmp_path):
     fails("datasheet.py", *arguments(case, doc), message="counts the global density markers")
     case, doc = prepare(tmp_path / "again", flow_log=None)
     fails("datasheet.py", *arguments(case, doc), message="holds no flow bench log")
+
+
+def passives_row(text, name):
+    found = [line for line in text.splitlines() if line.startswith(f"| `{name}` |") and "passives" not in line]
+    rows = [line for line in found if line.count("|") == 6]
+    assert len(rows) == 1, name
+    return [cell.strip() for cell in rows[0].strip("|").split("|")]
+
+
+def test_passives_crossings_worst_over_temperature(tmp_path):
+    text = write(tmp_path)
+    assert "Its verdict in a test run was PASS" in text
+    assert passives_row(text, "sds21_min")[1:] == ["-5.6 dB", "-2.6 dB", "≥ -6 dB", "met"]
+    assert passives_row(text, "s11")[1:] == ["-13.1 dB", "-14.2 dB", "≤ -8 dB", "met"]
+
+
+def test_passives_crossing_without_values_fails(tmp_path):
+    case, doc = prepare(tmp_path)
+    values = case / "run" / "crossings" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "passives_high" not in line) + "\n")
+    fails(run_tool("datasheet.py", *arguments(case, doc)), message="no value of row sds21_min at passives_high")
