@@ -280,4 +280,4 @@ def test_passives_crossing_without_values_fails(tmp_path):
     case, doc = prepare(tmp_path)
     values = case / "run" / "crossings" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if "passives_high" not in line) + "\n")
-    fails(run_tool("datasheet.py", *arguments(case, doc)), message="no value of row sds21_min at passives_high")
+    fails("datasheet.py", *arguments(case, doc), message="no value of row sds21_min at passives_high")
