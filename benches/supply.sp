@@ -13,10 +13,12 @@ Xw3 vddd_ext vddd bondwire
 Xw4 vssd 0 bondwire
 Xp1 vdda vssa pad
 
-* reference current from a mirror on the die's own rails, as an on-chip reference
+* reference current from a mirror whose diode and output both sit on the VDDA pin
+* outside the bond wire, as the other benches' fixture places its output, with
+* the setting current returned to VSSA as an on-chip reference's would be
 Iset diode vssa 100u
-XMref diode diode vdda vdda sg13_hv_pmos w=10e-6 l=1e-6 ng=2 as=3e-12 ad=1.5e-12 ps=16e-6 pd=8e-6
-XMout iref diode vdda vdda sg13_hv_pmos w=10e-6 l=1e-6 ng=2 as=3e-12 ad=1.5e-12 ps=16e-6 pd=8e-6
+XMref diode diode vdda_ext vdda_ext sg13_hv_pmos w=10e-6 l=1e-6 ng=2 as=3e-12 ad=1.5e-12 ps=16e-6 pd=8e-6
+XMout iref diode vdda_ext vdda_ext sg13_hv_pmos w=10e-6 l=1e-6 ng=2 as=3e-12 ad=1.5e-12 ps=16e-6 pd=8e-6
 
 * control inputs, static
 Vpol pol_in 0 {vddd}

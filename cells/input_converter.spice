@@ -13,10 +13,12 @@ XR9t e9t vssa vssa rppd w=6.5e-6 l=0.802e-6 ; 43 ohm, sets the tail ratio to the
 
 * T9 tail bias, a replica fed from the switched rail like T10's
 * The tail current is then set by rppd alone, so re of T9 follows the loads' sheet resistance.
-XRt9f vsw vt9 vssa rppd w=1e-6 l=19e-6 ; 4.9 kohm, no static path in power-down
-XQt9r vt9 vt9 et9r vssa npn13G2 Nx=1 ; replica of the tail at a quarter of its area
+XRt9f vsw vr9 vssa rppd w=1e-6 l=19e-6 ; 4.9 kohm, no static path in power-down
+XQt9r vr9 vr9 et9r vssa npn13G2 Nx=1 ; replica of the tail at a quarter of its area
 XRt9r et9r vssa vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, replica current near 0.25 mA
-XCt9 vt9 vssa cap_cmim w=8e-6 l=8e-6 ; 0.1 pF, holds the tail base against the collector swing
+XRt9b vr9 vt9 vssa rppd w=1e-6 l=3.4e-6 ; 0.9 kohm, the same base feed as T10's, so both tails follow rail ripple alike
+XCt9 vt9 vcb cap_cmim w=26e-6 l=26e-6 ; 1 pF, the corner of C10 on T10's base; on vcb so the tail wakes with the lift
+Ct9_bot vcb vssa 5f ; bottom plate on the quiet common base
 
 * common-emitter branch (T10) with cascode
 XQ10 c10 b10 e10 vssa npn13G2 Nx=8 ; 8 emitters, same density as T9
@@ -33,16 +35,23 @@ XRfeed vsw vrep vssa rppd w=1e-6 l=19e-6 ; 4.9 kohm from the switched rail, no s
 
 * loads, common-mode drop cancels no signal
 XRcm vsw cm vssa rppd w=5e-6 l=0.881e-6 ; 60 ohm common-mode drop, keeps T9 and T10c below 1.5 V VCE at 2.625 V
+XCcm cm vssa cap_cmim w=37e-6 l=37e-6 ; 2 pF, the collectors rise 0.1 ns behind the rail at wake-up, so T9 stays below 1.5 V VCE at slow
 XRcp cm outp vssa rppd w=8e-6 l=0.878e-6 ; 37.3 ohm differential load, centres Sds21 at -3.5 dB
 XRcn cm outn vssa rppd w=8e-6 l=0.878e-6 ; 37.3 ohm differential load, centres Sds21 at -3.5 dB
 
 * common-base and cascode base bias, two VBE so the emitters sit one VBE up at every corner
-XRvt vsw vcb vssa rppd w=1e-6 l=10e-6 ; 2.6 kohm, 0.3 mA into the diodes
+XRvt vsw vfeed vssa rppd w=1e-6 l=5e-6 ; 1.3 kohm, half of the 0.3 mA diode feed
+XRvt2 vfeed vcb vssa rppd w=1e-6 l=5e-6 ; 1.3 kohm, second half
+XCvt vfeed vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, keeps rail ripple above 0.2 GHz out of the diode feed
 XQd1 vcb vcb vd vssa npn13G2 Nx=1 ; diode, tracks the VBE of T9 and T10c
 XQd2 vd vd vssa vssa npn13G2 Nx=1 ; diode
 XCcb vcb vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, grounds the common base above 0.2 GHz
-XCct vcb vsw cap_cmim w=41e-6 l=41e-6 ; 2.5 pF, lifts vcb with vsw at wake-up until the diodes take it
-Cct_bot vsw vssa 12f ; bottom plate on the decoupled rail
+
+* wake-up lift of vcb, a PMOS from the rail that conducts only while its gate lags the rail edge
+* In operation the gate sits on the rail, so ripple reaches vcb only through the device's own capacitance.
+XMlift vcb lift vsw vsw sg13_hv_pmos w=400e-6 l=0.45e-6 ng=40 as=79e-12 ad=76e-12 ps=435.8e-6 pd=415.2e-6 ; 400 um, lifts vcb and the tail bias within the rail edge at slow
+XRlift vsw lift vssa rppd w=1e-6 l=1.8e-6 ; 500 ohm, the gate catches up with the rail after about 2 ns
+XClift lift vssa cap_cmim w=45e-6 l=45e-6 ; 3 pF, holds the gate down against the PMOS gate capacitance during the edge
 
 * power-down clamps
 XMc1 vcb pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; discharges Ccb within the power-down edge
