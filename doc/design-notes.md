@@ -190,3 +190,45 @@ The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corne
 
 ## Layout of gilbert_core: leads too narrow for their current
 The drawn core carried its whole load current, 5.8 mA at 85 °C, from the vsw port to RLc on a 1 um Metal2 line, which the SG13G2 Process Specification (section 2.15, Maximum Current Densities) rates at 2 mA. Every quad and tail lead had two Via1 (0.8 mA at 0.4 mA a cut) for up to 1.45 mA, each load head three Via1 for 2.9 mA, and the tracks and risers that carry a whole lower-pair current (c5, c6, e5 and e6) were 0.8 um wide (1.6 mA) for 2.9 mA. `layout/current_density.py` now measures the drawn width of each DC path and counts its cuts, and the core's script fails before it writes the GDS when a section carries more than the rule allows. Its currents are the largest collector currents of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added. The leads now have two rows of Via1 on Metal1 grown from the collector bars and resistor heads, the load heads two to three columns, the vsw line is 3.45 um wide, and the wide tracks and risers are 2 um. A first version drew the wide tracks 1.6 um, exactly the rule for 2 x 1.45 mA but not for the figure with its margin, and the check failed them. The block grew from 91.6 x 118.9 to 91.6 x 127.3 um, stays DRC-clean and LVS-matched, and Sds21 moved by less than 0.02 dB at tt, slow and fast (`signoff sim signoff/biphase.toml sparam --corner tt,slow,fast --samples 0`).
+
+## VDDA ripple reaching the output through the converter's bias
+With the converter of the gain repair the supply bench read 19.09 dB at tt, worst near 320 MHz, where the bond wires ring with the decoupling and the die's VDDA moves 1.0 V against its VSSA per volt of ripple outside the bond wire. The bench's reference mirror now has its diode and output on the VDDA pin, as the other benches' fixture places its output, and its setting current, the RF source and the load return to VSSA. The mirror on the die's VDDA had read 19.15 dB.
+
+The probe deck `benches/blocks/supply_probe.sp` prints each node's movement against VSSA per volt of ripple (`signoff sim benches/blocks/supply_probe.toml supply_probe --corner tt`). At 300 MHz the converter's outputs differed by 0.193 V and the output by 0.110 V. In a copy of the deck with test currents injected, the core passed 0.58 of a converter differential to the output at 320 MHz, and a quad-drive differential 62 dB down, so the output followed the converter alone, although qp and qn differed by 1.1 V. With vcb, vt9 and vrep held to VSSA by ideal capacitors in another copy, the converter's differential fell to 0.5 mV. vcb moved 0.57 V through its 2.5 pF lift capacitor. Any voltage on vcb appears at T9's emitter, whose path through R11 and the input capacitor to the VSSA-referred source is the signal path itself, so the other branch can not cancel it over frequency. vcb must therefore be quiet against VSSA, and the two tails must follow the rail alike.
+
+The repair in the converter has four parts:
+
+1. vcb is lifted at wake-up by a 400 um sg13_hv_pmos from the switched rail whose gate lags the rail through 500 ohm and 3 pF. It conducts during the rail edge only, and in operation its gate sits on the rail. The 2.5 pF lift capacitor is gone.
+2. The diode feed of vcb is split into two 1.3 kohm halves with 1 pF to VSSA between them. Without the lift capacitor the feed carried most of vcb's remaining movement (0.098 V at 300 MHz, 0.061 V with the feed removed in a test).
+3. T9's tail base is fed from its replica through 0.9 kohm with 1 pF, as T10's base is through R10b and C10, so both branch currents follow the rail with the same corner. The capacitor returns to vcb, which is quiet, so the tail base rises with the lift at wake-up.
+4. 2 pF on the loads' common node (cm) hold T9's and T10c's collectors back by about 0.1 ns at wake-up while the lift takes vcb up.
+
+The threshold switch was left as drawn. Its quad-drive differential comes mostly from its polarity tail following vbias (0.54 V at 300 MHz, from the bias mirror), and with vbias held to VSSA in a test it fell from 1.13 to 0.25 V, but it reaches the output about 60 dB down either way.
+
+| Corner | psrr_min_db | Worst frequency | wake_ns | vce_at_wakeup (2.625 V) | wakeup_rail_drained |
+|---|---|---|---|---|---|
+| tt | 41.00 dB | 501 MHz | 3.923 ns | 1.343 V (T5) | 1.01 mV |
+| slow | 40.07 dB | 473 MHz | 4.494 ns | 1.366 V (T5) | 1.82 mV |
+| fast | 42.41 dB | 531 MHz | 3.627 ns | 1.318 V (T5) | 0.43 mV |
+
+The supply figures come from `signoff sim signoff/biphase.toml supply --corner CORNER`, the wake-up figures from the wakeup bench in the same way. Before the repair the wakeup bench read 2.154, 3.336 and 1.64 ns, 1.345 V (tt) and 1.381 V (slow) in the output tails, and 0.13 and 0.33 mV on the rail at tt and slow. The sparam bench at tt, slow and fast and `signoff run signoff/crossings.toml` (-5.578 dB worst Sds21 at passives_low) read within 0.02 dB of their figures before the repair.
+
+Each attempt on the way was run at tt unless a corner is named:
+
+| Change | psrr_min_db | Wake-up |
+|---|---|---|
+| T9's tail base through 0.9 kohm and 1 pF to VSSA, lift capacitor through an sg13_hv_nmos diode reset by 20 kohm | 31.3, 31.3 and 31.7 dB (tt, slow, fast) | 2.06 V in T9, vcb only 1.0 V as the rail reached 2.4 V, 4.4 mV on the drained rail |
+| sg13_hv_nmos follower of 20 um from the rail, gate lifted by 1 pF | 34.2 dB | 2.06 V in T9, the follower too weak |
+| PMOS lift of 60 um, gate through 20 kohm with 0.1 pF | 34.1 dB | 2.17 V in T9 |
+| PMOS of 160 um, gate through 3 kohm with 1 pF to VSSA | 33.9 dB | 1.91 V in T9 |
+| the same with the gate capacitor to pd | 33.9 dB | 1.33 V, rejected because pd stood at 0.6 V after wake-up and wakeup_clamps_closed read 11.7 mV |
+| PMOS of 400 um, 500 ohm and 3 pF, diode feed filtered with 2 pF | 39.8 dB | 1.69 V in T9 |
+| the same with Ccb halved | 38.0 dB | 1.497 V |
+| the same with 2 pF on cm | 38.4 dB | 1.338 V |
+| Ccb back at 1 pF | 40.2 dB | 1.346 V, and 3.22 mV on the drained rail at slow |
+| PMOS of 200 um, 1 kohm and 1.5 pF, feed filter 1 pF (slow) | 43.8 dB | 1.448 V in T5 |
+| the same with a 400 ohm gate resistor (slow) | 42.7 dB | 1.545 V, the lift ended before vcb was up, 9.1 ns wake-up |
+| the same with 1 pF on cm (slow) | 44.0 dB | 1.579 V in T9 |
+| the tail capacitor to VSSA instead of vcb (slow) | 36.5 dB | 1.581 V in T9 |
+
+The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. The 3 pF gate capacitor discharges into the rail as it drains, which is what raised the drained rail's level.
