@@ -198,7 +198,7 @@ The probe deck `benches/blocks/supply_probe.sp` prints each node's movement agai
 
 The repair in the converter has four parts:
 
-1. vcb is lifted at wake-up by a 400 um sg13_hv_pmos from the switched rail whose gate lags the rail through 500 ohm and 3 pF. It conducts during the rail edge only, and in operation its gate sits on the rail. The 2.5 pF lift capacitor is gone.
+1. vcb is lifted at wake-up by a 400 um sg13_hv_pmos from the switched rail whose gate lags the rail through 500 ohm and 3 pF. It conducts during the rail edge only, and in operation its gate sits on the rail. The 2.5 pF lift capacitor is gone. A clamp on pd drains the gate capacitor to VSSA in power-down, because through the rail it had left 5.67 mV on the drained rail as EN rose at the slow_hot_high crossing (`signoff sim crossings/biphase_crossings.toml wakeup --corner slow_hot_high`), against the 5 mV row. With the clamp the same run reads 1.27 mV.
 2. The diode feed of vcb is split into two 1.3 kohm halves with 1 pF to VSSA between them. Without the lift capacitor the feed carried most of vcb's remaining movement (0.098 V at 300 MHz, 0.061 V with the feed removed in a test).
 3. T9's tail base is fed from its replica through 0.9 kohm with 1 pF, as T10's base is through R10b and C10, so both branch currents follow the rail with the same corner. The capacitor returns to vcb, which is quiet, so the tail base rises with the lift at wake-up.
 4. 2 pF on the loads' common node (cm) hold T9's and T10c's collectors back by about 0.1 ns at wake-up while the lift takes vcb up.
@@ -207,11 +207,11 @@ The threshold switch was left as drawn. Its quad-drive differential comes mostly
 
 | Corner | psrr_min_db | Worst frequency | wake_ns | vce_at_wakeup (2.625 V) | wakeup_rail_drained |
 |---|---|---|---|---|---|
-| tt | 41.00 dB | 501 MHz | 3.923 ns | 1.343 V (T5) | 1.01 mV |
-| slow | 40.07 dB | 473 MHz | 4.494 ns | 1.366 V (T5) | 1.82 mV |
-| fast | 42.41 dB | 531 MHz | 3.627 ns | 1.318 V (T5) | 0.43 mV |
+| tt | 41.00 dB | 501 MHz | 3.923 ns | 1.340 V (T5) | 0.03 mV |
+| slow | 40.07 dB | 473 MHz | 4.495 ns | 1.362 V (T5) | 0.06 mV |
+| fast | 42.41 dB | 531 MHz | 3.627 ns | 1.316 V (T5) | 0.01 mV |
 
-The supply figures come from `signoff sim signoff/biphase.toml supply --corner CORNER`, the wake-up figures from the wakeup bench in the same way. Before the repair the wakeup bench read 2.154, 3.336 and 1.64 ns, 1.345 V (tt) and 1.381 V (slow) in the output tails, and 0.13 and 0.33 mV on the rail at tt and slow. The sparam bench at tt, slow and fast and `signoff run signoff/crossings.toml` (-5.578 dB worst Sds21 at passives_low) read within 0.02 dB of their figures before the repair.
+The supply figures come from `signoff sim signoff/biphase.toml supply --corner CORNER`, the wake-up figures from the wakeup bench in the same way. At the five crossings of `crossings/biphase_crossings.toml` the supply bench reads 40.5 to 41.7 dB. The powerdown bench at tt and the reenable bench at tt and 2.625 V are met with 0.209 V reverse VBE, 1.375 V VCE and 0.354 V reverse VBE, against 0.229, 1.402 and 0.355 V before. Before the repair the wakeup bench read 2.154 and 3.336 ns, 1.345 and 1.381 V in the output tails, and 0.13 and 0.33 mV on the drained rail (tt, slow). The sparam bench at tt moved by 0.02 dB (Sds21 from -3.601 to -3.581 dB at 27 °C, lowest), and at slow and fast it reads -4.016 and -4.043 dB lowest, -3.411 and -3.269 dB highest. `signoff run signoff/crossings.toml` reads -5.578 dB worst Sds21 at passives_low, against -5.61 dB before.
 
 Each attempt on the way was run at tt unless a corner is named:
 
@@ -231,4 +231,4 @@ Each attempt on the way was run at tt unless a corner is named:
 | the same with 1 pF on cm (slow) | 44.0 dB | 1.579 V in T9 |
 | the tail capacitor to VSSA instead of vcb (slow) | 36.5 dB | 1.581 V in T9 |
 
-The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. The 3 pF gate capacitor discharges into the rail as it drains, which is what raised the drained rail's level.
+The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction then discharges vcb into the rail for a few nanoseconds.
