@@ -41,14 +41,16 @@ let worst = 0
 foreach freq 100e6 300e6 500e6 1e9
   ac lin 1 $freq $freq
   echo "frequency $freq Hz, volts per volt of ripple against VSSA"
-  foreach node xdut.vsw xdut.vbias xdut.xconv.vcb xdut.xconv.vt9 xdut.xconv.b10 xdut.xconv.vrep xdut.xconv.xin xdut.cp xdut.cn xdut.qp xdut.qn
+  foreach node xdut.vsw xdut.vbias xdut.xconv.vcb xdut.xconv.vt9 xdut.xconv.b10 xdut.xconv.vrep xdut.xconv.xin xdut.cp xdut.cn xdut.xswitch.bp xdut.xswitch.vref xdut.qp xdut.qn
     let move = mag(v($node) - v(vssa))
     echo "  $node $&move"
   end
   let converter = mag(v(xdut.cp) - v(xdut.cn))
+  let dividers = mag(v(xdut.xswitch.bp) - v(xdut.xswitch.vref))
   let quad = mag(v(xdut.qp) - v(xdut.qn))
   let output = mag(v(outp) - v(outn))
   echo "  converter differential $&converter"
+  echo "  divider differential $&dividers"
   echo "  quad drive differential $&quad"
   echo "  output differential $&output"
   if output gt worst

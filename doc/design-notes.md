@@ -203,7 +203,7 @@ The repair in the converter has four parts:
 3. T9's tail base is fed from its replica through 0.9 kohm with 1 pF, as T10's base is through R10b and C10, so both branch currents follow the rail with the same corner. The capacitor returns to vcb, which is quiet, so the tail base rises with the lift at wake-up.
 4. 2 pF on the loads' common node (cm) hold T9's and T10c's collectors back by about 0.1 ns at wake-up while the lift takes vcb up.
 
-The threshold switch was left as drawn. Its quad-drive differential comes mostly from its polarity tail following vbias (0.54 V at 300 MHz, from the bias mirror), and with vbias held to VSSA in a test it fell from 1.13 to 0.25 V, but it reaches the output about 60 dB down either way.
+The threshold switch was left as drawn. Its two dividers do not divide the ripple alike (bp moves 0.76 V and vref 0.84 V at 300 MHz, 0.118 V apart), but the polarity pair is steered by 0.4 V, so the quad-drive differential comes mostly from the polarity tail following vbias (0.54 V at 300 MHz, from the bias mirror). With vbias held to VSSA in a test the quad-drive differential fell from 1.13 to 0.25 V. Either way it reaches the output about 60 dB down. Matching the dividers would need a capacitor from bp to the rail, a new device in a drawn block, for no measurable gain.
 
 | Corner | psrr_min_db | Worst frequency | wake_ns | vce_at_wakeup (2.625 V) | wakeup_rail_drained |
 |---|---|---|---|---|---|
