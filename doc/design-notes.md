@@ -198,7 +198,7 @@ The probe deck `benches/blocks/supply_probe.sp` prints each node's movement agai
 
 The repair in the converter has four parts:
 
-1. vcb is lifted at wake-up by a 400 um sg13_hv_pmos from the switched rail whose gate lags the rail through 500 ohm and 3 pF. It conducts during the rail edge only, and in operation its gate sits on the rail. The 2.5 pF lift capacitor is gone. A clamp on pd drains the gate capacitor to VSSA in power-down, because through the rail it had left 5.67 mV on the drained rail as EN rose at the slow_hot_high crossing (`signoff sim crossings/biphase_crossings.toml wakeup --corner slow_hot_high`), against the 5 mV row. With the clamp the same run reads 1.27 mV.
+1. vcb is lifted at wake-up by a 400 um sg13_hv_pmos from the switched rail whose gate lags the rail through 500 ohm and 3 pF. It conducts during the rail edge only, and in operation its gate sits on the rail. The 2.5 pF lift capacitor is gone. A clamp on pd drains the gate capacitor to VSSA in power-down, because through the rail it had left 5.67 mV on the drained rail as EN rose at the slow_hot_high crossing (`signoff sim crossings/biphase_crossings.toml wakeup --corner slow_hot_high`), against the 5 mV row. With the clamp the same run reads 1.27 mV, against 0.04 mV before the repair, and 5.153 ns of wake-up time against 2.225 ns.
 2. The diode feed of vcb is split into two 1.3 kohm halves with 1 pF to VSSA between them. Without the lift capacitor the feed carried most of vcb's remaining movement (0.098 V at 300 MHz, 0.061 V with the feed removed in a test).
 3. T9's tail base is fed from its replica through 0.9 kohm with 1 pF, as T10's base is through R10b and C10, so both branch currents follow the rail with the same corner. The capacitor returns to vcb, which is quiet, so the tail base rises with the lift at wake-up.
 4. 2 pF on the loads' common node (cm) hold T9's and T10c's collectors back by about 0.1 ns at wake-up while the lift takes vcb up.
