@@ -211,7 +211,7 @@ The threshold switch was left as drawn. Its two dividers do not divide the rippl
 | slow | 40.07 dB | 473 MHz | 4.495 ns | 1.362 V (T5) | 0.06 mV |
 | fast | 42.41 dB | 531 MHz | 3.627 ns | 1.316 V (T5) | 0.01 mV |
 
-The supply figures come from `signoff sim signoff/biphase.toml supply --corner CORNER`, the wake-up figures from the wakeup bench in the same way. At the five crossings of `crossings/biphase_crossings.toml` the supply bench reads 40.5 to 41.7 dB. The powerdown bench at tt and the reenable bench at tt and 2.625 V are met with 0.209 V reverse VBE, 1.375 V VCE and 0.354 V reverse VBE, against 0.229, 1.402 and 0.355 V before. Before the repair the wakeup bench read 2.154 and 3.336 ns, 1.345 and 1.381 V in the output tails, and 0.13 and 0.33 mV on the drained rail (tt, slow). The sparam bench at tt moved by 0.02 dB (Sds21 from -3.601 to -3.581 dB at 27 °C, lowest), and at slow and fast it reads -4.016 and -4.043 dB lowest, -3.411 and -3.269 dB highest. `signoff run signoff/crossings.toml` reads -5.578 dB worst Sds21 at passives_low, against -5.61 dB before.
+The supply figures come from `signoff sim signoff/biphase.toml supply --corner CORNER`, the wake-up figures from the wakeup bench in the same way. At the five crossings of `crossings/biphase_crossings.toml` the supply bench reads 40.5 to 41.7 dB. With eight fixed-seed mismatch samples (`--samples 8`) it reads 28.5 to 42.5 dB at tt, 28.9 to 40.9 dB at slow and 28.5 to 42.9 dB at fast, worst near 400 MHz. The worst sample differs by 1.3 dB between the polarity states, so part of it comes from mismatch behind the converter, whose outputs carry 0.78 V of common-mode ripple per volt at 300 MHz through their loads. That was not analysed further. The powerdown bench at tt and the reenable bench at tt and 2.625 V are met with 0.209 V reverse VBE, 1.375 V VCE and 0.354 V reverse VBE, against 0.229, 1.402 and 0.355 V before. Before the repair the wakeup bench read 2.154 and 3.336 ns, 1.345 and 1.381 V in the output tails, and 0.13 and 0.33 mV on the drained rail (tt, slow). The sparam bench at tt moved by 0.02 dB (Sds21 from -3.601 to -3.581 dB at 27 °C, lowest), and at slow and fast it reads -4.016 and -4.043 dB lowest, -3.411 and -3.269 dB highest. `signoff run signoff/crossings.toml` reads -5.578 dB worst Sds21 at passives_low, against -5.61 dB before.
 
 Each attempt on the way was run at tt unless a corner is named:
 
