@@ -192,3 +192,45 @@ The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corne
 The drawn core carried its whole load current, 5.8 mA at 85 °C, from the vsw port to RLc on a 1 um Metal2 line, which the SG13G2 Process Specification (section 2.15, Maximum Current Densities) rates at 2 mA. Every quad and tail lead had two Via1 (0.8 mA at 0.4 mA a cut) for up to 1.45 mA, each load head three Via1 for 2.9 mA, and the tracks and risers that carry a whole lower-pair current (c5, c6, e5 and e6) were 0.8 um wide (1.6 mA) for 2.9 mA. `layout/current_density.py` now measures the drawn width of each DC path and counts its cuts, and the core's script fails before it writes the GDS when a section carries more than the rule allows. Its currents are the largest collector currents of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added. The leads now have two rows of Via1 on Metal1 grown from the collector bars and resistor heads, the load heads two to three columns, the vsw line is 3.45 um wide, and the wide tracks and risers are 2 um. A first version drew the wide tracks 1.6 um, exactly the rule for 2 x 1.45 mA but not for the figure with its margin, and the check failed them. The block grew from 91.6 x 118.9 to 91.6 x 127.3 um, stays DRC-clean and LVS-matched, and Sds21 moved by less than 0.02 dB at tt, slow and fast (`signoff sim signoff/biphase.toml sparam --corner tt,slow,fast --samples 0`).
 
 The threshold switch had the same fault. Its tails run 0.86 mA at fast, 2.625 V and 85 °C (an operating point of the sparam deck at that corner), and each of its leads had two Via1 or one Via2 (0.4 to 0.8 mA), the qtop, s1 and s2 tracks were 0.4 um wide and the VSSA risers 0.4 um (0.8 mA). The switch's script now checks every path of the tail current at 0.95 mA, from the vsw track through Rqc and the loads to the pair, and from the pair through a tail to the VSSA risers. The collectors have eight Via1, every head and drop three or four cuts, the emitter strips are 1.5 um wide, the carrying tracks 0.6 um, the VSSA track under the tails 1 um with four Via3 onto each 0.6 um riser. The block grew from 33.55 x 62.90 to 34.00 x 63.00 um and signs off (`signoff run signoff/threshold_switch.toml`).
+
+## VDDA ripple reaching the output through the converter's bias
+With the converter of the gain repair the supply bench read 19.09 dB at tt, worst near 320 MHz, where the bond wires ring with the decoupling and the die's VDDA moves 1.0 V against its VSSA per volt of ripple outside the bond wire. The bench's reference mirror now has its diode and output on the VDDA pin, as the other benches' fixture places its output, and its setting current, the RF source and the load return to VSSA. The mirror on the die's VDDA had read 19.15 dB.
+
+The probe deck `benches/blocks/supply_probe.sp` prints each node's movement against VSSA per volt of ripple (`signoff sim benches/blocks/supply_probe.toml supply_probe --corner tt`). At 300 MHz the converter's outputs differed by 0.193 V and the output by 0.110 V. In a copy of the deck with test currents injected, the core passed 0.58 of a converter differential to the output at 320 MHz, and a quad-drive differential 62 dB down, so the output followed the converter alone, although qp and qn differed by 1.1 V. With vcb, vt9 and vrep held to VSSA by ideal capacitors in another copy, the converter's differential fell to 0.5 mV. vcb moved 0.57 V through its 2.5 pF lift capacitor. Any voltage on vcb appears at T9's emitter, whose path through R11 and the input capacitor to the VSSA-referred source is the signal path itself, so the other branch can not cancel it over frequency. vcb must therefore be quiet against VSSA, and the two tails must follow the rail alike.
+
+The repair in the converter has four parts:
+
+1. vcb is lifted at wake-up by a 400 um sg13_hv_pmos from the switched rail whose gate lags the rail through 500 ohm and 3 pF. It conducts during the rail edge only, and in operation its gate sits on the rail. The 2.5 pF lift capacitor is gone. A clamp on pd drains the gate capacitor to VSSA in power-down, because through the rail it had left 5.67 mV on the drained rail as EN rose at the slow_hot_high crossing (`signoff sim crossings/biphase_crossings.toml wakeup --corner slow_hot_high`), against the 5 mV row. With the clamp the same run reads 1.27 mV, against 0.04 mV before the repair, and 5.153 ns of wake-up time against 2.225 ns.
+2. The diode feed of vcb is split into two 1.3 kohm halves with 1 pF to VSSA between them. Without the lift capacitor the feed carried most of vcb's remaining movement (0.098 V at 300 MHz, 0.061 V with the feed removed in a test).
+3. T9's tail base is fed from its replica through 0.9 kohm with 1 pF, as T10's base is through R10b and C10, so both branch currents follow the rail with the same corner. The capacitor returns to vcb, which is quiet, so the tail base rises with the lift at wake-up.
+4. 2 pF on the loads' common node (cm) hold T9's and T10c's collectors back by about 0.1 ns at wake-up while the lift takes vcb up.
+
+The threshold switch was left as drawn. Its two dividers do not divide the ripple alike (bp moves 0.76 V and vref 0.84 V at 300 MHz, 0.118 V apart), but the polarity pair is steered by 0.4 V, so the quad-drive differential comes mostly from the polarity tail following vbias (0.54 V at 300 MHz, from the bias mirror). With vbias held to VSSA in a test the quad-drive differential fell from 1.13 to 0.25 V. Either way it reaches the output about 60 dB down. Matching the dividers would need a capacitor from bp to the rail, a new device in a drawn block, for no measurable gain.
+
+| Corner | psrr_min_db | Worst frequency | wake_ns | vce_at_wakeup (2.625 V) | wakeup_rail_drained |
+|---|---|---|---|---|---|
+| tt | 41.00 dB | 501 MHz | 3.923 ns | 1.340 V (T5) | 0.03 mV |
+| slow | 40.07 dB | 473 MHz | 4.495 ns | 1.362 V (T5) | 0.06 mV |
+| fast | 42.41 dB | 531 MHz | 3.627 ns | 1.316 V (T5) | 0.01 mV |
+
+The supply figures come from `signoff sim signoff/biphase.toml supply --corner CORNER`, the wake-up figures from the wakeup bench in the same way. At the five crossings of `crossings/biphase_crossings.toml` the supply bench reads 40.5 to 41.7 dB. With eight fixed-seed mismatch samples (`--samples 8`) it reads 28.5 to 42.5 dB at tt, 28.9 to 40.9 dB at slow and 28.5 to 42.9 dB at fast, worst near 400 MHz. The worst sample differs by 1.3 dB between the polarity states, so part of it comes from mismatch behind the converter, whose outputs carry 0.78 V of common-mode ripple per volt at 300 MHz through their loads. That was not analysed further. The powerdown bench at tt and the reenable bench at tt and 2.625 V are met with 0.209 V reverse VBE, 1.375 V VCE and 0.354 V reverse VBE, against 0.229, 1.402 and 0.355 V before. Before the repair the wakeup bench read 2.154 and 3.336 ns, 1.345 and 1.381 V in the output tails, and 0.13 and 0.33 mV on the drained rail (tt, slow). The sparam bench at tt moved by 0.02 dB (Sds21 from -3.601 to -3.581 dB at 27 °C, lowest), and at slow and fast it reads -4.016 and -4.043 dB lowest, -3.411 and -3.269 dB highest. `signoff run signoff/crossings.toml` reads -5.578 dB worst Sds21 at passives_low, against -5.61 dB before.
+
+Each attempt on the way was run at tt unless a corner is named:
+
+| Change | psrr_min_db | Wake-up |
+|---|---|---|
+| T9's tail base through 0.9 kohm and 1 pF to VSSA, lift capacitor through an sg13_hv_nmos diode reset by 20 kohm | 31.3, 31.3 and 31.7 dB (tt, slow, fast) | 2.06 V in T9, vcb only 1.0 V as the rail reached 2.4 V, 4.4 mV on the drained rail |
+| sg13_hv_nmos follower of 20 um from the rail, gate lifted by 1 pF | 34.2 dB | 2.06 V in T9, the follower too weak |
+| PMOS lift of 60 um, gate through 20 kohm with 0.1 pF | 34.1 dB | 2.17 V in T9 |
+| PMOS of 160 um, gate through 3 kohm with 1 pF to VSSA | 33.9 dB | 1.91 V in T9 |
+| the same with the gate capacitor to pd | 33.9 dB | 1.33 V, rejected because pd stood at 0.6 V after wake-up and wakeup_clamps_closed read 11.7 mV |
+| PMOS of 400 um, 500 ohm and 3 pF, diode feed filtered with 2 pF | 39.8 dB | 1.69 V in T9 |
+| the same with Ccb halved | 38.0 dB | 1.497 V |
+| the same with 2 pF on cm | 38.4 dB | 1.338 V |
+| Ccb back at 1 pF | 40.2 dB | 1.346 V, and 3.22 mV on the drained rail at slow |
+| PMOS of 200 um, 1 kohm and 1.5 pF, feed filter 1 pF (slow) | 43.8 dB | 1.448 V in T5 |
+| the same with a 400 ohm gate resistor (slow) | 42.7 dB | 1.545 V, the lift ended before vcb was up, 9.1 ns wake-up |
+| the same with 1 pF on cm (slow) | 44.0 dB | 1.579 V in T9 |
+| the tail capacitor to VSSA instead of vcb (slow) | 36.5 dB | 1.581 V in T9 |
+
+The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction then discharges vcb into the rail for a few nanoseconds.
