@@ -17,6 +17,29 @@ def rising_edge(time, values, threshold):
     return rising[0]
 
 
+def demodulate(table, freq, start):
+    # sliding demodulation on a uniform grid, gain at the centre of each window from start
+    time = table["time"]
+    step, per_period = tone_step(freq)
+    length = PERIODS * per_period
+    grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
+    if len(grid) <= length:
+        raise ToolError("the record is shorter than one demodulation window")
+    carrier = np.exp(-2j * np.pi * freq * grid)
+    phasors = {}
+    for name in ("vs", "outd"):
+        sums = np.concatenate([[0], np.cumsum(resample(time, table[name], grid, name) * carrier)])
+        phasors[name] = 2 * (sums[length:] - sums[:-length]) / length
+    centres = grid[:len(phasors["vs"])] + (length - 1) * step / 2
+    kept = centres >= start
+    if not kept.any():
+        raise ToolError(f"no demodulation window after {start * 1e9:.3f} ns")
+    source = np.abs(phasors["vs"][kept])
+    if source.min() < 0.01 * source.max():
+        raise ToolError(f"vs tone is missing at {centres[kept][np.argmin(source)] * 1e9:.3f} ns")
+    return centres[kept], phasors["outd"][kept] / phasors["vs"][kept]
+
+
 def main():
     parser = argparse.ArgumentParser(description="time from EN until the gain settles within 1 dB and 10 deg")
     parser.add_argument("--table", required=True, help="wrdata table with time, vs, outd, en")
@@ -32,28 +55,8 @@ def main():
     enable = rising_edge(time, table["en"], args.en_threshold)
     progress(f"en rises at {enable * 1e9:.3f} ns")
 
-    # sliding demodulation on a uniform grid
-    step, per_period = tone_step(args.freq)
-    length = PERIODS * per_period
-    grid = time[0] + step * np.arange(int((time[-1] - time[0]) / step) + 1)
-    if len(grid) <= length:
-        raise ToolError("the record is shorter than one demodulation window")
-    carrier = np.exp(-2j * np.pi * args.freq * grid)
-    phasors = {}
-    for name in ("vs", "outd"):
-        sums = np.concatenate([[0], np.cumsum(resample(time, table[name], grid, name) * carrier)])
-        phasors[name] = 2 * (sums[length:] - sums[:-length]) / length
-    centres = grid[:len(phasors["vs"])] + (length - 1) * step / 2
-
     # gain after EN
-    after = centres >= enable
-    if not after.any():
-        raise ToolError("no demodulation window after en rises")
-    source = np.abs(phasors["vs"][after])
-    if source.min() < 0.01 * source.max():
-        raise ToolError(f"vs tone is missing at {centres[after][np.argmin(source)] * 1e9:.3f} ns")
-    gain = phasors["outd"][after] / phasors["vs"][after]
-    centres = centres[after]
+    centres, gain = demodulate(table, args.freq, enable)
 
     # final gain
     settle = args.settle_from if args.settle_from is not None else time[-1] - 0.2 * (time[-1] - time[0])

@@ -1,4 +1,4 @@
-* enable pulses of several widths during an impulse burst
+* enable pulses around the drain and clamp time during an impulse burst
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
 .include benches/include/npn_probes.inc
@@ -7,11 +7,20 @@ Xsup vdda vssa vddd vssd vdda_ext supplies
 Xiref iref vdda_ext iref_source
 Xdut rfin outp outn pol mute en iref vdda vssa vddd vssd biphase_modulator
 
-* enable low for 0.5, 2, 7 and 52 ns, each rise 2 ns before an impulse
-Ven en_in 0 pwl(0 {vddd} 17.5n {vddd} 17.55n 0 18n 0 18.05n {vddd}
-+ 41n {vddd} 41.05n 0 43n 0 43.05n {vddd}
-+ 66n {vddd} 66.05n 0 73n 0 73.05n {vddd}
-+ 96n {vddd} 96.05n 0 148n 0 148.05n {vddd})
+* enable low for 4.5, 5 and 5.5 ns
+* 4.5 ns from 23 ns, rising in the gap
+* 4.5 ns from 45.25 ns, rising 0.25 ns before an impulse
+* 5 ns from 67.5 ns, rising in the gap
+* 5 ns from 94.75 ns, rising 0.25 ns before an impulse
+* 5.5 ns from 122 ns, rising in the gap
+* 5.5 ns from 149.25 ns, rising 0.25 ns before an impulse
+Ven en_in 0 pwl(0 {vddd}
++ 23n {vddd} 23.05n 0 27.5n 0 27.55n {vddd}
++ 45.25n {vddd} 45.3n 0 49.75n 0 49.8n {vddd}
++ 67.5n {vddd} 67.55n 0 72.5n 0 72.55n {vddd}
++ 94.75n {vddd} 94.8n 0 99.75n 0 99.8n {vddd}
++ 122n {vddd} 122.05n 0 127.5n 0 127.55n {vddd}
++ 149.25n {vddd} 149.3n 0 154.75n 0 154.8n {vddd})
 
 * polarity changes 2.5 ns after each impulse
 Vpol pol_in 0 pulse({vddd} 0 7.5n 50p 50p 4.95n 10n)
@@ -37,15 +46,13 @@ Xpad3 outn vssa pad
 set wr_vecnames
 set wr_singlescale
 set filetype=ascii
-
-* 10 ps step ceiling, about one minute a corner
-tran 2p 172n 0 10p
-write reenable.raw
+tran 2p 173n 0 10p
+write reenable_window.raw
 linearize
 let outd = v(outp) - v(outn)
 let vs = v(vs) - v(vssa)
 let pol = v(pol)
 let en = v(en)
-wrdata reenable.txt vs outd pol en
+wrdata reenable_window.txt vs outd pol en
 .endc
 .end
