@@ -77,6 +77,18 @@ XMkickp kick pd vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.
 Xck helperb kick cap_cmim w=8.16u l=8.16u ; charges helper base
 Cckbottom kick vssa 0.467f ; bottom plate
 
+* rail-sag detector
+XMsagn sag vsw vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak pull-down
+XMsagp sag vsw vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; strong pull-up puts the trip near 1.4 V
+
+* helper off once the latch is set and the rail has sagged
+XMbias1n ioffb gate2 bmid vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
+XMbias1m bmid sag vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
+XMbias1p ioffb gate2 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMbias1q ioffb sag vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMbias2n ioff ioffb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
+XMbias2p ioff ioffb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; light load
+
 * IREF switch
 XMswitch helperb pd iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; small drop at slow
 
@@ -90,5 +102,5 @@ Xrpull vbias vssa vssa rppd w=0.5u l=52u ; 40 uA keeps helper on
 
 * clamps
 XMclampv vbias pd vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; faster than helper base
-XMclampb helperb pd vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction, so the fast kick reset cannot reverse it
+XMclampb helperb ioff vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction, so IREF alone drives the tails
 .ends

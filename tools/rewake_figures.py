@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from wake_figures import demodulate
+from wake_figures import PERIODS, demodulate
 from waveforms import ToolError, crossings, figure, progress, read_table, run
 
 
@@ -39,9 +39,11 @@ def main():
     if len(rises) != len(falls) or np.any(rises <= falls) or np.any(falls[1:] <= rises[:-1]):
         raise ToolError("en must start high and end high, each fall followed by one rise")
     centres, gain = demodulate(table, args.freq, args.reference_from)
+    # a window that reaches the next fall is left out
+    span = PERIODS / args.freq
 
     # settled gain before the first pulse
-    before = (centres >= args.reference_from) & (centres < falls[0])
+    before = (centres >= args.reference_from) & (centres < falls[0] - span)
     if np.count_nonzero(before) < 10:
         raise ToolError(f"no settled gain between {args.reference_from * 1e9:.3f} ns and the first fall "
                         f"at {falls[0] * 1e9:.3f} ns")
@@ -54,7 +56,7 @@ def main():
     # each pulse from its rise to the next fall
     wakes = []
     for pulse, (fall, rise) in enumerate(zip(falls, rises)):
-        stop = falls[pulse + 1] if pulse + 1 < len(falls) else time[-1]
+        stop = (falls[pulse + 1] if pulse + 1 < len(falls) else time[-1]) - span
         window = (centres >= rise) & (centres < stop)
         final_window = window & (centres >= stop - args.final_span)
         if centres[window][0] > stop - args.final_span or np.count_nonzero(final_window) < 10:

@@ -1,0 +1,54 @@
+* enable pulse scan, deck 11 of 12
+.include cells/biphase_modulator.spice
+.include benches/include/fixture.spice
+.include benches/include/npn_probes.inc
+
+Xsup vdda vssa vddd vssd vdda_ext supplies
+Xiref iref vdda_ext iref_source
+Xdut rfin outp outn pol mute en iref vdda vssa vddd vssd biphase_modulator
+
+* enable low
+* 10.25 ns from 22.25 ns, rising in the gap
+* 10.25 ns from 54.5 ns, rising 0.25 ns before an impulse
+* 10.5 ns from 87 ns, rising in the gap
+* 10.5 ns from 119.25 ns, rising 0.25 ns before an impulse
+* 10.75 ns from 151.75 ns, rising in the gap
+* 10.75 ns from 184 ns, rising 0.25 ns before an impulse
+* 11 ns from 216.5 ns, rising in the gap
+* 11 ns from 248.75 ns, rising 0.25 ns before an impulse
+Ven en_in 0 pwl(0 {vddd}
++ 22.25n {vddd} 22.3n 0 32.5n 0 32.55n {vddd}
++ 54.5n {vddd} 54.55n 0 64.75n 0 64.8n {vddd}
++ 87n {vddd} 87.05n 0 97.5n 0 97.55n {vddd}
++ 119.25n {vddd} 119.3n 0 129.75n 0 129.8n {vddd}
++ 151.75n {vddd} 151.8n 0 162.5n 0 162.55n {vddd}
++ 184n {vddd} 184.05n 0 194.75n 0 194.8n {vddd}
++ 216.5n {vddd} 216.55n 0 227.5n 0 227.55n {vddd}
++ 248.75n {vddd} 248.8n 0 259.75n 0 259.8n {vddd})
+
+* polarity changes 2.5 ns after each impulse
+Vpol pol_in 0 pulse({vddd} 0 7.5n 50p 50p 4.95n 10n)
+Vmute mute_in 0 0
+Xdpol pol_in pol vddd logic_driver
+Xdmute mute_in mute vddd logic_driver
+Xden en_in en vddd logic_driver
+
+* Gaussian monocycles from 5 ns, 5 ns apart, 200 mV peak EMF
+.param sigma=24.5p first=5n period=5n
+Bvs vs vssa v = (time > first-period/2) ?
++ 0.2*((time-first-period*floor((time-first)/period+0.5))/sigma)*exp(0.5-((time-first-period*floor((time-first)/period+0.5))/sigma)^2/2) : 0
+Rs vs rfin 50
+Xpad1 rfin vssa pad
+
+* 100 ohm differential load
+Rload outp outn 100
+Xpad2 outp vssa pad
+Xpad3 outn vssa pad
+
+.save v(vs) v(vssa) v(outp) v(outn) v(pol) v(en)
+.control
+set filetype=ascii
+tran 2p 278n 0 10p
+write reenable_scan_11.raw
+.endc
+.end
