@@ -16,10 +16,10 @@ probes:
 # drawn blocks, never committed
 gds: build/gds/gilbert_core.gds build/gds/threshold_switch.gds
 
-build/gds/gilbert_core.gds: layout/gilbert_core.py
+build/gds/gilbert_core.gds: layout/gilbert_core.py layout/current_density.py
 	$(PYTHON_EXE) layout/gilbert_core.py --gds $@
 
-build/gds/threshold_switch.gds: layout/threshold_switch.py
+build/gds/threshold_switch.gds: layout/threshold_switch.py layout/current_density.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/threshold_switch.py --gds $@
 
@@ -32,7 +32,7 @@ layout-png: gds
 test: unit gds controller-netlist signoff
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib klayout
 
 unit: deps
 	$(PYTHON) tools/npn_probes.py --check
@@ -67,6 +67,7 @@ burst: deps gds
 	$(PYTHON) tools/plot_burst.py build/signoff/biphase.sim.burst/spec/burst/tt/burst.txt doc/burst_tt.png
 
 # each whole-modulator bench once at every crossing of the ranges, outside CI
+# the sparam rows of the two passives crossings run in CI as well, from signoff/crossings.toml
 CROSSING_CONFIG := crossings/biphase_crossings.toml
 CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high passives_high passives_low
 CROSSING_BENCHES := sparam active wakeup powerdown
