@@ -20,13 +20,13 @@ XMrestb shiftb vdda vssa vssa sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p p
 * power-down latch
 * down is set at once by EN low and cleared only by EN high once the clamps have held, so every
 * power-down runs to its end and every wake starts from the drained state.
-XMsetp down shiftb vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; set from the fast shiftb fall
+XMsetp down shiftb vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; set from the fast shiftb fall, 0.1 ns
 XMkeepp down up keep vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the set state
 XMkeepq keep held vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; until the clamps have held
 XMclrn down shiftb clr vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clears only with EN high
 XMholdn clr up vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the cleared state
 XMheldn clr held vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clears once the clamps have held
-XMupn up down vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; latch inverter, first header taper
+XMupn up down vssa vssa sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; latch inverter, first header taper, fast turn-off
 XMupp up down vdda vdda sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; latch inverter, first header taper
 
 * rail-low detector
@@ -45,7 +45,7 @@ XMpd2p pd pdb vdda vdda sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.
 
 * clamp hold timer, held rises a set time after pd and falls with it
 XMtimp hold pd vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast reset
-XMtimn hold pd vssa vssa sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow discharge sets the hold time
+XMtimn hold pd vssa vssa sg13_hv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; slow discharge, about 0.9 ns of hold
 Xtimc hold vssa cap_cmim w=6u l=6u ; 45 fF timing capacitor
 Ctimbottom hold vssa 0.252f ; bottom plate
 XMheldp held hold vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; output inverter
@@ -57,7 +57,7 @@ XMhd2p gate2 up vdda vdda sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=5
 XMhd3n gate3 gate2 vssa vssa sg13_hv_nmos w=48u l=0.45u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; taper
 XMhd3p gate3 gate2 vdda vdda sg13_hv_pmos w=48u l=0.45u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; taper
 XMhd4n railoff gate3 vssa vssa sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; fast header turn-on
-XMhd4p railoff gate3 vdda vdda sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; slows the rail fall to about 1.5 V/ns
+XMhd4p railoff gate3 vdda vdda sg13_hv_pmos w=80u l=0.7u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; long, slows the rail's fall so that T9's tail keeps pulling its emitter down
 
 * header gate to its threshold at once
 * The follower lifts railoff in about 0.3 ns to about 1 V under VDDA, where the header still carries the
@@ -71,26 +71,41 @@ XMhead vsw railoff vdda vdda sg13_hv_pmos w=3200u l=0.45u ng=320 as=611p ad=608p
 * rail drain while the header is off
 XMdrain vsw railoff vssa vssa sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; outruns IREF through the saturated helper
 
-* kick on wake
+* latch cleared while the header driver has not yet turned
+* The clamps open with pd, one stage after the latch clears, but the header follows three stages
+* later. IREF and the kick wait for gate2 to fall, so the helper base is not driven while its
+* collector rail is still at VSSA.
+XMwaken wakeb gate2 wmid vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
+XMwakem wmid up vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
+XMwakep wakeb gate2 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMwakeq wakeb up vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMwaker wake wakeb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
+XMwakes wake wakeb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; light load
+
+* kick on wake, once pd and wake are both low
 XMkickn kick pd vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets within 0.3 ns, so a short power-down still gives a full kick
-XMkickp kick pd vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; fast rise
+XMkickm kick wake vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nor
+XMkickp kick pd kmid vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; series pair of the nor, fast rise
+XMkickq kmid wake vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; series pair of the nor, fast rise
 Xck helperb kick cap_cmim w=8.16u l=8.16u ; charges helper base
 Cckbottom kick vssa 0.467f ; bottom plate
 
 * rail-sag detector
-XMsagn sag vsw vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak pull-down
-XMsagp sag vsw vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; strong pull-up puts the trip near 1.4 V
+XMsagn sag vsw vssa vssa sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-down
+XMsagp sag vsw vdda vdda sg13_hv_pmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; static trip near 1.85 V at 2.625 V, reached at about 1.35 V while the rail falls
 
-* helper off once the latch is set and the rail has sagged
-XMbias1n ioffb gate2 bmid vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
+* bias off once the latch is set and the rail has sagged
+XMbias1n ioffb down bmid vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
 XMbias1m bmid sag vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
-XMbias1p ioffb gate2 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
-XMbias1q ioffb sag vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
-XMbias2n ioff ioffb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
-XMbias2p ioff ioffb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; light load
+XMbias1p ioffb down vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand, releases before pd at wake
+XMbias1q ioffb sag vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; nand
+XMbias2n ioff ioffb vssa vssa sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives both bias switches
+XMbias2p ioff ioffb vdda vdda sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; drives both bias switches
 
-* IREF switch
-XMswitch helperb pd iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; small drop at slow
+* IREF switch, open while the kick is low
+XMswn ironb kick vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch gate driver
+XMswp ironb kick vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch gate driver
+XMswitch helperb ironb iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; small drop at slow
 
 * reference with beta helper
 Xqdrop helperb helperb refc vssa npn13G2 Nx=1 ; diode, holds the reference near one VBE while the helper saturates and takes IREF
@@ -101,6 +116,13 @@ Xrcoll vsw helperc vssa rppd w=1u l=22.7u ; 5.9 kohm from the switched rail, hol
 Xrpull vbias vssa vssa rppd w=0.5u l=52u ; 40 uA keeps helper on
 
 * clamps
+XMbiasoff vbias ioff vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; takes IREF through the shorted helper, so the tails stop below about 1.3 V
 XMclampv vbias pd vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; faster than helper base
 XMclampb helperb ioff vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction, so IREF alone drives the tails
+
+* active state as the first guess of an operating point
+* Without these guesses the transient operating point failed at one corner or another (NaN in every
+* node after gmin and source stepping) for small changes of unrelated device sizes.
+.nodeset v(down)=0 v(up)=2.4 v(gate2)=0 v(railoff)=0 v(pd)=0 v(pdb)=2.4 v(held)=0 v(hold)=2.4 v(ioff)=0
++ v(sag)=0 v(low)=0 v(wake)=0 v(wakeb)=2.4 v(kick)=2.4 v(ironb)=0
 .ends

@@ -18,8 +18,8 @@ def write_scan_raw(path, peaks, en=True):
     ca = np.full(TIME.shape, 1.0)
     eb = np.zeros(TIME.shape)
     for (at_vce, vce), (at_veb, veb) in peaks:
-        ca[np.isclose(TIME, at_vce)] = vce
-        eb[np.isclose(TIME, at_veb)] = veb
+        ca[np.isclose(TIME, at_vce, rtol=0, atol=1e-12)] = vce
+        eb[np.isclose(TIME, at_veb, rtol=0, atol=1e-12)] = veb
     enable = np.full(TIME.shape, 1.2)
     for fall, rise in PULSES:
         enable[(TIME >= fall) & (TIME < rise)] = 0.0
