@@ -20,13 +20,13 @@ XMrestb shiftb vdda vssa vssa sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p p
 * power-down latch
 * down is set at once by EN low and cleared only by EN high once the clamps have held, so every
 * power-down runs to its end and every wake starts from the drained state.
-XMsetp down shiftb vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; set from the fast shiftb fall, 0.1 ns
+XMsetp down shiftb vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; set from the fast shiftb fall
 XMkeepp down up keep vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the set state
 XMkeepq keep held vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; until the clamps have held
 XMclrn down shiftb clr vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clears only with EN high
 XMholdn clr up vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the cleared state
 XMheldn clr held vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; clears once the clamps have held
-XMupn up down vssa vssa sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; latch inverter, first header taper, fast turn-off
+XMupn up down vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; latch inverter, first header taper
 XMupp up down vdda vdda sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; latch inverter, first header taper
 
 * rail-low detector
@@ -45,9 +45,9 @@ XMpd2p pd pdb vdda vdda sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.
 
 * clamp hold timer, held rises a set time after pd and falls with it
 XMtimp hold pd vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast reset
-XMtimn hold pd vssa vssa sg13_hv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; slow discharge, about 0.9 ns of hold
-Xtimc hold vssa cap_cmim w=6u l=6u ; 45 fF timing capacitor
-Ctimbottom hold vssa 0.252f ; bottom plate
+XMtimn hold pd vssa vssa sg13_hv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; slow discharge sets the hold time
+Xtimc hold vssa cap_cmim w=5u l=5u ; 31 fF timing capacitor
+Ctimbottom hold vssa 0.175f ; bottom plate
 XMheldp held hold vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; output inverter
 XMheldq held hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
 
