@@ -72,6 +72,7 @@ def main():
     # every pulse of every deck at every corner, a stopped run counted as failed
     results = {}
     failures = []
+    missing = []
     for corner in args.corners:
         for deck in decks:
             bench = deck.stem
@@ -80,8 +81,15 @@ def main():
             values = run_figures(folder, bench) if folder.is_dir() else None
             complete = values is not None and all(f"pulse{n}_vce_max_v" in values and f"pulse{n}_veb_reverse_max_v"
                                                   in values for n in range(len(pulses)))
+            log = Path(args.runs) / f"{corner}__{bench}.log"
+            if not complete and not folder.is_dir() and not log.exists():
+                missing.append((corner, bench, pulses))
+                progress(f"{corner} {bench}: not run")
+                for width, placement in pulses:
+                    results[(corner, width, placement)] = "not run"
+                continue
             if not complete:
-                reason = failure(Path(args.runs) / f"{corner}__{bench}.log")
+                reason = failure(log)
                 failures.append((corner, bench, pulses, reason))
                 progress(f"{corner} {bench}: failed, {reason}")
                 for width, placement in pulses:
@@ -94,7 +102,12 @@ def main():
 
     # tables, one a corner
     def cell(value, limit):
+        if value == "not run":
+            return value
         return "stopped" if value is None else f"{value:.3f}" + (" (over)" if value > limit else "")
+
+    def figures_of(value, index):
+        return value if value in (None, "not run") else value[index]
 
     widths = sorted({width for _, width, _ in results})
     lines = ["# Enable pulse scan", "",
@@ -107,23 +120,26 @@ def main():
              f"The runs were made on {args.date} with:", "", "```", args.command, "```", ""]
     over = 0
     for corner in args.corners:
-        found = [value for (name, _, _), value in results.items() if name == corner and value is not None]
+        found = [value for (name, _, _), value in results.items() if name == corner and value not in (None, "not run")]
         stopped = sum(1 for (name, _, _), value in results.items() if name == corner and value is None)
+        skipped = sum(1 for (name, _, _), value in results.items() if name == corner and value == "not run")
         over += stopped + sum(1 for vce, veb in found if vce > VCE_LIMIT or veb > VEB_LIMIT)
         lines += [f"## {corner}", ""]
         if found:
-            lines += [f"Worst over the scan: {max(vce for vce, _ in found):.3f} V collector-emitter and "
+            lines += [f"Worst over the pulses that ran: {max(vce for vce, _ in found):.3f} V collector-emitter and "
                       f"{max(veb for _, veb in found):.3f} V reverse base-emitter, with {stopped} pulses in "
-                      "stopped runs.", ""]
+                      f"stopped runs and {skipped} not run.", ""]
+        elif skipped and not stopped:
+            lines += ["No run was made at this corner.", ""]
         else:
-            lines += ["Every run at this corner stopped.", ""]
+            lines += [f"Every run at this corner stopped or was not made ({stopped} pulses stopped, {skipped} not run).", ""]
         lines += ["| EN low (ns) | VCE, gap (V) | VEB, gap (V) | VCE, near (V) | VEB, near (V) |",
                   "|---|---|---|---|---|"]
         for width in widths:
             gap = results.get((corner, width, "gap"))
             near = results.get((corner, width, "near"))
-            lines.append(f"| {width:g} | {cell(gap and gap[0], VCE_LIMIT)} | {cell(gap and gap[1], VEB_LIMIT)} | "
-                         f"{cell(near and near[0], VCE_LIMIT)} | {cell(near and near[1], VEB_LIMIT)} |")
+            lines.append(f"| {width:g} | {cell(figures_of(gap, 0), VCE_LIMIT)} | {cell(figures_of(gap, 1), VEB_LIMIT)} | "
+                         f"{cell(figures_of(near, 0), VCE_LIMIT)} | {cell(figures_of(near, 1), VEB_LIMIT)} |")
         lines.append("")
     lines += ["## Failures", ""]
     if failures:
@@ -132,10 +148,16 @@ def main():
             span = f"{pulses[0][0]:g} to {pulses[-1][0]:g}"
             lines.append(f"| {corner} | {bench} | {span} | {reason.replace('|', '/')} |")
     else:
-        lines.append("Every run completed.")
+        lines.append("Every run that was made completed.")
     lines.append("")
+    if missing:
+        lines += ["## Runs not made", "", "| Corner | Deck | Widths (ns) |", "|---|---|---|"]
+        for corner, bench, pulses in missing:
+            lines.append(f"| {corner} | {bench} | {pulses[0][0]:g} to {pulses[-1][0]:g} |")
+        lines.append("")
     Path(args.out).write_text("\n".join(lines))
-    progress(f"wrote {args.out}: {len(results)} pulses, {over} failed or over a limit")
+    progress(f"wrote {args.out}: {len(results)} pulses, {over} failed or over a limit, "
+             f"{sum(len(pulses) for _, _, pulses in missing)} not run")
 
 
 if __name__ == "__main__":

@@ -86,3 +86,24 @@ def test_report_lists_a_stopped_run(tmp_path):
     assert "| 0.5 | 1.420 | 0.300 | 1.550 (over) | 0.200 |" in text
     assert "| 1 | stopped | stopped | stopped | stopped |" in text
     assert "| tt | reenable_scan_02 | 1 to 1 | reenable_scan_02 tt vdd=2.625: ngspice: Timestep too small |" in text
+
+
+def test_report_tells_a_run_not_made_from_a_stopped_one(tmp_path):
+    decks = tmp_path / "decks"
+    run_tool("reenable_scan_decks.py", "--decks", decks, "--config", tmp_path / "scan.toml", "--step", 0.5,
+             "--widest", 1.5, "--per-deck", 1)
+    runs = tmp_path / "runs"
+    post = runs / "tt__reenable_scan_01" / "spec" / "reenable_scan_01" / "tt_vdd_2.625"
+    post.mkdir(parents=True)
+    post.joinpath("post.log").write_text("pulse0_vce_max_v = 1.4200\npulse0_veb_reverse_max_v = 0.3000\n"
+                                         "pulse1_vce_max_v = 1.4300\npulse1_veb_reverse_max_v = 0.2000\n")
+    (runs / "tt__reenable_scan_02.log").write_text("reenable_scan_02 tt vdd=2.625: ngspice: Timestep too small\n")
+    out = tmp_path / "scan.md"
+    result = run_tool("reenable_scan_report.py", "--runs", runs, "--decks", decks, "--corners", "tt",
+                      "--command", "make reenable-scan", "--out", out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "| 1 | stopped | stopped | stopped | stopped |" in text
+    assert "| 1.5 | not run | not run | not run | not run |" in text
+    assert "| tt | reenable_scan_03 | 1.5 to 1.5 |" in text
+    assert "2 pulses in stopped runs and 2 not run" in text
