@@ -59,6 +59,7 @@ BENCH = """[[bench]]
 name = "{name}"
 deck = "{deck}"
 post = "python3 tools/reenable_scan_figures.py --raw $SIGNOFF_DIR/{name}.raw --probes benches/include/npn_probes.json"
+minutes = 20
 """
 
 HEADER = """# enable pulse width scan, run by make reenable-scan and kept out of CI
