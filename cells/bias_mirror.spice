@@ -115,6 +115,11 @@ Xqhelp helperc helperb vbias vssa npn13G2 Nx=1 ; beta helper, feeds every tail b
 Xrcoll vsw helperc vssa rppd w=1u l=22.7u ; 5.9 kohm from the switched rail, holds helper VCE near 0.6 V
 Xrpull vbias vssa vssa rppd w=0.5u l=52u ; 40 uA keeps helper on
 
+* helper base and collector shorted while the latch is set
+* Without it the helper reaches 0.95 V forward VBC as the rail falls, and ngspice stopped there at a
+* POL edge in reenable_window at tt and slow.
+XMhbc helperc up helperb vdda sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; rising gate at wake lifts the helper base
+
 * clamps
 XMbiasoff vbias ioff vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; takes IREF through the shorted helper, so the tails stop below about 1.3 V
 XMclampv vbias pd vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; faster than helper base
