@@ -190,3 +190,23 @@ The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corne
 
 ## Layout of gilbert_core: leads too narrow for their current
 The drawn core carried its whole load current, 5.8 mA at 85 °C, from the vsw port to RLc on a 1 um Metal2 line, which the SG13G2 Process Specification (section 2.15, Maximum Current Densities) rates at 2 mA. Every quad and tail lead had two Via1 (0.8 mA at 0.4 mA a cut) for up to 1.45 mA, each load head three Via1 for 2.9 mA, and the tracks and risers that carry a whole lower-pair current (c5, c6, e5 and e6) were 0.8 um wide (1.6 mA) for 2.9 mA. `layout/current_density.py` now measures the drawn width of each DC path and counts its cuts, and the core's script fails before it writes the GDS when a section carries more than the rule allows. Its currents are the largest collector currents of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added. The leads now have two rows of Via1 on Metal1 grown from the collector bars and resistor heads, the load heads two to three columns, the vsw line is 3.45 um wide, and the wide tracks and risers are 2 um. A first version drew the wide tracks 1.6 um, exactly the rule for 2 x 1.45 mA but not for the figure with its margin, and the check failed them. The block grew from 91.6 x 118.9 to 91.6 x 127.3 um, stays DRC-clean and LVS-matched, and Sds21 moved by less than 0.02 dB at tt, slow and fast (`signoff sim signoff/biphase.toml sparam --corner tt,slow,fast --samples 0`).
+
+## Power-down cut short by an EN rise
+Release 0.3 let an EN rise during the rail drain turn the header back on at once, while the bias was still on and the helper and the tails were saturated, and ngspice stopped there (the section above). The bias mirror now holds every power-down to its end. EN falling sets a latch (down) that turns the header off and the drain on. pd, and with it the IREF switch and every clamp, follows once the rail is below about 0.5 V, and a timer (hold, held) then keeps the clamps closed for about 0.7 ns before EN high can clear the latch. An EN rise during the drain therefore acts only once the clamps have held, and every wake starts from the drained state. With VDDD absent both inputs of the EN shifter are low, and two weak devices (XMresta, XMrestb) rest it on the power-down side.
+
+`signoff sim signoff/biphase.toml reenable_sequence --corner slow` times a 1 ns EN pulse: the clamps close 4.04 ns after the EN fall at the pin, hold from 4.77 ns and the latch clears at 4.95 ns, with the rail at 31 mV. That is inside the 5 ns budget by 0.05 ns and half of the controller's minimum power-down (POWER_DOWN_CYCLES = 4 at 400 MHz, so EN stays low for at least 10 ns). A pulse of 0.25 ns at the pin is too short to set the latch at tt and slow and is ignored, while at fast it starts a full power-down.
+
+## Rail-sag detector too slow for the falling rail
+The first detector that was to switch the helper off once the rail sagged (an inverter on vsw, trip near 1.45 V in a DC sweep) fired only at 0.67 V in a copy of the reenable deck with one EN pulse from 15 to 35 ns (tt, 2.625 V), 0.2 ns before pd, because the rail falls at about 2.5 V/ns while the tails still run and the detector's pmos has little overdrive near its trip. A stronger pmos with a weaker nmos (static trip near 1.85 V at 2.625 V) now fires at 1.3 to 1.45 V, and the same signal (ioff) also pulls vbias down through XMbiasoff, which lowered the output tails' largest forward base-collector voltage during the drain in that deck from 0.86 to 0.66 V (tt, 2.625 V). The core tails (0.86 V) and the helper (0.95 V) are still deep in saturation when the detector fires, because the lower pair's bases follow the rail down through their capacitors faster than the detector can act. A variant that removed IREF when the latch set (the third attempt of the section above, now with the latch) left the followers' emitters charged: 0.98 V reverse VBE in the output followers and 1.79 V collector-emitter in the output tails in the same deck at tt. The bias must stay on until the followers' emitters are down, and no earlier trip point was found that satisfies both.
+
+## Helper driven before its rail at wake
+With the latch, the first run of reenable_short at fast stopped with "Timestep too small" at 27.5 ns in the beta helper, 5 ns after a 0.25 ns EN pulse, at a POL edge during the wake. pd falls one gate after the latch clears, but the header turns on three gates later, so for about 0.4 ns IREF and the kick drove the helper's base to 1.43 V while its collector rail was still at VSSA (0.94 V forward VBC). IREF and the kick now wait for gate2 to fall (XMwake*, XMkick*, XMsw*). Waiting for railoff instead read 2.2 V collector-emitter in the helper in a copy of reenable_short at fast, because the rail then rose ahead of the bias. The header's turn-on device was also reduced from 80 to 32 um, which lets the bias keep up with the rising rail and took the output tails from 1.450 to 1.402 V in the single-pulse deck at slow and 2.625 V.
+
+## Operating point in the middle of the latch loop
+With EN high, the latch, pd, the hold timer and the clear path form a loop with an odd number of inversions, so besides the active state the DC equations have a solution with every stage near its switching point (down at 1.1 V, the rail at 3 mV). After the first sizes of the latch were changed (XMsetp 8 um, XMupn 12 um), the transient operating point of reenable_short landed there at tt and fast and each run began with a power-down. Other size changes made gmin and source stepping end with NaN in every node at one corner or another. The latch devices are back at their first sizes, and the cell carries `.nodeset` guesses of the active state. Each change of the cell was then tried on the operating points of three decks at tt, slow and fast with four sets of guesses, and only sizes that gave the active state in all twelve were kept. The operating point is still sensitive to the sizes of the logic in this cell, so repeat that check after any change.
+
+## Input transistor's emitter left charged behind Cin
+In power-down T9's emitter (e9, behind the 4 pF Cin) stays near 0.26 V, because T9's tail stops with the rail before it has pulled the emitter down, and the 1 um clamp on xin discharges it through the input pin with a time constant near 16 ns. An impulse arriving then adds its own swing, and T9 read 0.486 V reverse VBE in the single-pulse deck at slow and 2.625 V with the first latch sizes. A longer header turn-off device (XMhd4p, 0.7 instead of 0.45 um) slows the rail's fall, so T9's tail runs longer, and the same deck then read 0.464 V. The remaining margin depends on the converter's clamp, which is outside the bias mirror.
+
+## Time step too small in the helper during the drain, with the latch
+The first reenable_window runs with the latch (tt and slow, 2.625 V) still stopped with "Timestep too small" in the beta helper at 97.5 ns, a POL edge 2.7 ns into the 5 ns pulse that rises near an impulse, with the rail at 1.37 V and the helper at 0.82 V forward VBC. A pmos (XMhbc) now shorts the helper's base to its collector while the latch is set, so the helper runs as a diode while the rail falls, and both runs completed. An nmos in its place, gated by down, needed 16 um to hold the junction and then read 1.464 V in the output tails at slow, because its falling gate pulled the helper's base down at wake. The pmos gate rises at wake and lifts the base instead. The helper still passes through 0.96 V forward VBC for about 0.2 ns when ioff fires, because XMbiasoff pulls vbias down faster than the 2 um XMclampb pulls the helper's base after it (single-pulse deck, slow, 2.625 V).
