@@ -73,7 +73,7 @@ XMdrain vsw railoff vssa vssa sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps
 
 * latch cleared while the header driver has not yet turned
 * The clamps open with pd, one stage after the latch clears, but the header follows three stages
-* later. IREF and the kick wait for gate2 to fall, so the helper base is not driven while its
+* later. The kick waits for gate2 to fall, so it does not drive the helper base while the
 * collector rail is still at VSSA.
 XMwaken wakeb gate2 wmid vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
 XMwakem wmid up vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the nand
@@ -102,10 +102,8 @@ XMbias1q ioffb sag vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps
 XMbias2n ioff ioffb vssa vssa sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives both bias switches
 XMbias2p ioff ioffb vdda vdda sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; drives both bias switches
 
-* IREF switch, open while the kick is low
-XMswn ironb kick vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch gate driver
-XMswp ironb kick vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch gate driver
-XMswitch helperb ironb iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; small drop at slow
+* IREF switch
+XMswitch helperb pd iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; small drop at slow
 
 * reference with beta helper
 Xqdrop helperb helperb refc vssa npn13G2 Nx=1 ; diode, holds the reference near one VBE while the helper saturates and takes IREF
@@ -123,11 +121,4 @@ XMhbc helperc up helperb vdda sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p p
 * clamps
 XMbiasoff vbias ioff vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; takes IREF through the shorted helper, so the tails stop below about 1.3 V
 XMclampv vbias pd vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; faster than helper base
-XMclampb helperb ioff vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction, so IREF alone drives the tails
-
-* active state as the first guess of an operating point
-* Without these guesses the transient operating point failed at one corner or another (NaN in every
-* node after gmin and source stepping) for small changes of unrelated device sizes.
-.nodeset v(down)=0 v(up)=2.4 v(gate2)=0 v(railoff)=0 v(pd)=0 v(pdb)=2.4 v(held)=0 v(hold)=2.4 v(ioff)=0
-+ v(sag)=0 v(low)=0 v(wake)=0 v(wakeb)=2.4 v(kick)=2.4 v(ironb)=0
-.ends
+XMclampb helperb ioff vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction while the bias is off.ends
