@@ -121,4 +121,5 @@ XMhbc helperc up helperb vdda sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p p
 * clamps
 XMbiasoff vbias ioff vssa vssa sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; takes IREF through the shorted helper, so the tails stop below about 1.3 V
 XMclampv vbias pd vssa vssa sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; faster than helper base
-XMclampb helperb ioff vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction while the bias is off.ends
+XMclampb helperb ioff vbias vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shorts the helper junction while the bias is off
+.ends
