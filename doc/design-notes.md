@@ -200,10 +200,10 @@ Release 0.3 let an EN rise during the rail drain turn the header back on at once
 The first detector that was to switch the helper off once the rail sagged (an inverter on vsw, trip near 1.45 V in a DC sweep) fired only at 0.67 V in a copy of the reenable deck with one EN pulse from 15 to 35 ns (tt, 2.625 V), 0.2 ns before pd, because the rail falls at about 2.5 V/ns while the tails still run and the detector's pmos has little overdrive near its trip. A stronger pmos with a weaker nmos (static trip near 1.85 V at 2.625 V) now fires at 1.3 to 1.45 V, and the same signal (ioff) also pulls vbias down through XMbiasoff, which lowered the output tails' largest forward base-collector voltage during the drain in that deck from 0.86 to 0.66 V (tt, 2.625 V). The core tails (0.86 V) and the helper (0.95 V) are still deep in saturation when the detector fires, because the lower pair's bases follow the rail down through their capacitors faster than the detector can act. A variant that removed IREF when the latch set (the third attempt of the section above, now with the latch) left the followers' emitters charged: 0.98 V reverse VBE in the output followers and 1.79 V collector-emitter in the output tails in the same deck at tt. The bias must stay on until the followers' emitters are down, and no earlier trip point was found that satisfies both.
 
 ## Helper driven before its rail at wake
-With the latch, the first run of reenable_short at fast stopped with "Timestep too small" at 27.5 ns in the beta helper, 5 ns after a 0.25 ns EN pulse, at a POL edge during the wake. pd falls one gate after the latch clears, but the header turns on three gates later, so for about 0.4 ns IREF and the kick drove the helper's base to 1.43 V while its collector rail was still at VSSA (0.94 V forward VBC). IREF and the kick now wait for gate2 to fall (XMwake*, XMkick*, XMsw*). Waiting for railoff instead read 2.2 V collector-emitter in the helper in a copy of reenable_short at fast, because the rail then rose ahead of the bias. The header's turn-on device was also reduced from 80 to 32 um, which lets the bias keep up with the rising rail and took the output tails from 1.450 to 1.402 V in the single-pulse deck at slow and 2.625 V.
+With the latch, the first run of reenable_short at fast stopped with "Timestep too small" at 27.5 ns in the beta helper, 5 ns after a 0.25 ns EN pulse, at a POL edge during the wake. pd falls one gate after the latch clears, but the header turns on three gates later, so for about 0.4 ns IREF and the kick drove the helper's base to 1.43 V while its collector rail was still at VSSA (0.94 V forward VBC). The kick now waits for gate2 to fall (XMwake*, XMkick*), and the run completes. Holding the IREF switch open until then as well broke the operating point at fast (next section), and waiting for railoff instead read 2.2 V collector-emitter in the helper in a copy of reenable_short at fast, because the rail then rose ahead of the bias. The header's turn-on device was also reduced from 80 to 32 um, which lets the bias keep up with the rising rail and took the output tails from 1.450 to 1.402 V in the single-pulse deck at slow and 2.625 V.
 
 ## Operating point in the middle of the latch loop
-With EN high, the latch, pd, the hold timer and the clear path form a loop with an odd number of inversions, so besides the active state the DC equations have a solution with every stage near its switching point (down at 1.1 V, the rail at 3 mV). After the first sizes of the latch were changed (XMsetp 8 um, XMupn 12 um), the transient operating point of reenable_short landed there at tt and fast and each run began with a power-down. Other size changes made gmin and source stepping end with NaN in every node at one corner or another. The latch devices are back at their first sizes, and the cell carries `.nodeset` guesses of the active state. Each change of the cell was then tried on the operating points of three decks at tt, slow and fast with four sets of guesses, and only sizes that gave the active state in all twelve were kept. The operating point is still sensitive to the sizes of the logic in this cell, so repeat that check after any change.
+With EN high, the latch, pd, the hold timer and the clear path form a loop with an odd number of inversions, so besides the active state the DC equations have a solution with every stage near its switching point (down at 1.1 V, the rail at 3 mV). After the latch devices were first enlarged (XMsetp 8 um, XMupn 12 um), the transient operating point of reenable_short landed there at tt and fast, and each run began with a power-down. Other changes made gmin and source stepping end with NaN in every node at fast, among them `.nodeset` guesses of the active state inside the cell and a driver that kept the IREF switch open until gate2 fell. In a trial with the self-heating of the mirror's three npn13G2 turned off, the same operating point converged. The latch devices are back at their first sizes, the cell has no guesses, and every change was tried on the operating points of reenable_short (tt, slow, fast), reenable_window (tt), wakeup and powerdown (fast). Only sizes that gave the active state in all of them were kept, so repeat that check after any change of this cell.
 
 ## Input transistor's emitter left charged behind Cin
 In power-down T9's emitter (e9, behind the 4 pF Cin) stays near 0.26 V, because T9's tail stops with the rail before it has pulled the emitter down, and the 1 um clamp on xin discharges it through the input pin with a time constant near 16 ns. An impulse arriving then adds its own swing, and T9 read 0.486 V reverse VBE in the single-pulse deck at slow and 2.625 V with the first latch sizes. A longer header turn-off device (XMhd4p, 0.7 instead of 0.45 um) slows the rail's fall, so T9's tail runs longer, and the same deck then read 0.464 V. The remaining margin depends on the converter's clamp, which is outside the bias mirror.
