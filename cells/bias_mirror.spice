@@ -46,8 +46,8 @@ XMpd2p pd pdb vdda vdda sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.
 * clamp hold timer, held rises a set time after pd and falls with it
 XMtimp hold pd vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast reset
 XMtimn hold pd vssa vssa sg13_hv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; slow discharge sets the hold time
-Xtimc hold vssa cap_cmim w=5u l=5u ; 31 fF timing capacitor
-Ctimbottom hold vssa 0.175f ; bottom plate
+Xtimc hold vssa cap_cmim w=4u l=4u ; 20 fF timing capacitor
+Ctimbottom hold vssa 0.112f ; bottom plate
 XMheldp held hold vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; output inverter
 XMheldq held hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
 
