@@ -192,9 +192,17 @@ The first CI run of the flow bench gave 0.076 ns of hold slack at the fast corne
 The drawn core carried its whole load current, 5.8 mA at 85 °C, from the vsw port to RLc on a 1 um Metal2 line, which the SG13G2 Process Specification (section 2.15, Maximum Current Densities) rates at 2 mA. Every quad and tail lead had two Via1 (0.8 mA at 0.4 mA a cut) for up to 1.45 mA, each load head three Via1 for 2.9 mA, and the tracks and risers that carry a whole lower-pair current (c5, c6, e5 and e6) were 0.8 um wide (1.6 mA) for 2.9 mA. `layout/current_density.py` now measures the drawn width of each DC path and counts its cuts, and the core's script fails before it writes the GDS when a section carries more than the rule allows. Its currents are the largest collector currents of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added. The leads now have two rows of Via1 on Metal1 grown from the collector bars and resistor heads, the load heads two to three columns, the vsw line is 3.45 um wide, and the wide tracks and risers are 2 um. A first version drew the wide tracks 1.6 um, exactly the rule for 2 x 1.45 mA but not for the figure with its margin, and the check failed them. The block grew from 91.6 x 118.9 to 91.6 x 127.3 um, stays DRC-clean and LVS-matched, and Sds21 moved by less than 0.02 dB at tt, slow and fast (`signoff sim signoff/biphase.toml sparam --corner tt,slow,fast --samples 0`).
 
 ## Power-down cut short by an EN rise
-Release 0.3 let an EN rise during the rail drain turn the header back on at once, while the bias was still on and the helper and the tails were saturated, and ngspice stopped there (the section above). The bias mirror now holds every power-down to its end. EN falling sets a latch (down) that turns the header off and the drain on. pd, and with it the IREF switch and every clamp, follows once the rail is below about 0.5 V, and a timer (hold, held) then keeps the clamps closed for about 0.7 ns before EN high can clear the latch. An EN rise during the drain therefore acts only once the clamps have held, and every wake starts from the drained state. With VDDD absent both inputs of the EN shifter are low, and two weak devices (XMresta, XMrestb) rest it on the power-down side.
+Release 0.3 let an EN rise during the rail drain turn the header back on at once, while the bias was still on and the helper and the tails were saturated, and ngspice stopped there (the section above). The bias mirror now holds every power-down to its end. EN falling sets a latch (down) that turns the header off and the drain on. pd, and with it the IREF switch and every clamp, follows once the rail is below about 0.5 V, and a timer (hold, held) then keeps the clamps closed for about 0.5 ns before EN high can clear the latch. An EN rise during the drain therefore acts only once the clamps have held, and every wake starts from the drained state. With VDDD absent both inputs of the EN shifter are low, and two weak devices (XMresta, XMrestb) rest it on the power-down side.
 
-`signoff sim signoff/biphase.toml reenable_sequence --corner slow` times a 1 ns EN pulse: the clamps close 4.04 ns after the EN fall at the pin, hold from 4.77 ns and the latch clears at 4.95 ns, with the rail at 31 mV. That is inside the 5 ns budget by 0.05 ns and half of the controller's minimum power-down (POWER_DOWN_CYCLES = 4 at 400 MHz, so EN stays low for at least 10 ns). A pulse of 0.25 ns at the pin is too short to set the latch at tt and slow and is ignored, while at fast it starts a full power-down.
+The reenable_sequence bench times a 1 ns EN pulse from its fall at the pin (`signoff sim signoff/biphase.toml reenable_sequence --corner tt,slow,fast`):
+
+| Corner | Clamps closed (ns) | Clamps held (ns) | Latch cleared (ns) | Rail at the clear (mV) |
+|---|---|---|---|---|
+| tt | 3.78 | 4.34 | 4.51 | 65 |
+| slow | 4.25 | 4.79 | 4.97 | 49 |
+| fast | 3.66 | 4.21 | 4.37 | 72 |
+
+The slow figure meets the 5 ns budget by only 0.03 ns, and it is half of the controller's minimum power-down (POWER_DOWN_CYCLES = 4 at 400 MHz, so EN stays low for at least 10 ns). The hold is short of what the clamped nodes need. In a copy of the reenable deck with one EN pulse from 15 to 35 ns, the lower pair's bases (b5, b6) stay above 100 mV until 6.2 ns after the EN fall at slow and 2.375 V, and T9's emitter behind Cin for about 15 ns, so a wake right after the clear starts from those levels. A longer hold does not fit the budget, and the remedy is stronger clamps in gilbert_core and input_converter. A pulse of 0.25 ns at the pin is too short to set the latch at tt and slow and is ignored, while at fast it starts a full power-down.
 
 ## Rail-sag detector too slow for the falling rail
 The first detector that was to switch the helper off once the rail sagged (an inverter on vsw, trip near 1.45 V in a DC sweep) fired only at 0.67 V in a copy of the reenable deck with one EN pulse from 15 to 35 ns (tt, 2.625 V), 0.2 ns before pd, because the rail falls at about 2.5 V/ns while the tails still run and the detector's pmos has little overdrive near its trip. A stronger pmos with a weaker nmos (static trip near 1.85 V at 2.625 V) now fires at 1.3 to 1.45 V, and the same signal (ioff) also pulls vbias down through XMbiasoff, which lowered the output tails' largest forward base-collector voltage during the drain in that deck from 0.86 to 0.66 V (tt, 2.625 V). The core tails (0.86 V) and the helper (0.95 V) are still deep in saturation when the detector fires, because the lower pair's bases follow the rail down through their capacitors faster than the detector can act. A variant that removed IREF when the latch set (the third attempt of the section above, now with the latch) left the followers' emitters charged: 0.98 V reverse VBE in the output followers and 1.79 V collector-emitter in the output tails in the same deck at tt. The bias must stay on until the followers' emitters are down, and no earlier trip point was found that satisfies both.
@@ -210,3 +218,6 @@ In power-down T9's emitter (e9, behind the 4 pF Cin) stays near 0.26 V, because 
 
 ## Time step too small in the helper during the drain, with the latch
 The first reenable_window runs with the latch (tt and slow, 2.625 V) still stopped with "Timestep too small" in the beta helper at 97.5 ns, a POL edge 2.7 ns into the 5 ns pulse that rises near an impulse, with the rail at 1.37 V and the helper at 0.82 V forward VBC. A pmos (XMhbc) now shorts the helper's base to its collector while the latch is set, so the helper runs as a diode while the rail falls, and both runs completed. An nmos in its place, gated by down, needed 16 um to hold the junction and then read 1.464 V in the output tails at slow, because its falling gate pulled the helper's base down at wake. The pmos gate rises at wake and lifts the base instead. The helper still passes through 0.96 V forward VBC for about 0.2 ns when ioff fires, because XMbiasoff pulls vbias down faster than the 2 um XMclampb pulls the helper's base after it (single-pulse deck, slow, 2.625 V).
+
+## Last supply ramp of the powerup bench stopped (open)
+The powerup bench (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`) reached the right state after all ten ramps at slow, with at most 0.0014 uA from VDDA while EN was low or VDDD absent. At tt and fast it stopped with "Timestep too small" in the reference diode at 7.03 and 7.00 us, in the last ramp, where VDDD rises over 200 ns after VDDA with EN tied to it, so the shifter and the latch clear slowly. The nine ramps before it had reached the right states at fast, with at most 0.048 uA. The cause has not been traced.
