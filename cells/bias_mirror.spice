@@ -56,7 +56,7 @@ XMhd2n gate2 up vssa vssa sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=2
 XMhd2p gate2 up vdda vdda sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; taper
 XMhd3n gate3 gate2 vssa vssa sg13_hv_nmos w=48u l=0.45u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; taper
 XMhd3p gate3 gate2 vdda vdda sg13_hv_pmos w=48u l=0.45u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; taper
-XMhd4n railoff gate3 vssa vssa sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; header turn-on in about 0.4 ns, so the bias keeps up with the rail at wake
+XMhd4n railoff gate3 vssa vssa sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; slow header turn-on, so the bias keeps up with the rail at wake
 XMhd4p railoff gate3 vdda vdda sg13_hv_pmos w=80u l=0.7u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; long, slows the rail's fall so that T9's tail keeps pulling its emitter down
 
 * header gate to its threshold at once
