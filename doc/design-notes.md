@@ -234,3 +234,34 @@ Each attempt on the way was run at tt unless a corner is named:
 | the tail capacitor to VSSA instead of vcb (slow) | 36.5 dB | 1.581 V in T9 |
 
 The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction would discharge vcb into the rail for a few nanoseconds, with the well's parasitic pnp passing part of the charge to the substrate. The PMOS's well was therefore moved to VDDA, which no terminal ever exceeds, and the converter gained a VDDA port. The wakeup bench then read 3.923 and 4.494 ns, 1.354 and 1.370 V in the output tails and 0.08 and 0.13 mV on the drained rail (tt, slow), the supply bench 40.9 dB at tt, and the powerdown bench 0.204 V reverse VBE at tt.
+
+## Power-down cut short by an EN rise
+Release 0.3 let an EN rise during the rail drain turn the header back on at once, while the bias was still on and the helper and the tails were saturated, and ngspice stopped there (the section above). The bias mirror now holds every power-down to its end. EN falling sets a latch (down) that turns the header off and the drain on. pd, and with it the IREF switch and every clamp, follows once the rail is below about 0.5 V, and a timer (hold, held) then keeps the clamps closed for about 0.5 ns before EN high can clear the latch. An EN rise during the drain therefore acts only once the clamps have held, and every wake starts from the drained state. With VDDD absent both inputs of the EN shifter are low, and two weak devices (XMresta, XMrestb) rest it on the power-down side.
+
+The reenable_sequence bench times a 1 ns EN pulse from its fall at the pin (`signoff sim signoff/biphase.toml reenable_sequence --corner tt,slow,fast`):
+
+| Corner | Clamps closed (ns) | Clamps held (ns) | Latch cleared (ns) | Rail at the clear (mV) |
+|---|---|---|---|---|
+| tt | 3.78 | 4.34 | 4.51 | 65 |
+| slow | 4.25 | 4.79 | 4.97 | 49 |
+| fast | 3.66 | 4.21 | 4.37 | 72 |
+
+The slow figure meets the 5 ns budget by only 0.03 ns, and it is half of the controller's minimum power-down (POWER_DOWN_CYCLES = 4 at 400 MHz, so EN stays low for at least 10 ns). The hold is short of what the clamped nodes need. In a copy of the reenable deck with one EN pulse from 15 to 35 ns, the lower pair's bases (b5, b6) stay above 100 mV until 6.2 ns after the EN fall at slow and 2.375 V, and T9's emitter behind Cin for about 15 ns, so a wake right after the clear starts from those levels. A longer hold does not fit the budget, and the remedy is stronger clamps in gilbert_core and input_converter. A pulse of 0.25 ns at the pin is too short to set the latch at tt and slow and is ignored, while at fast it starts a full power-down.
+
+## Rail-sag detector too slow for the falling rail
+The first detector that was to switch the helper off once the rail sagged (an inverter on vsw, trip near 1.45 V in a DC sweep) fired only at 0.67 V in a copy of the reenable deck with one EN pulse from 15 to 35 ns (tt, 2.625 V), 0.2 ns before pd, because the rail falls at about 2.5 V/ns while the tails still run and the detector's pmos has little overdrive near its trip. A stronger pmos with a weaker nmos (static trip near 1.85 V at 2.625 V) now fires at 1.3 to 1.45 V, and the same signal (ioff) also pulls vbias down through XMbiasoff, which lowered the output tails' largest forward base-collector voltage during the drain in that deck from 0.86 to 0.66 V (tt, 2.625 V). The core tails (0.86 V) and the helper (0.95 V) are still deep in saturation when the detector fires, because the lower pair's bases follow the rail down through their capacitors faster than the detector can act. A variant that removed IREF when the latch set (the third attempt of the section above, now with the latch) left the followers' emitters charged: 0.98 V reverse VBE in the output followers and 1.79 V collector-emitter in the output tails in the same deck at tt. The bias must stay on until the followers' emitters are down, and no earlier trip point was found that satisfies both.
+
+## Helper driven before its rail at wake
+With the latch, the first run of reenable_short at fast stopped with "Timestep too small" at 27.5 ns in the beta helper, 5 ns after a 0.25 ns EN pulse, at a POL edge during the wake. pd falls one gate after the latch clears, but the header turns on three gates later, so for about 0.4 ns IREF and the kick drove the helper's base to 1.43 V while its collector rail was still at VSSA (0.94 V forward VBC). The kick now waits for gate2 to fall (XMwake*, XMkick*), and the run completes. Holding the IREF switch open until then as well broke the operating point at fast (next section), and waiting for railoff instead read 2.2 V collector-emitter in the helper in a copy of reenable_short at fast, because the rail then rose ahead of the bias. The header's turn-on device was also reduced from 80 to 32 um, which lets the bias keep up with the rising rail and took the output tails from 1.450 to 1.402 V in the single-pulse deck at slow and 2.625 V.
+
+## Operating point in the middle of the latch loop
+With EN high, the latch, pd, the hold timer and the clear path form a loop with an odd number of inversions, so besides the active state the DC equations have a solution with every stage near its switching point (down at 1.1 V, the rail at 3 mV). After the latch devices were first enlarged (XMsetp 8 um, XMupn 12 um), the transient operating point of reenable_short landed there at tt and fast, and each run began with a power-down. Other changes made gmin and source stepping end with NaN in every node at fast, among them `.nodeset` guesses of the active state inside the cell and a driver that kept the IREF switch open until gate2 fell. In a trial with the self-heating of the mirror's three npn13G2 turned off, the same operating point converged. The latch devices are back at their first sizes, the cell has no guesses, and every change was tried on the operating points of reenable_short (tt, slow, fast), reenable_window (tt), wakeup and powerdown (fast). Only sizes that gave the active state in all of them were kept, so repeat that check after any change of this cell.
+
+## Input transistor's emitter left charged behind Cin
+In power-down T9's emitter (e9, behind the 4 pF Cin) stays near 0.26 V, because T9's tail stops with the rail before it has pulled the emitter down, and the 1 um clamp on xin discharges it through the input pin with a time constant near 16 ns. An impulse arriving then adds its own swing, and T9 read 0.486 V reverse VBE in the single-pulse deck at slow and 2.625 V with the first latch sizes. A longer header turn-off device (XMhd4p, 0.7 instead of 0.45 um) slows the rail's fall, so T9's tail runs longer, and the same deck then read 0.464 V. The remaining margin depends on the converter's clamp, which is outside the bias mirror.
+
+## Time step too small in the helper during the drain, with the latch
+The first reenable_window runs with the latch (tt and slow, 2.625 V) still stopped with "Timestep too small" in the beta helper at 97.5 ns, a POL edge 2.7 ns into the 5 ns pulse that rises near an impulse, with the rail at 1.37 V and the helper at 0.82 V forward VBC. A pmos (XMhbc) now shorts the helper's base to its collector while the latch is set, so the helper runs as a diode while the rail falls, and both runs completed. An nmos in its place, gated by down, needed 16 um to hold the junction and then read 1.464 V in the output tails at slow, because its falling gate pulled the helper's base down at wake. The pmos gate rises at wake and lifts the base instead. The helper still passes through 0.96 V forward VBC for about 0.2 ns when ioff fires, because XMbiasoff pulls vbias down faster than the 2 um XMclampb pulls the helper's base after it (single-pulse deck, slow, 2.625 V).
+
+## Last supply ramp of the powerup bench stopped (open)
+The powerup bench (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`) reached the right state after all ten ramps at slow, with at most 0.0014 uA from VDDA while EN was low or VDDD absent. At tt and fast it stopped with "Timestep too small" in the reference diode at 7.03 and 7.00 us, in the last ramp, where VDDD rises over 200 ns after VDDA with EN tied to it, so the shifter and the latch clear slowly. The nine ramps before it had reached the right states at fast, with at most 0.048 uA. With more nodes saved at fast, the stop falls inside a slow flip of the EN shifter: as VDDD and EN pass 0.68 V, lsan only just overcomes the cross-coupled pull-up and XMresta, and shifta takes several nanoseconds to fall, while the rest of the mirror is still quiet in power-down. A clamp on the floating reference collector (refc) did not help. A shifter that flips cleanly at a low VDDD, for example with a stronger input pair or hysteresis, is still to be tried.
