@@ -40,7 +40,7 @@ Xpad3 outn vssa pad
 .save v(vdda) v(vddd) v(en) v(xdut.vsw) v(xdut.pd) i(vdda)
 .control
 set filetype=ascii
-tran 1n 7.5u 0 2n
+tran 1n 7.5u 0 0.2n
 write powerup.raw
 let idda = -i(vdda)
 
