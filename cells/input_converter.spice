@@ -1,5 +1,5 @@
 * input converter
-.subckt input_converter in outp outn vsw vbias pd vdda vssa
+.subckt input_converter in outp outn vsw vbias pd vssa
 
 * input coupling, 400 MHz corner with the 50 ohm source and match
 XCin xin in cap_cmim w=52e-6 l=52e-6 ; 4.1 pF, 0.1 dB loss at 3.1 GHz into the 50 ohm match
@@ -49,8 +49,7 @@ XCcb vcb vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, grounds the common base above 0.2
 
 * wake-up lift of vcb, a PMOS from the rail that conducts only while its gate lags the rail edge
 * In operation the gate sits on the rail, so ripple reaches vcb only through the device's own capacitance.
-* Its well is on VDDA, because vcb lags the rail by up to 0.8 V while the rail drains, which would forward-bias a well on the rail.
-XMlift vcb lift vsw vdda sg13_hv_pmos w=400e-6 l=0.45e-6 ng=40 as=79e-12 ad=76e-12 ps=435.8e-6 pd=415.2e-6 ; 400 um, lifts vcb and the tail bias within the rail edge at slow
+XMlift vcb lift vsw vsw sg13_hv_pmos w=400e-6 l=0.45e-6 ng=40 as=79e-12 ad=76e-12 ps=435.8e-6 pd=415.2e-6 ; 400 um, lifts vcb and the tail bias within the rail edge at slow
 XRlift vsw lift vssa rppd w=1e-6 l=1.8e-6 ; 500 ohm, the gate catches up with the rail after about 2 ns
 XClift lift vssa cap_cmim w=45e-6 l=45e-6 ; 3 pF, holds the gate down against the PMOS gate capacitance during the edge
 
