@@ -233,7 +233,7 @@ Each attempt on the way was run at tt unless a corner is named:
 | the same with 1 pF on cm (slow) | 44.0 dB | 1.579 V in T9 |
 | the tail capacitor to VSSA instead of vcb (slow) | 36.5 dB | 1.581 V in T9 |
 
-The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction would discharge vcb into the rail for a few nanoseconds, with the well's parasitic pnp passing part of the charge to the substrate. The PMOS's well was therefore moved to VDDA, which no terminal ever exceeds, and the converter gained a VDDA port. The wakeup bench then read 3.923 and 4.494 ns, 1.354 and 1.370 V in the output tails and 0.08 and 0.13 mV on the drained rail (tt, slow), the supply bench 40.9 dB at tt, and the powerdown bench 0.204 V reverse VBE at tt.
+The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction would discharge vcb into the rail for a few nanoseconds, with the well's parasitic pnp passing part of the charge to the substrate. A well on VDDA, which no terminal ever exceeds, with a VDDA port on the converter, read 3.923 and 4.494 ns, 1.354 and 1.370 V in the output tails and 0.08 and 0.13 mV on the drained rail in the wakeup bench (tt, slow), 40.9 dB in the supply bench and 0.204 V reverse VBE in the powerdown bench at tt. With the power-down latch in the bias mirror, however, every reenable deck then stopped at fast with no operating point ("Transient op failed", gmin and source stepping failed), and the same deck with the well back on the rail found one, so the well stays on the rail and the forward-biased junction is listed in `signoff/pending`.
 
 ## Power-down cut short by an EN rise
 Release 0.3 let an EN rise during the rail drain turn the header back on at once, while the bias was still on and the helper and the tails were saturated, and ngspice stopped there (the section above). The bias mirror now holds every power-down to its end. EN falling sets a latch (down) that turns the header off and the drain on. pd, and with it the IREF switch and every clamp, follows once the rail is below about 0.5 V, and a timer (hold, held) then keeps the clamps closed for about 0.5 ns before EN high can clear the latch. An EN rise during the drain therefore acts only once the clamps have held, and every wake starts from the drained state. With VDDD absent both inputs of the EN shifter are low, and two weak devices (XMresta, XMrestb) rest it on the power-down side.
