@@ -263,5 +263,5 @@ In power-down T9's emitter (e9, behind the 4 pF Cin) stays near 0.26 V, because 
 ## Time step too small in the helper during the drain, with the latch
 The first reenable_window runs with the latch (tt and slow, 2.625 V) still stopped with "Timestep too small" in the beta helper at 97.5 ns, a POL edge 2.7 ns into the 5 ns pulse that rises near an impulse, with the rail at 1.37 V and the helper at 0.82 V forward VBC. A pmos (XMhbc) now shorts the helper's base to its collector while the latch is set, so the helper runs as a diode while the rail falls, and both runs completed. An nmos in its place, gated by down, needed 16 um to hold the junction and then read 1.464 V in the output tails at slow, because its falling gate pulled the helper's base down at wake. The pmos gate rises at wake and lifts the base instead. The helper still passes through 0.96 V forward VBC for about 0.2 ns when ioff fires, because XMbiasoff pulls vbias down faster than the 2 um XMclampb pulls the helper's base after it (single-pulse deck, slow, 2.625 V).
 
-## Last supply ramp of the powerup bench stopped (open)
-The powerup bench (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`) reached the right state after all ten ramps at slow, with at most 0.0014 uA from VDDA while EN was low or VDDD absent. At tt and fast it stopped with "Timestep too small" in the reference diode at 7.03 and 7.00 us, in the last ramp, where VDDD rises over 200 ns after VDDA with EN tied to it, so the shifter and the latch clear slowly. The nine ramps before it had reached the right states at fast, with at most 0.048 uA. With more nodes saved at fast, the stop falls inside a slow flip of the EN shifter: as VDDD and EN pass 0.68 V, lsan only just overcomes the cross-coupled pull-up and XMresta, and shifta takes several nanoseconds to fall, while the rest of the mirror is still quiet in power-down. A clamp on the floating reference collector (refc) did not help. A shifter that flips cleanly at a low VDDD, for example with a stronger input pair or hysteresis, is still to be tried.
+## Last supply ramp of the powerup bench stopped
+The powerup bench (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`) reached the right state after all ten ramps at slow, with at most 0.0014 uA from VDDA while EN was low or VDDD absent. At tt and fast it stopped with "Timestep too small" in the reference diode at 7.03 and 7.00 us, in the last ramp, where VDDD rises over 200 ns after VDDA with EN tied to it, so the shifter and the latch clear slowly. The nine ramps before it had reached the right states at fast, with at most 0.048 uA. With more nodes saved at fast, the stop falls inside a slow flip of the EN shifter: as VDDD and EN pass 0.68 V, lsan only just overcomes the cross-coupled pull-up and XMresta, and shifta takes several nanoseconds to fall, while the rest of the mirror is still quiet in power-down. A clamp on the floating reference collector (refc) did not help. Copies of the tt run with rshunt, a smaller gmin and abstol, or trapezoidal integration stopped at the same time. With the largest time step cut from 2 to 0.2 ns the run completed, so the stop came from steps too long for the flip rather than from the circuit, and the bench now runs with 0.2 ns. All ten ramps then reach the right state at tt and fast, with at most 0.0036 and 0.048 uA (`signoff sim signoff/biphase.toml powerup --corner tt,fast --samples 0`), and the run takes about 110 s at fast instead of stopping after 31 s.
