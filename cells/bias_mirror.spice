@@ -107,6 +107,7 @@ XMswitch helperb pd iref vdda sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps
 
 * reference with beta helper
 Xqdrop helperb helperb refc vssa npn13G2 Nx=1 ; diode, holds the reference near one VBE while the helper saturates and takes IREF
+XChelp helperb vssa cap_cmim w=3.7u l=3.7u ; 20 fF, slows the helper base against the kick, so the simulator can follow the reference diode
 Xqref refc vbias refe vssa npn13G2 Nx=1 ; reference, one emitter at the 0.1 mA of IREF
 Xremit refe vssa vssa rppd w=1u l=11.36u ; 3.0 kohm
 Xqhelp helperc helperb vbias vssa npn13G2 Nx=1 ; beta helper, feeds every tail base

@@ -2,7 +2,7 @@
 
 jar-biphase-macro is a BPSK modulator hard macro for impulse-radio UWB transmitters on IHP SG13G2. A double-balanced npn13G2 Gilbert cell passes each impulse from RFIN to the differential output either as it came or inverted, across 3.1 to 10.6 GHz. The polarity bit is applied in the gap between impulses, MUTE balances the quad drive so that nothing reaches the antenna driver while the bias settles, and EN powers the macro down between bursts with a defined wake-up time.
 
-This is release 0.3. Every analog block is a hand-written transistor-level subcircuit, and gilbert_core and threshold_switch are drawn, so every bench of the whole modulator simulates their extracted netlists beside the schematics of the other three blocks. A synthesisable controller (`rtl/biphase_ctrl.sv`) sequences EN, MUTE and POL around the impulse gaps and goes through the kit's OpenROAD flow, and a real-number SystemVerilog model (`model/biphase_model.sv`) stands for the macro in logic benches and long records. The datasheet, `doc/datasheet.md`, gives every electrical figure over the corners and is written from the sign-off run by a committed generator.
+This is release 0.4. Every analog block is a hand-written transistor-level subcircuit, and gilbert_core and threshold_switch are drawn, so every bench of the whole modulator simulates their extracted netlists beside the schematics of the other three blocks. A synthesisable controller (`rtl/biphase_ctrl.sv`) sequences EN, MUTE and POL around the impulse gaps and goes through the kit's OpenROAD flow, and a real-number SystemVerilog model (`model/biphase_model.sv`) stands for the macro in logic benches and long records. The datasheet, `doc/datasheet.md`, gives every electrical figure over the corners and is written from the sign-off run by a committed generator.
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -24,7 +24,7 @@ This is release 0.3. Every analog block is a hand-written transistor-level subci
 | gilbert_core | `cells/gilbert_core.spice` | Degenerated lower pair with split tails (2.9 mA each) and the switching quad on 97 Ω loads, each quad device in two halves with 60 Ω emitter resistors (drawn) |
 | threshold_switch | `cells/threshold_switch.spice` | Shifts POL onto the switched rail, turns it into a quad drive of about 0.55 V (0.8 mA into 690 Ω), and balances the drive when MUTE is asserted (drawn) |
 | output_buffer | `cells/output_buffer.spice` | Six-emitter followers with 3.6 mA tails into the 100 Ω differential load |
-| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header, drains the switched rail when EN falls and asserts the power-down clamps only once the rail is drained |
+| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header, and holds every power-down to its end in a latch: the header opens, the switched rail drains with the tails running, and the clamps close once the rail is drained and hold before EN can wake the macro again |
 | biphase_modulator | `cells/biphase_modulator.spice` | The five blocks, decoupling and the estimated wire loads between blocks |
 
 ## Pins
@@ -42,7 +42,7 @@ This is release 0.3. Every analog block is a hand-written transistor-level subci
 
 Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
 
-EN may fall and rise at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V, so an EN pulse of any width leaves no junction stressed (rows vce_at_reenable and veb_at_reenable).
+EN may fall and rise at any time. An EN fall sets a latch in the bias mirror, which opens the header and drains the switched rail while the tails still run. The clamps close once the rail is below about 0.5 V and hold for about 0.5 ns, and only then can EN high clear the latch, so every wake starts from a full power-down. Drain and clamp take at most @DRAIN@ after the EN fall (row drain_and_clamp), half of the controller's 10 ns minimum power-down. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_* and wake_after_reenable_*). Every other width from 0.25 to 12 ns in 0.25 ns steps is covered by the recorded scan in `doc/reenable_scan.md`, outside CI. A 0.25 ns pulse is too short to set the latch at tt and slow and is ignored. With VDDD absent the EN level shifter and the latch rest on the power-down side, and the powerup bench ramps both supplies in both orders (rows powerup_*).
 
 ## Results
 
@@ -169,10 +169,12 @@ make layout-png   # doc/gilbert_core_layout.png and doc/threshold_switch_layout.
 
 Each block has its own configuration of kind analog (`signoff/gilbert_core.toml`, `signoff/threshold_switch.toml`), which runs the kit's DRC deck, LVS against the block's schematic, capacitance extraction and one row on the block alone. `signoff/biphase.toml` names both GDS files, so every bench of the whole modulator simulates their extracted netlists, and the estimated wire loads inside them are gone from their schematics.
 
+Every DC path of both blocks is sized for its current. Each script lists the sections of its supply, load and tail paths (a line's drawn width, a group of cuts or an rppd body), and `layout/current_density.py` measures each in the drawn layout against the SG13G2 Process Specification (section 2.15, Maximum Current Densities, and section 2.8 for rppd): 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5 and 0.4 mA a Via1 to Via4 cut. The currents are the largest of an operating point at 85 °C over tt (2.5 V), slow and fast (2.625 V) with 10% added, 6.4 mA for the core's loads and 0.95 mA for the threshold switch's tails. `make gds` stops without writing a GDS when a section carries more than its rule, and prints every section with its current and limit.
+
 | Block | Script | Size | Area |
 |---|---|---|---|
-| gilbert_core | `layout/gilbert_core.py` | 91.6 x 118.9 µm | 10,891 µm² |
-| threshold_switch | `layout/threshold_switch.py` | 33.6 x 62.9 µm | 2,110 µm² |
+| gilbert_core | `layout/gilbert_core.py` | 91.6 x 127.3 µm | 11,657 µm² |
+| threshold_switch | `layout/threshold_switch.py` | 34.0 x 63.0 µm | 2,142 µm² |
 
 ### gilbert_core
 

@@ -265,3 +265,9 @@ The first reenable_window runs with the latch (tt and slow, 2.625 V) still stopp
 
 ## Last supply ramp of the powerup bench stopped
 The powerup bench (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`) reached the right state after all ten ramps at slow, with at most 0.0014 uA from VDDA while EN was low or VDDD absent. At tt and fast it stopped with "Timestep too small" in the reference diode at 7.03 and 7.00 us, in the last ramp, where VDDD rises over 200 ns after VDDA with EN tied to it, so the shifter and the latch clear slowly. The nine ramps before it had reached the right states at fast, with at most 0.048 uA. With more nodes saved at fast, the stop falls inside a slow flip of the EN shifter: as VDDD and EN pass 0.68 V, lsan only just overcomes the cross-coupled pull-up and XMresta, and shifta takes several nanoseconds to fall, while the rest of the mirror is still quiet in power-down. A clamp on the floating reference collector (refc) did not help. Copies of the tt run with rshunt, a smaller gmin and abstol, or trapezoidal integration stopped at the same time. With the largest time step cut from 2 to 0.2 ns the run completed, so the stop came from steps too long for the flip rather than from the circuit, and the bench now runs with 0.2 ns. All ten ramps then reach the right state at tt and fast, with at most 0.0036 and 0.048 uA (`signoff sim signoff/biphase.toml powerup --corner tt,fast --samples 0`), and the run takes about 110 s at fast instead of stopping after 31 s.
+
+## Reference diode stopping the simulator at fast
+With the repaired converter merged, reenable_short stopped at fast with "Timestep too small" at 91.2 ns in the reference diode (Xqdrop), after a short EN pulse (`signoff sim signoff/biphase.toml reenable_short --corner fast --samples 0`). In copies of that run, rshunt of 1e12 ohm stopped at the same time, 20 fF on the reference collector (refc) completed but held refc up while the helper's base was pulled down, which read about 1.0 V reverse VBE in every reenable deck, and 20 fF on the helper's base (helperb) completed. The helper's base now has a 20 fF MIM capacitor (XChelp), and every reenable, rewake, wakeup, powerdown, reenable_sequence and powerup row is met at tt, slow and fast, with 0.29 V largest reverse VBE, 1.389 V largest collector-emitter voltage and 7.9 ns longest wake after a pulse. The drain and clamp then take 4.98 ns at slow.
+
+A 4 um clamp on xin, to drain T9's emitter behind Cin faster, left reenable_window at slow without a transient ("Timestep too small" in the helper at 102.5 ns) and was not kept.
+
