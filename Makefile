@@ -116,19 +116,20 @@ pol-window: gds
 	  --expect tt:-40 tt:27 tt:85 slow:-40 slow:85 fast:-40 fast:85
 
 # every enable pulse width from 0.25 to 12 ns at three corners and 2.625 V, outside CI
-# Each corner and deck runs in its own folder, two at a time, and a run that stops is kept for the record.
+# Each corner and deck runs in its own folder, SCAN_JOBS at a time, and a run that stops is kept for the record.
 SCAN_CONFIG := records/biphase_reenable_scan.toml
 SCAN_CORNERS := tt slow fast
+SCAN_JOBS ?= 2
 
 reenable-scan: gds
 	$(PYTHON) tools/reenable_scan_decks.py --decks benches/reenable_scan --config $(SCAN_CONFIG)
 	rm -rf build/reenable_scan && mkdir -p build/reenable_scan
 	for corner in $(SCAN_CORNERS); do for deck in benches/reenable_scan/reenable_scan_*.sp; do \
 	  echo "$$corner $$(basename $$deck .sp)"; done; done | \
-	  xargs -P 2 -n 2 sh -c 'echo "$$0 $$1"; signoff sim $(SCAN_CONFIG) $$1 --corner $$0 --at vdd=2.625 --samples 0 \
+	  xargs -P $(SCAN_JOBS) -n 2 sh -c 'echo "$$0 $$1"; signoff sim $(SCAN_CONFIG) $$1 --corner $$0 --at vdd=2.625 --samples 0 \
 	    --out build/reenable_scan/$${0}__$$1 > build/reenable_scan/$${0}__$$1.log 2>&1 || true'
 	$(PYTHON) tools/reenable_scan_report.py --runs build/reenable_scan --decks benches/reenable_scan \
-	  --corners $(SCAN_CORNERS) --command "make reenable-scan" --out doc/reenable_scan.md
+	  --corners $(SCAN_CORNERS) --command "make reenable-scan SCAN_JOBS=$(SCAN_JOBS)" --out doc/reenable_scan.md
 
 # datasheet and its plots from a finished sign-off run and the records in doc/
 DATASHEET_RUN ?= build/signoff
