@@ -70,16 +70,17 @@ burst: deps gds
 # the sparam rows of the two passives crossings run in CI as well, from signoff/crossings.toml
 CROSSING_CONFIG := crossings/biphase_crossings.toml
 CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high passives_high passives_low
-CROSSING_BENCHES := sparam active wakeup powerdown
+CROSSING_BENCHES := sparam active wakeup powerdown supply
+CROSSING_JOBS ?= 3
 
 crossings: gds
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0"; \
-	  echo "$$command"; $$command > build/crossings/$${corner}__$$bench.log 2>&1; \
-	  cp build/signoff/biphase_crossings.sim.$$bench/spec/values.csv build/crossings/$${corner}__$$bench.csv || exit 1; \
-	  echo "$$command" > build/crossings/$${corner}__$$bench.cmd; \
-	done; done
+	  echo "$$corner $$bench"; done; done | \
+	  xargs -P $(CROSSING_JOBS) -n 2 sh -c 'command="signoff sim $(CROSSING_CONFIG) $$1 --corner $$0 --samples 0 --out build/crossings/$${0}__$$1"; \
+	    echo "$$command"; $$command > build/crossings/$${0}__$$1.log 2>&1; \
+	    cp build/crossings/$${0}__$$1/spec/values.csv build/crossings/$${0}__$$1.csv || exit 255; \
+	    echo "$$command" > build/crossings/$${0}__$$1.cmd'
 	$(PYTHON) tools/crossings_report.py --runs build/crossings --out doc/crossings_table.md
 
 # the controller through the OpenROAD flow, for benches that read its netlist or layout
