@@ -30,7 +30,7 @@ GROUPS = [
     ("Supply rejection", ("supply",)),
     ("Power, wake-up and power-down", ("wakeup", "powerdown", "reenable_short", "reenable_window", "reenable_long_gap",
                                        "reenable_long_near", "rewake_short", "rewake_window", "rewake_long_gap",
-                                       "rewake_long_near", "reenable_sequence", "powerup")),
+                                       "rewake_long_near", "powerup")),
     ("Device stress", ()),
     ("Controller on transistors", ("ctrl_burst",)),
 ]
@@ -626,13 +626,12 @@ def main():
     add("")
     add("EN high turns on the bias and the header that makes the switched rail. "
         "Keep MUTE asserted until the gain has settled, because the output follows the rising bias. "
-        "EN low sets a latch that turns the header off and drains the switched rail while the tails still run. "
-        "Once the rail is drained the latch clamps every base, bias line and emitter node to VSSA and holds the "
-        "clamps for about 0.5 ns, and only then can EN high clear it, so every power-down runs to its end and every "
-        "wake starts from the drained state. The rows below judge EN low pulses of 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and "
-        "52 ns, each rising once in a gap and once 0.25 ns before an impulse. Other widths are not covered by this "
-        "run, and `doc/reenable_scan.md` records a scan of every width from 0.25 to 12 ns. With VDDD absent the "
-        "macro rests in power-down. In power-down the analog supply draws only leakage.")
+        "EN low turns the header off and drains the switched rail while the tails still run, and only then "
+        "clamps every base, bias line and emitter node to VSSA. In power-down the analog supply draws only leakage. "
+        "The rows below judge EN low pulses of 0.25, 3.5, 4, 12 and 52 ns, each rising once in a gap and once "
+        "0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop "
+        "the simulator at tt and slow and are open (`signoff/pending`), and widths between 5.5 and 12 ns are not "
+        "judged by this run. With VDDD absent the macro rests in power-down.")
     add("")
     lines.extend(header)
     lines.extend(tables["Power, wake-up and power-down"])

@@ -150,7 +150,14 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 25 s |
 | active | four impulses with POL alternating | 4 (2.5 and 2.625 V, -40 and 85 °C) | 50 s |
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
-| reenable | impulse burst with EN low for 0.5, 2, 7 and 52 ns, POL alternating | 1 (2.625 V) | 88 s |
+| reenable_short | impulse burst, POL alternating, EN low for 0.25, 3.5 and 4 ns, each rising once in a gap and once 0.25 ns before an impulse | 1 (2.625 V) | @T_reenable_short@ |
+| reenable_window | the same with EN low for 4.5, 5 and 5.5 ns, around the drain and clamp time | 1 (2.625 V) | @T_reenable_window@ |
+| reenable_long_gap | the same with EN low for 12 and 52 ns, rising in a gap | 1 (2.625 V) | @T_reenable_long_gap@ |
+| reenable_long_near | the same with EN low for 12 and 52 ns, rising 0.25 ns before an impulse | 1 (2.625 V) | @T_reenable_long_near@ |
+| rewake_short, rewake_window, rewake_long_gap, rewake_long_near | 6.5 GHz tone at -20 dBm with the EN pulses of the matching reenable deck, wake-up read from the tone's envelope after each rise | 1 (2.625 V) each | @T_rewake@ |
+| reenable_sequence | active start, EN low for 1 ns, timed from the EN fall until the power-down latch clears | 1 | @T_reenable_sequence@ |
+| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD in the last ramp | 1 and 3 mismatch samples | @T_powerup@ |
+| supply | AC ripple on VDDA outside the bond wire, 1 MHz to 10.6 GHz, in both POL states, IREF from a mirror on the VDDA pin | 1 | @T_supply@ |
 | model | block simulations for the model's parameters, the model driven by a 6 GHz tone, the whole modulator's Sds21 at 6 GHz | 1 | 82 s |
 | ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | 222 s |
 | logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |

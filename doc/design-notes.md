@@ -271,3 +271,6 @@ With the repaired converter merged, reenable_short stopped at fast with "Timeste
 
 A 4 um clamp on xin, to drain T9's emitter behind Cin faster, left reenable_window at slow without a transient ("Timestep too small" in the helper at 102.5 ns) and was not kept.
 
+## Power-down latch left out of the release (open)
+The latch of the sections above met every reenable, rewake, wakeup, powerdown and powerup row at tt, slow and fast. The sign-off run on a clean clone (`bash .ci/run`) then found no DC operating point in the sparam bench at tt and 85 °C and in 13 of its 60 mismatch samples at fast, always in the second operating point after POL is lowered, and none in the model's converter bench at fast ("Transient op failed", gmin and source stepping failed). The latch loop has, besides the active state, a DC solution with every stage near its switching point. In copies of the failing runs, `.nodeset` of the latch nodes converged in one of two cases, a weak pull-down on the latch node and larger gmin and source step counts in none, and a DC sweep of POL down to 0 V before the operating point failed as well. The release therefore keeps the bias mirror of release 0.3 with only the resting devices of the EN shifter (XMresta, XMrestb) and the 20 fF on the helper's base. With it the sparam and model benches converge at every corner and in every sample, powerup is met at tt, slow and fast (at most 0.0485 uA), and reenable_window (tt, slow), rewake_window (slow) and reenable_long_near (slow) stop in the beta helper as in release 0.3 (`signoff sim signoff/biphase.toml BENCH --corner tt,slow,fast --samples 0`). Those rows are listed in `signoff/pending`. The latch is kept in the history of this release for the next attempt, which must give it a DC state of its own with EN high.
+
