@@ -270,3 +270,196 @@ Review of the revised plan
      - Fixed in the controller. The counter's reset value is its full
        count.
      - ``controller_bench`` (reset in mid-burst)
+
+Review of release 0.3
+---------------------
+
+The netlists, layouts and runs of release 0.3 were reviewed with the crossings
+of the ranges, a supply bench and a scan of EN pulse widths, and the plan
+revised after that review was reviewed again (Y1 to Y10). Release 0.4 repairs
+the findings whose state says so and lists the rest as open. The figures are from the sign-off run named in the
+README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - State
+     - Covered by
+   * - X1
+     - serious
+     - At ss transistors with bcs resistors and capacitors (2.5 V, 85 °C)
+       Sds21 was -6.30 dB, below the specification's -6 dB, and the two
+       passives crossings spanned -6.30 to -1.27 dB.
+     - Repaired. Both converter tails come from rppd replicas fed from the
+       switched rail, every converter resistor is rppd, T9, T10 and the lower
+       pair have twice the emitters, and the quad drive is 0.55 V at tt so
+       the degenerated quad switches fully when hot. At passives_low Sds21 is
+       now -5.58 dB worst (85 °C), 0.42 dB inside the limit, and passives_high
+       reads -1.65 dB highest, against -6.30 and -1.27 dB before. The aim of
+       0.5 dB of margin at passives_low is not reached.
+     - ``sds21_min``, ``sds21_max``, ``phase_step``, ``s11`` in
+       ``signoff/crossings.toml`` (passives_low and passives_high at -40, 27
+       and 85 °C)
+   * - X2
+     - serious
+     - EN low for 4.5 to 6.5 ns, rising while the switched rail drained, met
+       a bias that was still on and stopped ngspice at tt and slow, and the
+       reenable bench covered 0.5, 2, 7 and 52 ns only, while the README and
+       the datasheet said that a pulse of any width was safe.
+     - Open. Four reenable decks and four rewake decks now cover EN low
+       for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising in a gap and
+       0.25 ns before an impulse, at every corner, and no document claims a
+       width that no run covers. The 4.5 to 5.5 ns pulses still stop ngspice
+       at tt and slow, and a 12 or 52 ns pulse rising near an impulse at
+       slow. A power-down latch in the bias mirror met every one of these
+       rows, but left the sparam and model benches without an operating
+       point, so it is not in this release. ``make reenable-scan`` exists
+       and has not been run. The open rows are in ``signoff/pending``.
+     - ``vce_at_reenable_*``, ``veb_at_reenable_*``,
+       ``wake_after_reenable_*``; ``doc/reenable_scan.md``
+   * - X3
+     - moderate
+     - With an ideal reference VDDA ripple reached the differential output at
+       -17.2, -15.9 and -19.4 dB (tt, slow, fast, worst near 300 MHz).
+     - Repaired at its cause. vcb, which reaches the input through T9's
+       emitter, is made quiet against VSSA: a PMOS from the rail whose gate
+       lags the rail lifts it at wake-up in place of the 2.5 pF capacitor to
+       the rail, and its diode feed is filtered. T9's tail base is fed like
+       T10's. The rejection is at least 40.0 dB over
+       tt, slow and fast (slow worst), against the 26 dB row.
+     - ``psrr_min_db`` (supply bench, every corner)
+   * - X4
+     - moderate
+     - The drawn core carried 5.8 mA on a 1 µm Metal2 line, and no DC path of
+       the drawn blocks was sized for its current.
+     - Repaired. ``layout/current_density.py`` measures each DC path's drawn
+       width and counts its cuts against the SG13G2 Process Specification
+       (section 2.15, Maximum Current Densities), and each layout script
+       stops before it writes the GDS when a section is over its rule.
+       gilbert_core's leads carry up to 6.4 mA and the threshold switch's
+       0.95 mA, both at 85 °C with 10% added.
+     - ``make gds`` in CI; the check's unit tests
+   * - X5
+     - minor
+     - No row or datasheet figure gave S22.
+     - Done. The datasheet's small-signal table gives the highest S22 over
+       3.1 to 10.6 GHz in both POL states, with no limit.
+     - The datasheet's small-signal table
+   * - X6
+     - minor
+     - Three collector-emitter rows kept under 0.1 V of margin, and the
+       flow's figure of zero violations did not say that the global density
+       markers are left out.
+     - In part. vce_at_wakeup is 1.380 V (0.12 V of margin, was
+       1.421 V), the re-enable rows that run are at most 1.413 V (was
+       1.445 V), and vce_at_compression is 1.441 V (was 1.424 V), still
+       under 0.1 V of margin. The datasheet says beside the flow's
+       figure that its global density markers are left to chip fill.
+     - ``vce_at_compression``, ``vce_at_wakeup``, ``vce_at_reenable*``; the
+       datasheet's controller section
+
+Review of the plan revised after release 0.3
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - State
+     - Covered by
+   * - Y1
+     - serious
+     - The plan gave two orders for power-down, and a latch that clears as
+       soon as the clamps close would let a wake open them again at once.
+       Every power-down passed the helper and the tails through deep
+       saturation as the rail fell.
+     - Open. The latch that cleared only once the clamps had held was
+       built and met the reenable and rewake rows, with the tails still near
+       0.9 V forward base-collector voltage while the rail fell, but it is
+       not in this release because of its operating point (see X2).
+     - reenable and rewake rows
+   * - Y2
+     - serious
+     - A supply bench whose RFIN source returns to the bench ground reads the
+       die moving against that ground as an input, and a reference that
+       follows VDDA was also the fixture that X3 had rejected.
+     - Done. The RFIN source, the load and the reference's setting current
+       return to VSSA, and IREF comes from an sg13_hv_pmos mirror whose diode
+       and output sit on the VDDA pin outside the bond wire.
+     - ``psrr_min_db`` (supply bench)
+   * - Y3
+     - moderate
+     - Neither a tail current that tracks the loads' resistor kind nor one
+       kind for every converter resistor halves the gain's span alone, and
+       the plan gave two centres.
+     - Done with both routes. Both converter tails come from rppd replicas,
+       every converter resistor is rppd, and the centre is -3.5 dB at
+       6.5 GHz at tt.
+     - ``signoff/crossings.toml``
+   * - Y4
+     - moderate
+     - With VDDD absent the cross-coupled EN shifter had no defined state,
+       and no bench ramped either supply.
+     - Repaired. Two weak devices rest the shifter on the power-down side
+       without VDDD, and the powerup bench ramps VDDA and VDDD in both
+       orders, with EN low and high and with VDDD removed while active.
+       All ten ramps reach the right state, and the analog supply draws at
+       most 0.049 µA (fast), in every mismatch sample too while EN is low or VDDD is absent.
+     - ``powerup_current``, ``powerup_wrong_state`` and their mismatch
+       rows
+   * - Y5
+     - moderate
+     - A short EN pulse costs the rest of the drain, the clamp delay and a
+       wake from the drained state, and a drain longer than the controller's
+       10 ns minimum power-down would let MUTE be released while the macro
+       still drains.
+     - Open with the latch (see X2). With it the drain and clamp took
+       4.98 ns at slow against 5 ns, and the controller keeps EN low for at
+       least 10 ns, so its count was not raised. Without it the wake after
+       each judged pulse is at most 4.98 ns (slow), and the wake from the drained
+       state 4.50 ns at slow.
+     - ``wake_after_reenable_*``; ``wake_up``; ``ctrl_burst``
+   * - Y6
+     - moderate
+     - With impulses 5 ns apart the wake after a pulse was seen only on a
+       5 ns grid.
+     - Done. Four rewake decks read the wake after each pulse from a
+       6.5 GHz tone's envelope, and the reenable decks keep the stress
+       figures.
+     - ``wake_after_reenable_short``, ``_window``, ``_long_gap``,
+       ``_long_near``
+   * - Y7
+     - moderate
+     - 48 widths in two placements at three corners cost about 22 times the
+       burst bench.
+     - In part. CI runs four reenable decks and four rewake decks with the
+       widths around the drain time, and ``make reenable-scan`` runs every
+       width outside CI into ``doc/reenable_scan.md``. The scan has not been
+       run on this release.
+     - reenable and rewake rows in CI; ``doc/reenable_scan.md``
+   * - Y8
+     - moderate
+     - A printout of widths gated nothing, counted no vias and had no tests.
+     - Done. The layout build fails where a path's current exceeds the rule
+       for its layer and cut count, and the check has unit tests at the
+       limit, at twice the limit and with a missing current.
+     - ``make gds`` in CI; ``tests/tools/test_current_density.py``
+   * - Y9
+     - moderate
+     - Once the macro is assembled, the binding rows would still be judged
+       with estimated wire loads between blocks.
+     - For a later release, which assembles the macro.
+     - The macro's own configuration (later release)
+   * - Y10
+     - minor
+     - A shaping stage inside the macro, ahead of the converter, would fail
+       the correlation and flat-gain rows when selected.
+     - For a later release. No shaping stage is built.
+     - A later release

@@ -293,7 +293,7 @@ def group_of(spec):
     return "Other"
 
 
-def characteristics(specs, values, corners, source):
+def characteristics(specs, values, corners, source, pending=()):
     tables = {title: [] for title, _ in GROUPS}
     tables["Other"] = []
     missed = []
@@ -302,6 +302,14 @@ def characteristics(specs, values, corners, source):
         if bench in MODEL_BENCHES + CONTROLLER_BENCHES:
             continue
         entries = values.get(spec["name"])
+        if spec["name"] in pending:
+            # an open row may have values from only some of its runs, or none
+            numbers = [value for _, value, _ in entries or []]
+            tables[group_of(spec)].append(
+                f"| {cell_text(spec['about'])} (`{spec['name']}`) | open in `signoff/pending` "
+                f"| {fmt(min(numbers)) if numbers else fmt(None)} | – | {fmt(max(numbers)) if numbers else fmt(None)} "
+                f"| {spec.get('unit', '')} | {limit_text(spec)} | open | {source(entries or [])} |")
+            continue
         if not entries:
             raise ToolError(f"row {spec['name']} ({spec['figure']}) has no value in the run")
         numbers = [value for _, value, _ in entries]
@@ -339,6 +347,16 @@ def output_reflection(spec_dir, corners, source):
     return (f"| Output reflection S22, 100 Ω differential, highest over 3.1 to 10.6 GHz in both POL states "
             f"| {conditions(entries, corners)} | {fmt(min(numbers))} | {fmt(typical(entries))} | {fmt(max(numbers))} "
             f"| dB | none | – | {source(entries)} |")
+
+
+def read_pending(path, config):
+    """Names of the spec rows of one configuration that the open list names."""
+    names = set()
+    for line in read_text(path).splitlines():
+        words = line.split()
+        if words and words[0].startswith(f"{config}:spec:"):
+            names.add(words[0].split(":", 2)[2])
+    return names
 
 
 def passives_crossings(config):
@@ -389,6 +407,7 @@ def main():
     parser.add_argument("--model-record", default="doc/model_record.md")
     parser.add_argument("--controller", default="rtl/biphase_ctrl.sv", help="the controller's RTL, for its constants")
     parser.add_argument("--figures", default="datasheet", help="folder of the plots, relative to the folder of --out")
+    parser.add_argument("--pending", default="signoff/pending", help="the list of open items")
     parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args()
     root = Path(args.signoff).resolve().parent
@@ -427,7 +446,9 @@ def main():
             raise ToolError(f"plot {figures_dir / name} is missing, run tools/plot_datasheet.py first")
     progress(f"pol window: {len(window)} corners, crossings: {len(crossings)} rows")
 
-    tables, missed = characteristics(main_config["specs"], main_config["values"], main_config["corners"], main_source)
+    pending = read_pending(args.pending, MAIN)
+    tables, missed = characteristics(main_config["specs"], main_config["values"], main_config["corners"], main_source,
+                                     pending)
     tables["Small-signal"].append(output_reflection(run_dir / MAIN / "spec", corners, main_source))
     specs = {spec["name"]: spec for spec in main_config["specs"]}
     values = main_config["values"]

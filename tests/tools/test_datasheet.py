@@ -49,7 +49,7 @@ def prepare(tmp_path, s22=S22, flow_log=FLOW_LOG):
 def arguments(case, doc, **changes):
     options = {"--run": case / "run", "--run-label": "a test run", "--signoff": case / "configs",
                "--pol-window": case / "pol_window.md", "--crossings": case / "crossings_table.md",
-               "--model-record": case / "model_record.md", "--out": doc / "datasheet.md"}
+               "--model-record": case / "model_record.md", "--pending": case / "pending", "--out": doc / "datasheet.md"}
     options.update(changes)
     return [word for pair in options.items() for word in pair]
 
@@ -281,3 +281,12 @@ def test_passives_crossing_without_values_fails(tmp_path):
     values = case / "run" / "crossings" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if "passives_high" not in line) + "\n")
     fails("datasheet.py", *arguments(case, doc), message="no value of row sds21_min at passives_high")
+
+
+def test_open_row_is_marked_open(tmp_path):
+    case, doc = prepare(tmp_path)
+    result = run_tool("datasheet.py", *arguments(case, doc, **{"--pending": case / "pending_one"}))
+    assert result.returncode == 0, result.stderr
+    cells = row((doc / "datasheet.md").read_text(), "wake_up")
+    assert cells[1] == "open in `signoff/pending`"
+    assert cells[7] == "open"

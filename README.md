@@ -24,7 +24,7 @@ This is release 0.4. Every analog block is a hand-written transistor-level subci
 | gilbert_core | `cells/gilbert_core.spice` | Degenerated lower pair with split tails (2.9 mA each) and the switching quad on 97 Ω loads, each quad device in two halves with 60 Ω emitter resistors (drawn) |
 | threshold_switch | `cells/threshold_switch.spice` | Shifts POL onto the switched rail, turns it into a quad drive of about 0.55 V (0.8 mA into 690 Ω), and balances the drive when MUTE is asserted (drawn) |
 | output_buffer | `cells/output_buffer.spice` | Six-emitter followers with 3.6 mA tails into the 100 Ω differential load |
-| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header, and holds every power-down to its end in a latch: the header opens, the switched rail drains with the tails running, and the clamps close once the rail is drained and hold before EN can wake the macro again |
+| bias_mirror | `cells/bias_mirror.spice` | Mirrors IREF to every tail, drives the header, drains the switched rail when EN falls and asserts the power-down clamps only once the rail is drained, and rests in power-down when VDDD is absent |
 | biphase_modulator | `cells/biphase_modulator.spice` | The five blocks, decoupling and the estimated wire loads between blocks |
 
 ## Pins
@@ -42,39 +42,46 @@ This is release 0.4. Every analog block is a hand-written transistor-level subci
 
 Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
 
-EN may fall and rise at any time. An EN fall sets a latch in the bias mirror, which opens the header and drains the switched rail while the tails still run. The clamps close once the rail is below about 0.5 V and hold for about 0.5 ns, and only then can EN high clear the latch, so every wake starts from a full power-down. Drain and clamp take at most @DRAIN@ after the EN fall (row drain_and_clamp), half of the controller's 10 ns minimum power-down. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_* and wake_after_reenable_*). Every other width from 0.25 to 12 ns in 0.25 ns steps is covered by the recorded scan in `doc/reenable_scan.md`, outside CI. A 0.25 ns pulse is too short to set the latch at tt and slow and is ignored. With VDDD absent the EN level shifter and the latch rest on the power-down side, and the powerup bench ramps both supplies in both orders (rows powerup_*).
+EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_* and wake_after_reenable_*). Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, and a 12 or 52 ns pulse rising 0.25 ns before an impulse at slow stop the simulator in the beta helper, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. A power-down latch that holds every power-down to its end met all of these rows, but it left the small-signal benches without an operating point and is not in this release (`doc/design-notes.md`). With VDDD absent the EN level shifter rests on the power-down side, and the powerup bench ramps both supplies in both orders (rows powerup_*).
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree, which ran `signoff run` on the three configurations in `signoff/` on 2026-12-23 in 19.1 minutes on 8 cores, after 214 unit tests had passed. It ended in biphase SIGNOFF PASS, gilbert_core SIGNOFF PASS and threshold_switch SIGNOFF PASS. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone of this tree with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-23 in 17.9 minutes on 8 cores, after 255 unit tests had passed. It ended in biphase SIGNOFF OPEN, with only the five rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
 Each figure below is the worst over tt, slow and fast and every temperature, supply or mismatch sample that its row names, from that run. Source T is the whole modulator on transistors with gilbert_core and threshold_switch extracted and the other blocks schematic, M the model against those transistors, C the controller's logic simulation or flow, and T+C the synthesised controller on transistors driving the modulator.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| sds21_min | at least -6 dB | -3.95 dB | slow, 85 °C | 2.05 dB | T |
-| sds21_max | at most 0 dB | -3.21 dB | fast, -40 °C | 3.21 dB | T |
-| phase_step | at most 10° | 0.89° | slow, 27 °C | 9.1° | T |
-| phase_step_mismatch (20 samples a corner) | at most 10° | 1.68° | slow, sample 18 | 8.3° | T |
-| s11 | at most -8 dB | -12.7 dB | fast, -40 °C | 4.7 dB | T |
+| sds21_min | at least -6 dB | -4.04 dB | fast, 85 °C | 1.96 dB | T |
+| sds21_max | at most 0 dB | -3.24 dB | tt, -40 °C | 3.24 dB | T |
+| sds21_min at the passives crossings (crossings) | at least -6 dB | -5.58 dB | passives_low, 85 °C | 0.42 dB | T |
+| sds21_max at the passives crossings (crossings) | at most 0 dB | -1.64 dB | passives_high, -40 °C | 1.64 dB | T |
+| phase_step | at most 10° | 1.05° | slow, 85 °C | 8.95° | T |
+| phase_step_mismatch (20 samples a corner) | at most 10° | 1.60° | slow, sample 17 | 8.4° | T |
+| s11 | at most -8 dB | -12.6 dB | fast, -40 °C | 4.6 dB | T |
 | stability (mu) | at least 1 | 1.53 | fast, -40 °C | 0.53 | T |
 | function, function_typical | 20 pulses | 20 | every corner | met | T |
 | pulse_correlation | at least 0.9 | 0.991 | fast | 0.091 | T |
-| wake_up | at most 20 ns | 3.35 ns | slow | 16.7 ns | T |
+| wake_up | at most 20 ns | 4.50 ns | slow | 15.5 ns | T |
 | powerdown_current | at most 1 µA | 0.041 µA | fast | 0.96 µA | T |
-| vce_limit | at most 1.5 V | 1.345 V | fast, 2.625 V | 0.155 V | T |
-| active_power | at most 100 mW | 58.5 mW | tt | 41.5 mW | T |
-| model_agreement | at most 1 dB | 0.030 dB | slow | 0.97 dB | M |
-| controller_bench, controller_reset | 0 | 0, 0 | no corners | met | C |
+| vce_limit | at most 1.5 V | 1.330 V | fast, 2.625 V | 0.170 V | T |
+| active_power | at most 100 mW | 59.2 mW | tt | 40.8 mW | T |
+| model_agreement | at most 1 dB | 0.044 dB | slow | 0.96 dB | M |
 | controller_slack | at least 0 ns | 0.131 ns | hold, fast Liberty | 0.131 ns | C |
-| controller_violations | 0 | 0 | no corners | met | C |
-| ctrl_burst_correlation (project) | at least 0.9 | 0.987 | fast | 0.087 | T+C |
-| ctrl_burst_leaked (project) | 0 | 0 (largest 5.1% of a passed impulse) | fast | met | T+C |
-| vce_at_wakeup (project) | at most 1.5 V | 1.421 V | slow, 2.625 V | 0.079 V | T |
-| vce_at_compression (project) | at most 1.5 V | 1.424 V | fast, 2.625 V | 0.076 V | T |
-| vce_at_reenable (project) | at most 1.5 V | 1.445 V | slow, 2.625 V | 0.055 V | T |
-| mute_depth (project) | at most -20 dB | -31.8 dB | slow, sample 18 | 11.8 dB | T |
-| pol_delay (project) | at most 1 ns | 0.87 ns | slow, 85 °C | 0.13 ns | T |
+| ctrl_burst_correlation (project) | at least 0.9 | 0.984 | slow | 0.084 | T+C |
+| ctrl_burst_leaked (project) | 0 | 0 | every corner | met | T+C |
+| psrr_min_db (project) | at least 26 dB | 40.0 dB | slow | 14.0 dB | T |
+| powerup_current and its mismatch row (project) | at most 1 µA | 0.049 µA | fast | 0.95 µA | T |
+| powerup_wrong_state and its mismatch row (project) | 0 | 0 | every corner and sample | met | T |
+| vce_at_wakeup (project) | at most 1.5 V | 1.380 V | slow, 2.625 V | 0.120 V | T |
+| vce_at_compression (project) | at most 1.5 V | 1.441 V | slow, 2.625 V | 0.059 V | T |
+| vce_at_reenable_short, _long_gap (project) | at most 1.5 V | 1.413 V | long_gap, slow, 2.625 V | 0.087 V | T |
+| veb_at_reenable_short, _long_gap (project) | at most 0.5 V | 0.363 V | long_gap, slow, 2.625 V | 0.137 V | T |
+| wake_after_reenable_short, _long_gap, _long_near (project) | at most 20 ns | 4.98 ns | long_near, slow, 2.625 V | 15.0 ns | T |
+| mute_depth (project) | at most -20 dB | -28.3 dB | slow, sample 6 | 8.3 dB | T |
+| pol_delay (project) | at most 1 ns | 0.91 ns | slow, 85 °C | 0.09 ns | T |
+
+The open rows are vce_at_reenable_window, veb_at_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and wake_after_reenable_window, whose runs stop in the beta helper at tt or slow.
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
@@ -82,7 +89,7 @@ The whole circuit with its logic runs in the ctrl_burst bench: the flow's synthe
 
 The same run catches the four planted faults: `fault_circuit` (the converter's match resistor ten times too long) fails s11, `fault_layout` (the vias at the ends of Rdeg left out of the core's script) fails LVS, `fault_circuit_model` (the converter's R12 ten times too narrow) fails the model's own gain row, and `fault_logic` (POL latched at every clock edge rather than at strobe edges) fails the controller's bench.
 
-The collector-emitter rows keep less than 0.1 V of margin in three places (compression, wake-up and re-enable). The passives crossings (ss transistors with bcs resistors and capacitors, ff with wcs, at 2.5 V) are judged in CI by their own configuration, `signoff/crossings.toml`, at -40, 27 and 85 °C (`doc/crossings.md`).
+vce_at_compression and vce_at_reenable_long_gap keep less than 0.1 V of margin, and pol_delay 0.09 ns. The passives crossings (ss transistors with bcs resistors and capacitors, ff with wcs, at 2.5 V) are judged in CI by their own configuration, `signoff/crossings.toml`, at -40, 27 and 85 °C (`doc/crossings.md`).
 
 ## Using it
 
@@ -106,10 +113,16 @@ While you work on one bench, run it at one corner:
 signoff sim signoff/biphase.toml burst --corner tt
 ```
 
-Run the whole-modulator benches sparam, active, wakeup and powerdown at the crossings of the ranges, outside CI, and write `doc/crossings_table.md` (about 25 minutes on 8 cores):
+Run the whole-modulator benches sparam, active, wakeup, powerdown and supply at the crossings of the ranges, outside CI, three runs at a time (`CROSSING_JOBS`), and write `doc/crossings_table.md`:
 
 ```
 make crossings
+```
+
+Scan every EN low width from 0.25 to 12 ns in 0.25 ns steps at tt, slow and fast, with the rise in a gap and 0.25 ns before an impulse, outside CI, and write `doc/reenable_scan.md` (`SCAN_JOBS` runs at a time, two by default):
+
+```
+make reenable-scan
 ```
 
 Build the controller through the OpenROAD flow into `build/controller/` (the same script that the flow bench runs), or only its synthesised netlist as kit cells in SPICE (`build/ctrl_netlist/biphase_ctrl.spice`), which the ctrl_burst bench includes:
@@ -135,7 +148,7 @@ make pol-window
 Draw the datasheet plots into `doc/datasheet/` and write `doc/datasheet.md` from a finished sign-off run and the records in `doc/`. Name the run folder and describe the run, because every figure on the sheet names it:
 
 ```
-make datasheet DATASHEET_RUN=build/signoff DATASHEET_LABEL='`bash .ci/run` on a clean clone (DATE, release 0.3)'
+make datasheet DATASHEET_RUN=build/signoff DATASHEET_LABEL='`bash .ci/run` on a clean clone (DATE, release 0.4)'
 ```
 
 ### Benches
@@ -150,20 +163,19 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 25 s |
 | active | four impulses with POL alternating | 4 (2.5 and 2.625 V, -40 and 85 °C) | 50 s |
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
-| reenable_short | impulse burst, POL alternating, EN low for 0.25, 3.5 and 4 ns, each rising once in a gap and once 0.25 ns before an impulse | 1 (2.625 V) | @T_reenable_short@ |
-| reenable_window | the same with EN low for 4.5, 5 and 5.5 ns, around the drain and clamp time | 1 (2.625 V) | @T_reenable_window@ |
-| reenable_long_gap | the same with EN low for 12 and 52 ns, rising in a gap | 1 (2.625 V) | @T_reenable_long_gap@ |
-| reenable_long_near | the same with EN low for 12 and 52 ns, rising 0.25 ns before an impulse | 1 (2.625 V) | @T_reenable_long_near@ |
-| rewake_short, rewake_window, rewake_long_gap, rewake_long_near | 6.5 GHz tone at -20 dBm with the EN pulses of the matching reenable deck, wake-up read from the tone's envelope after each rise | 1 (2.625 V) each | @T_rewake@ |
-| reenable_sequence | active start, EN low for 1 ns, timed from the EN fall until the power-down latch clears | 1 | @T_reenable_sequence@ |
-| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD in the last ramp | 1 and 3 mismatch samples | @T_powerup@ |
-| supply | AC ripple on VDDA outside the bond wire, 1 MHz to 10.6 GHz, in both POL states, IREF from a mirror on the VDDA pin | 1 | @T_supply@ |
+| reenable_short | impulse burst, POL alternating, EN low for 0.25, 3.5 and 4 ns, each rising once in a gap and once 0.25 ns before an impulse | 1 (2.625 V) | 66 s |
+| reenable_window | the same with EN low for 4.5, 5 and 5.5 ns, whose rises fall while the rail drains | 1 (2.625 V) | 29 s (stops) |
+| reenable_long_gap | the same with EN low for 12 and 52 ns, rising in a gap | 1 (2.625 V) | 51 s |
+| reenable_long_near | the same with EN low for 12 and 52 ns, rising 0.25 ns before an impulse | 1 (2.625 V) | 54 s |
+| rewake_short, rewake_window, rewake_long_gap, rewake_long_near | 6.5 GHz tone at -20 dBm with the EN pulses of the matching reenable deck, wake-up read from the tone's envelope after each rise | 1 (2.625 V) each | 91, 106, 69 and 79 s |
+| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD in the last ramp | 1 and 3 mismatch samples | 95 s |
+| supply | AC ripple on VDDA outside the bond wire, 1 MHz to 10.6 GHz, in both POL states, IREF from a mirror on the VDDA pin | 1 | about 1 s |
 | model | block simulations for the model's parameters, the model driven by a 6 GHz tone, the whole modulator's Sds21 at 6 GHz | 1 | 82 s |
 | ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | 222 s |
 | logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |
 | flow | the controller through the OpenROAD flow, routed, and timed at the slow and fast Liberty corners | 1 (no corners) | 106 s |
 
-The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 238, 224 and 234 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
+The times are the wall-clock times of `signoff sim signoff/biphase.toml BENCH --corner tt` on this tree, with the runs of one bench in parallel. The times of the reenable, rewake, powerup and supply benches were read from the file times of their tt run folders in the CI run above, while that run shared the 8 cores with the other corners and benches. Six of the first seven were measured in release 0.2, one bench after another on an otherwise idle 8-core machine. wakeup, model, ctrl_burst, logic and flow were measured in this release while other simulations shared the machine. In the CI run above the ctrl_burst bench took 238, 224 and 234 s at tt, slow and fast. It runs on ngspice's KLU solver, because its 87 standard cells cost four times the analog netlist in every Newton iteration and three times as much at slow as at tt (`doc/design-notes.md`).
 
 ## Layout
 
@@ -197,14 +209,15 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met, and CI prints it. In this release these are EN pulses of 4.5 to 6.5 ns, which stop the simulator while the rail drains, with three recorded attempts (`doc/design-notes.md`). They are not a row of the sign-off configurations, which run the tt, slow and fast corners.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns at tt and slow) and a long pulse rising 0.25 ns before an impulse at slow, which stop the simulator in the beta helper, the power-down latch that would hold every power-down to its end and was left out because of its operating point, the scan of every EN width, which has not been run on this release, and a drain junction of the converter's wake-up lift that is forward-biased while the rail drains (`doc/design-notes.md`). The passives_low crossing meets the specification's -6 dB with 0.42 dB of margin, short of the 0.5 dB that was aimed for.
 
 ## Documents
 
 - `doc/datasheet.md` is the user's datasheet, written by `make datasheet` from the sign-off run, with its plots in `doc/datasheet/`.
-- `doc/design_review.rst` holds the review of the plan, one row for each finding with its fix and the row that covers it.
+- `doc/design_review.rst` holds the reviews of the plan and of each release, one row for each finding with its state and the row that covers it.
 - `doc/controller.md` describes the controller, its timing, its testbench and its flow.
 - `doc/design-notes.md` records each design failure met so far, with its cause and fix.
 - `doc/crossings.md` records the benches run at the crossings of the ranges, with `doc/crossings_table.md`, which `make crossings` writes.
 - `doc/pol_window.md` records the POL setup and hold scan of `make pol-window`.
+- `doc/reenable_scan.md` is the record of `make reenable-scan`, the scan of every EN low width from 0.25 to 12 ns.
 - `doc/model_record.md` records the model's 1,000-impulse burst of `make model-record`, with `doc/model_spectrum.png`.

@@ -27,7 +27,16 @@ The two passives crossings are judged in CI by a configuration of their own, `si
 signoff run signoff/crossings.toml
 ```
 
-It took 25 s on 2 cores. These are its figures:
+In the sign-off run named in the README (`bash .ci/run` on a clean clone, release 0.4) it ended in SIGNOFF PASS with these worst figures over -40, 27 and 85 °C:
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| sds21_min | -5.58 dB | passives_low, 85 °C | at least -6 dB |
+| sds21_max | -1.64 dB | passives_high, -40 °C | at most 0 dB |
+| phase_step | 1.00° | passives_high, 85 °C | at most 10° |
+| s11 | -13.2 dB | passives_low, 85 °C | at most -8 dB |
+
+The table below it, from the gain repair alone before the supply repair, gave -5.61 dB at passives_low and 85 °C.
 
 | Corner | Temperature | sds21_min | sds21_max | phase_step | s11 |
 |---|---|---|---|---|---|
@@ -38,11 +47,11 @@ It took 25 s on 2 cores. These are its figures:
 | passives_high | 27 °C | -2.31 dB | -1.74 dB | 0.84° | -14.3 dB |
 | passives_high | 85 °C | -2.63 dB | -1.90 dB | 0.87° | -14.2 dB |
 
-The gain follows the sheet resistance of the converter's loads against the fixed 50 ohm source and 100 ohm load, and the HBT corner's emitter resistance. In release 0.3 the two crossings spanned -6.30 to -1.27 dB. The converter's and the lower pair's devices now have twice the emitters, both converter tails follow the loads' rppd, and the quad drive is large enough to switch the degenerated quad fully when hot, so the span is -5.61 to -1.67 dB (see `doc/design-notes.md`). The margin at passives_low and 85 °C is 0.39 dB.
+The gain follows the sheet resistance of the converter's loads against the fixed 50 ohm source and 100 ohm load, and the HBT corner's emitter resistance. In release 0.3 the two crossings spanned -6.30 to -1.27 dB. The converter's and the lower pair's devices now have twice the emitters, both converter tails follow the loads' rppd, and the quad drive is large enough to switch the degenerated quad fully when hot, so the span is -5.61 to -1.67 dB (see `doc/design-notes.md`). The margin at passives_low and 85 °C is 0.42 dB in the sign-off run, short of the 0.5 dB that was aimed for.
 
 ## Results of make crossings
 
-The table below and `doc/crossings_table.md` come from the run of release 0.3, before the gain repair. `make crossings` was not run again on this tree. Of its benches, only the sparam bench at slow_hot_high, fast_hot_low and fast_cold_low was repeated, by `signoff sim crossings/biphase_crossings.toml sparam --corner CORNER --samples 0`, and its figures are in the second table.
+The table below and `doc/crossings_table.md` come from the run of release 0.3, before the gain repair. `make crossings` was not run again on the tree of release 0.4, whose supply repair and bias mirror came after it, so this table is not a record of release 0.4. Of its benches, only the sparam bench at slow_hot_high, fast_hot_low and fast_cold_low was repeated, by `signoff sim crossings/biphase_crossings.toml sparam --corner CORNER --samples 0`, and its figures are in the second table.
 
 Every row was met, except one.
 
