@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from waveforms import ToolError, figure, parse_span, progress, read_table, run
+from waveforms import ToolError, band_mask, figure, parse_span, progress, read_table, run
 
 COLUMNS = ["frequency"] + [f"{name}_{part}" for name in ("s11", "s21", "s12", "s22") for part in ("re", "im")]
 
@@ -50,12 +50,7 @@ def main():
     frequency = on["frequency"]
     if len(frequency) != len(off["frequency"]) or not np.allclose(frequency, off["frequency"], rtol=1e-9, atol=0):
         raise ToolError(f"{args.on} and {args.off} have different frequencies")
-    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise ToolError(f"band {low:.4g} to {high:.4g} Hz is outside the data ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
-    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if band.sum() < 10:
-        raise ToolError(f"only {band.sum()} points in the band, at least 10 are needed")
-    progress(f"{len(frequency)} frequencies, {band.sum()} in the band")
+    band = band_mask(frequency, low, high)
 
     # transmission
     sds21 = np.concatenate([decibels(state["s21"][band], "s21") for state in (on, off)])

@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from waveforms import ToolError, figure, parse_span, progress, read_table, run
+from waveforms import ToolError, band_mask, figure, parse_span, progress, read_table, run
 
 STATES = ("on", "off")
 COLUMNS = ["frequency"] + [f"{state}_{part}" for state in STATES for part in ("re", "im")]
@@ -29,12 +29,7 @@ def main():
     # read the table and check that it covers the band
     table = read_table(args.table, COLUMNS)
     frequency = table["frequency"]
-    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise ToolError(f"band {low:.4g} to {high:.4g} Hz is outside the data ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
-    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if band.sum() < 10:
-        raise ToolError(f"only {band.sum()} points in the band, at least 10 are needed")
-    progress(f"{len(frequency)} frequencies, {band.sum()} in the band")
+    band = band_mask(frequency, low, high)
 
     # lowest rejection of each state, then of both
     worst = []

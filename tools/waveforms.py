@@ -44,6 +44,17 @@ def join_negative(argv, options):
     return joined
 
 
+def band_mask(frequency, low, high):
+    """Points of an ascending frequency scale inside LOW to HIGH Hz; the scale must cover the band with 10 points."""
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ToolError(f"band {low:.4g} to {high:.4g} Hz is outside the data ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if band.sum() < 10:
+        raise ToolError(f"only {band.sum()} points in the band, at least 10 are needed")
+    progress(f"{len(frequency)} frequencies, {band.sum()} in the band")
+    return band
+
+
 def parse_span(text, what):
     try:
         start, stop = (float(part) for part in text.split(":"))
