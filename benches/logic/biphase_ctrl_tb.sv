@@ -23,6 +23,7 @@ module biphase_ctrl_tb;
     parameter real POWER_DOWN_MIN = 10000.0;
     parameter int FALL_EDGES = 8;
     parameter int RISE_EDGES = 40;
+    parameter int RESTART_IMPULSES = 3;
     parameter int SEED = 7;
 
     localparam int LAG_MAX = 1000;
@@ -160,9 +161,13 @@ module biphase_ctrl_tb;
         repeat (count) to_strobe_place();
     endtask
 
+    // burst after a minimum power-down
+    real restart_fall = 0.0;
+    int restart_impulse = 0;
+
     // scenarios
     initial begin
-        $display("logic: reset, then bursts with wake counts 0, 15, 5 and 9");
+        $display("logic: reset, then bursts with wake counts 0, 15, 5, 9 and 4");
         edges(6);
         rst_n = 1'b1;
 
@@ -213,6 +218,33 @@ module biphase_ctrl_tb;
         rst_n = 1'b0;
         edges(3);
         rst_n = 1'b1;
+        slots_after_release(8);
+        burst_request = 1'b0;
+
+        $display("logic: burst 5, wake count 4, requested again as EN falls");
+        edges(40);
+        wake_count = 4'd4;
+        burst_request = 1'b1;
+        slots_after_release(6);
+        burst_request = 1'b0;
+        @(negedge en);
+        restart_fall = $realtime;
+        #(INPUT_DELAY);
+        burst_request = 1'b1;
+        @(posedge en);
+        $display("logic: EN low for %0.1f ns before the restart", ($realtime - restart_fall) / 1000.0);
+
+        // Check the low time itself, because the model has no power-down hold
+        // and its impulses would not show a short one.
+        if ($realtime - restart_fall < POWER_DOWN_MIN)
+            fail($sformatf("minimum power-down not met, EN rose %0.1f ns after it fell",
+                ($realtime - restart_fall) / 1000.0));
+        else if ($realtime - restart_fall > POWER_DOWN_MIN + 1.0)
+            fail($sformatf("EN rose %0.1f ns after it fell, not at the end of the minimum power-down",
+                ($realtime - restart_fall) / 1000.0));
+
+        wait (en === 1'b1 && mute === 1'b0);
+        restart_impulse = $rtoi($floor(($realtime - FIRST_IMPULSE) / SLOT)) + 1;
         slots_after_release(8);
         burst_request = 1'b0;
 
@@ -389,6 +421,17 @@ module biphase_ctrl_tb;
         return peaks[peak_count / 2];
     endfunction
 
+    // signed correlation after the best alignment
+    function automatic real signed_correlation(input int centre, input bit sign);
+        real value, best_value;
+        best_value = -2.0;
+        for (int l = -LAG_SEARCH; l <= LAG_SEARCH; l++) begin
+            value = overlap(centre + l) * (sign ? 1.0 : -1.0);
+            if (value > best_value) best_value = value;
+        end
+        return best_value / $sqrt(energy(centre) * shape_energy + 1.0e-30);
+    endfunction
+
     // judge every impulse from the recorded output
     task automatic analyse();
         int lag, best, centre, passed, blocked;
@@ -430,12 +473,7 @@ module biphase_ctrl_tb;
                 passed++;
                 if (pins_sign[k] != expect_sign[k])
                     fail($sformatf("impulse %0d: POL %0d at the pin, latched %0d", k, pins_sign[k], expect_sign[k]));
-                best_value = -2.0;
-                for (int l = -LAG_SEARCH; l <= LAG_SEARCH; l++) begin
-                    value = overlap(centre + l) * (expect_sign[k] ? 1.0 : -1.0);
-                    if (value > best_value) best_value = value;
-                end
-                correlation = best_value / $sqrt(energy(centre) * shape_energy + 1.0e-30);
+                correlation = signed_correlation(centre, expect_sign[k]);
                 if (correlation < CORRELATION_MIN)
                     fail($sformatf("impulse %0d: correlation %0.3f with its latched sign", k, correlation));
                 peaks[peak_count] = peak(centre);
@@ -456,6 +494,22 @@ module biphase_ctrl_tb;
             if (!expect_pass[k] && peak(centre) > MUTED_FRACTION * reference)
                 fail($sformatf("impulse %0d blocked but at %0.1f%% of a passed peak", k, 100.0 * peak(centre) / reference));
         end
+
+        // first impulses after the minimum power-down
+        for (int k = restart_impulse; k < restart_impulse + RESTART_IMPULSES; k++) begin
+            centre = $rtoi(FIRST_IMPULSE + k * SLOT) + lag;
+            correlation = signed_correlation(centre, expect_sign[k]);
+            $display("logic: impulse %0d after the restart, sign %0d, correlation %0.3f",
+                k, expect_sign[k], correlation);
+            if (!expect_pass[k] || !pins_pass[k])
+                fail($sformatf("impulse %0d after the restart did not pass", k));
+            else if (pins_sign[k] != expect_sign[k])
+                fail($sformatf("impulse %0d after the restart: POL %0d at the pin, latched %0d",
+                    k, pins_sign[k], expect_sign[k]));
+            else if (correlation < CORRELATION_MIN)
+                fail($sformatf("impulse %0d after the restart: correlation %0.3f", k, correlation));
+        end
+
         $display("logic: %0d EN rises", bursts);
     endtask
 
