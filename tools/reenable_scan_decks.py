@@ -87,7 +87,7 @@ def plan(pulses):
 def main():
     parser = argparse.ArgumentParser(description="write the decks and the configuration of the enable pulse scan")
     parser.add_argument("--step", type=float, default=0.25, help="width step and smallest width, ns")
-    parser.add_argument("--widest", type=float, default=12.0, help="largest width, ns")
+    parser.add_argument("--widest", type=float, default=16.0, help="largest width, ns")
     parser.add_argument("--per-deck", type=int, default=4, help="widths in each deck, each in both placements")
     parser.add_argument("--decks", required=True, help="folder of the decks")
     parser.add_argument("--config", required=True, help="configuration to write")

@@ -1,4 +1,4 @@
-* enable pulse scan, deck 11 of 12
+* enable pulse scan, deck 11 of 16
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
 .include benches/include/npn_probes.inc
