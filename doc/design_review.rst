@@ -315,10 +315,11 @@ README unless a row names another run.
        0.25 ns before an impulse, at every corner, and no document claims a
        width that no run covers. The 4.5 to 5.5 ns pulses still stop ngspice
        at tt and slow, and a 12 or 52 ns pulse rising near an impulse at
-       slow. A power-down latch in the bias mirror met every one of these
-       rows, but left the sparam and model benches without an operating
-       point, so it is not in this release. ``make reenable-scan`` exists
-       and has not been run. The open rows are in ``signoff/pending``.
+       slow. A power-down latch met these rows but left the sparam and model
+       benches without an operating point, and a one-shot hold with one DC
+       state met them too but leaks the muted impulse after the controller's
+       EN fall (Z1), so neither is in this release. ``make reenable-scan``
+       covers 0.25 to 16 ns. The open rows are in ``signoff/pending``.
      - ``vce_at_reenable_*``, ``veb_at_reenable_*``,
        ``wake_after_reenable_*``; ``doc/reenable_scan.md``
    * - X3
@@ -380,10 +381,11 @@ Review of the plan revised after release 0.3
        soon as the clamps close would let a wake open them again at once.
        Every power-down passed the helper and the tails through deep
        saturation as the rail fell.
-     - Open. The latch that cleared only once the clamps had held was
-       built and met the reenable and rewake rows, with the tails still near
-       0.9 V forward base-collector voltage while the rail fell, but it is
-       not in this release because of its operating point (see X2).
+     - Open. The latch that cleared only once the clamps had held, and
+       then a one-shot hold, were built and met the reenable and rewake rows,
+       but neither is in this release (see X2 and Z1). The one-shot cell
+       shorts the helper's base to its collector and takes the bias down once
+       the rail sags, which let every reenable deck complete.
      - reenable and rewake rows
    * - Y2
      - serious
@@ -420,11 +422,10 @@ Review of the plan revised after release 0.3
        wake from the drained state, and a drain longer than the controller's
        10 ns minimum power-down would let MUTE be released while the macro
        still drains.
-     - Open with the latch (see X2). With it the drain and clamp took
-       4.98 ns at slow against 5 ns, and the controller keeps EN low for at
-       least 10 ns, so its count was not raised. Without it the wake after
-       each judged pulse is at most 4.98 ns (slow), and the wake from the drained
-       state 4.50 ns at slow.
+     - Open (see X2 and Z1). With the one-shot hold the drain and clamp
+       took 4.91 ns at worst (slow, 2.375 V), the hold 7.40 to 8.69 ns and the
+       wake after a 0.25 ns pulse at most 12.4 ns, so the controller's 10 ns
+       minimum power-down needs no more cycles. The tree's cell has no hold.
      - ``wake_after_reenable_*``; ``wake_up``; ``ctrl_burst``
    * - Y6
      - moderate
@@ -441,8 +442,7 @@ Review of the plan revised after release 0.3
        burst bench.
      - In part. CI runs four reenable decks and four rewake decks with the
        widths around the drain time, and ``make reenable-scan`` runs every
-       width outside CI into ``doc/reenable_scan.md``. The scan has not been
-       run on this release.
+       width from 0.25 to 16 ns outside CI into ``doc/reenable_scan.md``.
      - reenable and rewake rows in CI; ``doc/reenable_scan.md``
    * - Y8
      - moderate
@@ -463,3 +463,76 @@ Review of the plan revised after release 0.3
        the correlation and flat-gain rows when selected.
      - For a later release. No shaping stage is built.
      - A later release
+
+Review of the release 0.4 work
+------------------------------
+
+The part of release 0.4 in the tree was reviewed with cases that no bench
+covered, and the power-down section of the plan was revised and reviewed again.
+The states below are those of this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - State
+     - Covered by
+   * - Z1
+     - serious
+     - The power-down latch's loop has a second DC state, which the sparam
+       and model benches found at tt and 85 °C and in 13 of 60 mismatch
+       samples at fast.
+     - Open. A one-shot hold with no loop (commit cbe026d) gives every
+       bench an operating point at every corner and sample and met every
+       reenable and rewake row, but the muted impulse after the controller's
+       EN fall reaches 0.23 (tt) and 0.33 (fast) of a passed one, and a
+       second EN fall as the hold ends reads 1.90 V in the output tails.
+       The tree keeps the cell without a hold.
+     - ``doc/design-notes.md``; the rows of X2
+   * - Z2
+     - serious
+     - The converter's lift PMOS has its drain junction forward-biased by up
+       to 0.81 V while the rail drains.
+     - Open, listed in ``signoff/pending``.
+     - A later change
+   * - Z3
+     - serious
+     - A MUTE edge while active puts the balance or polarity tail of the
+       threshold switch at up to 1.86 V collector-emitter.
+     - Open. No mute bench is built yet.
+     - A later change
+   * - Z4
+     - serious
+     - The drain is slowest hot at low supply and the one-shot's hold
+       shortest with bcs passives, corners that CI does not run.
+     - In part. ``crossings/biphase_crossings.toml`` has slow_hot_low and
+       passives_low_hot_low, where an earlier one-shot cell drained in
+       5.63 ns and held 7.77 ns.
+     - ``doc/design-notes.md``
+   * - Z5
+     - moderate
+     - The controller could release MUTE while the macro is still held.
+     - In part. The longest hold of the one-shot cell (8.69 ns) lies within
+       the controller's 10 ns minimum power-down, and the controller bench
+       starts a burst right after a minimum-length power-down.
+     - ``controller_bench``
+   * - Z6
+     - moderate
+     - EN held high by another supply wakes a macro whose VDDD is absent,
+       and losing VDDD while active leaves the macro active.
+     - Open.
+     - A later change
+   * - Z7
+     - moderate
+     - Supply rejection is judged without mismatch.
+     - Open.
+     - A later change
+   * - Z8
+     - minor
+     - Sds21 at passives_low, vce_at_compression and pol_delay keep thin
+       margins.
+     - Open. The figures are unchanged (-5.58 dB, 1.441 V, 0.911 ns).
+     - The rows named

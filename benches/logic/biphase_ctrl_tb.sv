@@ -178,7 +178,7 @@ module biphase_ctrl_tb;
         slots_after_release(12);
         burst_request = 1'b0;
 
-        $display("logic: burst 2, wake count 15, requested again inside the power-down time");
+        $display("logic: burst 2, wake count 15, requested again after the power-down time");
         edges(12);
         wake_count = 4'd15;
         burst_request = 1'b1;

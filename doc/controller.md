@@ -60,11 +60,11 @@ The burst testbench (`benches/logic/biphase_ctrl_tb.sv`) runs the controller aga
 | Scenario | What it covers |
 |---|---|
 | Burst with wake count 0 | earliest release, request falling after the gap of an impulse |
-| Burst with wake count 15, requested inside the power-down time | latest release, the minimum power-down time |
+| Burst with wake count 15, requested after the power-down time has run out | latest release, with EN low for 25 ns |
 | Request low for one clock | at a strobe-marked edge, then at another edge |
 | Burst with wake count 5 | one slot and then two slots without a strobe, request falling as the strobes stop |
 | Burst with wake count 9 | reset in mid-burst with the request held |
-| Burst with wake count 4, requested again as EN falls | EN must rise exactly 10 ns after it fell, and the first three impulses after the release must pass with their sign. |
+| Burst with wake count 4, requested again as EN falls | the minimum power-down time, with EN rising exactly 10 ns after it fell and the first three impulses after the release passing with their sign |
 
 The testbench keeps its own slot-by-slot record of which impulse must pass and with which sign, and fails:
 

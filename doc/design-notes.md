@@ -274,3 +274,39 @@ A 4 um clamp on xin, to drain T9's emitter behind Cin faster, left reenable_wind
 ## Power-down latch left out of the release (open)
 The latch of the sections above met every reenable, rewake, wakeup, powerdown and powerup row at tt, slow and fast. The sign-off run on a clean clone (`bash .ci/run`) then found no DC operating point in the sparam bench at tt and 85 °C and in 13 of its 60 mismatch samples at fast, always in the second operating point after POL is lowered, and none in the model's converter bench at fast ("Transient op failed", gmin and source stepping failed). The latch loop has, besides the active state, a DC solution with every stage near its switching point. In copies of the failing runs, `.nodeset` of the latch nodes converged in one of two cases, a weak pull-down on the latch node and larger gmin and source step counts in none, and a DC sweep of POL down to 0 V before the operating point failed as well. The release therefore keeps the bias mirror of release 0.3 with only the resting devices of the EN shifter (XMresta, XMrestb) and the 20 fF on the helper's base. With it the sparam and model benches converge at every corner and in every sample, powerup is met at tt, slow and fast (at most 0.0485 uA), and reenable_window (tt, slow), rewake_window (slow) and reenable_long_near (slow) stop in the beta helper as in release 0.3 (`signoff sim signoff/biphase.toml BENCH --corner tt,slow,fast --samples 0`). Those rows are listed in `signoff/pending`. The latch is kept in the history of this release for the next attempt, which must give it a DC state of its own with EN high.
 
+
+## One-shot hold in place of the latch (open)
+The latch's second DC state came from its loop, so the next cell built the hold as an edge-triggered one-shot with no loop at all. EN's fall, taken from the fast falling edge of shiftb, fires a pulse three gates long that fills a 0.25 pF MIM timing node (tim) through a 20 µm pmos, and tim then decays through a 37 kohm rppd. The internal enable (up) is EN together with tim below the trip of an inverter, so every power-down lasts at least the hold and an EN rise during the drain waits for it. With EN steady tim rests at VSSA. The cell is in the history as commit cbe026d ("Bias mirror with a one-shot hold in place of the latch"), and the tree keeps the bias mirror of release 0.3, because the one-shot cell misses two things that the release 0.3 cell meets or that no bench covered before (below).
+
+Three versions failed on the way:
+
+1. tim resting at VDDA through the resistor and emptied by the pulse gave no operating point in the reenable_sequence deck at tt, slow and fast ("Transient op failed"). With tim resting at VSSA and filled by the pulse, the same deck converged.
+2. The pulse taken from shifta did not fire for a 1 ns EN pulse. shifta rises through the shifter's weak 1 µm pull-up and carried the 16 µm gate of the enable's nor, so it reached only 0.99 V before EN returned. The pulse and the enable now start from shiftb, which falls through the strong nmos, through a chain of small inverters.
+3. The one-shot inside the latch cell of this release (its header driver, rail-sag detector and helper short kept) left the sparam bench without an operating point in mismatch samples 12 and 14 at fast.
+
+Which sizes converge follows no pattern that was found. Each candidate was therefore checked on the operating points of all 165 decks of a sign-off run (sparam with POL high, POL low and MUTE asserted at every corner, temperature and mismatch sample, every transient bench, the model's decks and ctrl_burst), each deck run with the candidate cell and `op` alone. The release 0.3 cell passes all 165. The one-shot added to it alone also passes, but the drain and clamp took 6.16, 6.76 and 5.93 ns (tt, slow, fast, reenable_sequence at 2.5, 2.375 and 2.625 V), which left 0.63 ns between the shortest hold (7.39 ns, fast) and the longest drain. A source follower from VDDA that lifts railoff as the enable falls, a 60 µm drain device and a 16 µm shifter brought the drain to 4.09, 4.49 and 3.94 ns and passed all 165. A faster header taper (4 and 8 µm first stage, 32 µm pull-up on gate2) failed three fast samples. A follower of 30 µm failed ctrl_burst's power-down operating point at fast, and so did an 8 µm helper short together with an 8 µm kick nor, while either of the two at 4 µm passed. A 4 µm bias-off device passed where a 6 µm one failed.
+
+The transients then showed three faults, each repaired in turn:
+
+| Fault | Repair |
+|---|---|
+| reenable_window and reenable_long_near stopped at slow 9.5 ns after the EN fall, at the wake, because the kick drove the helper's base to 1.1 V while the rail was still at VSSA | the kick waits for gate2 to fall (the wake nand of the latch cell) |
+| reenable_short and rewake_short stopped at tt and slow at the EN rise and POL edge 4 ns after the fall, as pd closed the clamps, in the beta helper | the helper's base and collector shorted while the enable is down (4 µm pmos), and the rail-sag detector that takes the bias down once the rail falls below about 1.35 V |
+| reenable_short at slow read no output before the end of the deck after a 4 ns pulse near an impulse | the deck would need 10 ns more, because each short pulse now costs the whole hold |
+
+The kept one-shot cell (follower 50 µm) gives, in `signoff sim signoff/biphase.toml reenable_sequence reenable_long_near ctrl_burst --corner tt,slow,fast`:
+
+| Corner | Drain and clamp (ns), 2.375 / 2.625 V | Hold (ns), 2.375 / 2.625 V | Hold after the clamps (ns), 2.375 / 2.625 V | reenable_long_near VCE, reverse VBE (V) | ctrl_burst largest muted impulse |
+|---|---|---|---|---|---|
+| tt | 4.74 / 4.29 | 7.95 / 8.06 | 3.21 / 3.77 | 1.372, 0.355 | 0.228 |
+| slow | 4.91 / 4.46 | 8.39 / 8.69 | 3.49 / 4.24 | 1.395, 0.375 | 0.091 |
+| fast | 4.78 / 4.34 | 7.43 / 7.40 | 2.65 / 3.07 | 1.361, 0.339 | 0.333 |
+
+The shortest hold anywhere (7.40 ns, fast) exceeds the longest drain and clamp (4.91 ns, slow at 2.375 V) by 2.5 ns, and the longest hold (8.69 ns) lies within the controller's 10 ns minimum power-down. An earlier version of the same cell, before the rail-sag detector was added, drained in 5.63 ns at ss, 2.375 V and 85 °C with wcs passives and held for 7.77 ns at the same corner with bcs passives (`signoff sim crossings/biphase_crossings.toml reenable_sequence --corner slow_hot_low,passives_low_hot_low`). A whole sign-off run with the 100 µm follower (`signoff run signoff/biphase.toml` in this tree) met every reenable and rewake row except reenable_long_near, which stopped at tt and slow: 1.394 V and 0.411 V worst over short, window and long_gap, 12.4 ns worst wake after a pulse (tt, rewake_short), 4.59 ns worst drain and clamp (slow, 2.375 V) and 3.00 ns least hold after the clamps (fast, 2.375 V). The 50 µm follower let reenable_long_near complete at every corner.
+
+Two faults are open, and they are why the cell is not in this release:
+
+- The muted impulse 3.3 ns after the controller lowers EN reaches the output at 0.228 of a passed one at tt and 0.333 at fast, against a tenth in the ctrl_burst_leaked row, which the release 0.3 cell meets (0.051). The faster drain puts the steepest part of the rail's fall (about 1.5 V/ns) onto that impulse, and while the rail falls qp and qn, whose dividers follow the rail with different dynamics, differ by about 65 mV although MUTE is asserted. With the 100 µm follower the same impulse read 0.138 at tt.
+- A second EN fall just as the first pulse's hold ends (reenable_double, two 1 ns pulses whose falls are 7.4, 8 or 8.4 ns apart) stops a wake that has just begun. The header has brought the rail back up while vbias is still rising, and the output tails then conduct with their collectors one VBE under the rail, at 1.77 V (tt) and 1.90 V (fast) collector-emitter, before the drain takes the rail down again. T9 reads 0.555 V reverse base-emitter voltage at tt. A fix must either let a wake that has begun run until the bias is up before the next power-down starts, with the hold counted from then, or keep the bias off whenever the enable is down and the rail is above the sag point.
+
+The scan decks of `make reenable-scan` now reach 16 ns, and `crossings/biphase_crossings.toml` has the two hot low-supply corners (slow_hot_low and passives_low_hot_low) at which the drain and the hold must be checked once the hold is in the tree.
