@@ -319,7 +319,10 @@ README unless a row names another run.
        benches without an operating point, and a one-shot hold with one DC
        state met them too but leaks the muted impulse after the controller's
        EN fall (Z1), so neither is in this release. ``make reenable-scan``
-       covers 0.25 to 16 ns. The open rows are in ``signoff/pending``.
+       ran every width from 0.25 to 16 ns at tt, slow and fast. 184 of its
+       384 pulses are in runs that stop in the simulator, and every pulse
+       that ran met both limits (1.413 V, 0.369 V). The open rows are in
+       ``signoff/pending``.
      - ``vce_at_reenable_*``, ``veb_at_reenable_*``,
        ``wake_after_reenable_*``; ``doc/reenable_scan.md``
    * - X3
@@ -442,7 +445,8 @@ Review of the plan revised after release 0.3
        burst bench.
      - In part. CI runs four reenable decks and four rewake decks with the
        widths around the drain time, and ``make reenable-scan`` runs every
-       width from 0.25 to 16 ns outside CI into ``doc/reenable_scan.md``.
+       width from 0.25 to 16 ns outside CI into ``doc/reenable_scan.md``,
+       which holds its first run on this release, failures included.
      - reenable and rewake rows in CI; ``doc/reenable_scan.md``
    * - Y8
      - moderate

@@ -19,6 +19,8 @@ The wakeup bench was changed afterwards to start active and wake after 18 ns of 
 | passives_high | ff | 2.5 V | 27 °C | wcs | bcs |
 | passives_low | ss | 2.5 V | 27 °C | bcs | wcs |
 
+Two corners were added to the configuration after that run, and `make crossings` now runs its benches there too. slow_hot_low (ss, 2.375 V, 85 °C, wcs) is where the drain's MOS devices are weakest, and passives_low_hot_low (ss, 2.375 V, 85 °C, bcs passives with wcs HBT) also gives a power-down hold made of rppd and MIM its shortest value. Neither has been run with the whole bench set, so neither is in the tables below.
+
 ## Passives crossings in CI
 
 The two passives crossings are judged in CI by a configuration of their own, `signoff/crossings.toml`, which runs the sparam bench at -40, 27 and 85 °C at each of them with the extracted gilbert_core and threshold_switch. Its rows use the specification's limits for Sds21, the phase step and S11. You can run it alone:
