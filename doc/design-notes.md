@@ -290,7 +290,7 @@ The transients then showed three faults, each repaired in turn:
 
 | Fault | Repair |
 |---|---|
-| reenable_window and reenable_long_near stopped at slow 9.5 ns after the EN fall, at the wake, because the kick drove the helper's base to 1.1 V while the rail was still at VSSA | the kick waits for gate2 to fall (the wake nand of the latch cell) |
+| reenable_window and reenable_long_near stopped at slow at the wake (in reenable_window 9.5 ns after a 4.5 ns pulse fell), because the kick drove the helper's base to 1.1 V while the rail was still at VSSA | the kick waits for gate2 to fall (the wake nand of the latch cell) |
 | reenable_short and rewake_short stopped at tt and slow at the EN rise and POL edge 4 ns after the fall, as pd closed the clamps, in the beta helper | the helper's base and collector shorted while the enable is down (4 µm pmos), and the rail-sag detector that takes the bias down once the rail falls below about 1.35 V |
 | reenable_short at slow read no output before the end of the deck after a 4 ns pulse near an impulse | the deck would need 10 ns more, because each short pulse now costs the whole hold |
 
