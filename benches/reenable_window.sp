@@ -1,4 +1,4 @@
-* enable pulses around the drain and clamp time during an impulse burst
+* enable pulses that rise while the rail drains, during an impulse burst
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
 .include benches/include/npn_probes.inc

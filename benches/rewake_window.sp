@@ -1,4 +1,4 @@
-* wake-up after enable pulses around the drain and clamp time with a 6.5 GHz tone
+* wake-up after enable pulses that rise while the rail drains, with a 6.5 GHz tone
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
 
