@@ -46,7 +46,7 @@ EN may fall at any time. When EN falls, the header opens and the switched rail i
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-23 in 17.9 minutes on 8 cores, after 255 unit tests had passed. It ended in biphase SIGNOFF OPEN, with only the five rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone of this tree with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-23 in 25.8 minutes on 8 cores, shared with `make crossings`, after 256 unit tests had passed. It ended in biphase SIGNOFF OPEN, with only the five rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
 Each figure below is the worst over tt, slow and fast and every temperature, supply or mismatch sample that its row names, from that run. Source T is the whole modulator on transistors with gilbert_core and threshold_switch extracted and the other blocks schematic, M the model against those transistors, C the controller's logic simulation or flow, and T+C the synthesised controller on transistors driving the modulator.
 
@@ -81,7 +81,7 @@ Each figure below is the worst over tt, slow and fast and every temperature, sup
 | mute_depth (project) | at most -20 dB | -28.3 dB | slow, sample 6 | 8.3 dB | T |
 | pol_delay (project) | at most 1 ns | 0.91 ns | slow, 85 °C | 0.09 ns | T |
 
-The open rows are vce_at_reenable_window, veb_at_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and wake_after_reenable_window, whose runs stop in the beta helper at tt or slow.
+The open rows are vce_at_reenable_window, veb_at_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and wake_after_reenable_window, whose runs stop in the beta helper or in T9 at tt or slow.
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 

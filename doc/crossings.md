@@ -1,14 +1,14 @@
 # Crossings
 
-The sign-off corners pair slow transistors with cold, low supply and high-sheet resistors, and fast transistors with hot, high supply and low-sheet resistors. The crossings below take the same ranges in the other combinations. Each whole-modulator bench that is short enough (sparam, active, wakeup, powerdown) was run once at each crossing, on the tree of release 0.3 with the extracted gilbert_core and threshold_switch, by
+The sign-off corners pair slow transistors with cold, low supply and high-sheet resistors, and fast transistors with hot, high supply and low-sheet resistors. The crossings below take the same ranges in the other combinations. Each whole-modulator bench that is short enough (sparam, active, wakeup, powerdown) is run once at each crossing with the extracted gilbert_core and threshold_switch, by
 
 ```
 make crossings
 ```
 
-which runs `signoff sim crossings/biphase_crossings.toml BENCH --corner CORNER --samples 0` for every pair and writes `doc/crossings_table.md` with `tools/crossings_report.py`. The configuration lives outside `signoff/`, so CI never runs it. The sparam bench sweeps -40, 27 and 85 °C at every corner, so its rows at fast_hot_low and fast_cold_low are the same runs. The run took 24 minutes on 8 cores that were shared with a CI run.
+which runs `signoff sim crossings/biphase_crossings.toml BENCH --corner CORNER --samples 0` for every pair and writes `doc/crossings_table.md` with `tools/crossings_report.py`. The configuration lives outside `signoff/`, so CI never runs it. The sparam bench sweeps -40, 27 and 85 °C at every corner, so its rows at fast_hot_low and fast_cold_low are the same runs.
 
-The wakeup bench was changed afterwards to start active and wake after 18 ns of power-down, because its power-down operating point did not converge at two crossings. Its six runs were then repeated alone with the same commands, into the same folder as the other benches' runs, and `tools/crossings_report.py` rewrote the table. The sparam, active and powerdown rows are those of the full run. The six wakeup runs took 15 minutes, one after another.
+The wakeup bench starts active and wakes after 18 ns of power-down, because a power-down operating point did not converge at two crossings in release 0.3.
 
 | Corner | Process | VDDA | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ The wakeup bench was changed afterwards to start active and wake after 18 ns of 
 | passives_high | ff | 2.5 V | 27 °C | wcs | bcs |
 | passives_low | ss | 2.5 V | 27 °C | bcs | wcs |
 
-Two corners were added to the configuration after that run, and `make crossings` now runs its benches there too. slow_hot_low (ss, 2.375 V, 85 °C, wcs) is where the drain's MOS devices are weakest, and passives_low_hot_low (ss, 2.375 V, 85 °C, bcs passives with wcs HBT) also gives a power-down hold made of rppd and MIM its shortest value. Neither has been run with the whole bench set, so neither is in the tables below.
+Two corners were added to the configuration after that run, and `make crossings` now runs its benches there too. slow_hot_low (ss, 2.375 V, 85 °C, wcs) is where the drain's MOS devices are weakest, and passives_low_hot_low (ss, 2.375 V, 85 °C, bcs passives with wcs HBT) also gives a power-down hold made of rppd and MIM its shortest value. Both are in the run below.
 
 ## Passives crossings in CI
 
@@ -53,29 +53,28 @@ The gain follows the sheet resistance of the converter's loads against the fixed
 
 ## Results of make crossings
 
-The table below and `doc/crossings_table.md` come from the run of release 0.3, before the gain repair. `make crossings` was not run again on the tree of release 0.4, whose supply repair and bias mirror came after it, so this table is not a record of release 0.4. Of its benches, only the sparam bench at slow_hot_high, fast_hot_low and fast_cold_low was repeated, by `signoff sim crossings/biphase_crossings.toml sparam --corner CORNER --samples 0`, and its figures are in the second table.
+`make crossings CROSSING_JOBS=3` was run on the tree of release 0.4, with the bias mirror of release 0.3, on 2026-12-23, at the eight crossings above (slow_hot_low and passives_low_hot_low included) with the sparam, active, wakeup, powerdown and supply benches. It wrote `doc/crossings_table.md`, which gives every figure with the command of its run. The run shared the 8 cores with a CI run and took about 16 minutes.
 
-Every row was met, except one.
+Every row was met. The worst figures over the crossings are:
 
-| Figure | Worst over the crossings | Where | State |
+| Figure | Worst over the crossings | Where | Limit |
 |---|---|---|---|
-| sds21_min | -6.30 dB | passives_low, 85 °C | missed (limit -6 dB), since repaired |
-| sds21_max | -1.27 dB | passives_high, 27 °C | met |
-| quad_drive_min_mv | 264.5 mV | passives_low, 85 °C | met |
-| pol_delay | 0.87 ns | slow, 85 °C | met |
-| vce_limit | 1.355 V | passives_high, 2.625 V | met |
-| wake_up | 3.35 ns | slow | met |
-| vce_at_wakeup | 1.429 V | fast_cold_low, 2.625 V | met |
-| wakeup_rail_drained | 0.31 mV | slow | met |
-| wakeup_clamps_closed | 0.70 mV | fast_hot_low | met |
+| sds21_min | -5.81 dB | passives_low_hot_low, 85 °C | at least -6 dB |
+| sds21_max | -1.64 dB | passives_high, -40 °C | at most 0 dB |
+| phase_step | 1.05° | slow_hot_low, 85 °C | at most 10° |
+| s11 | -12.8 dB | fast_hot_low, -40 °C | at most -8 dB |
+| stability | 1.53 | passives_high, -40 °C | at least 1 |
+| quad_drive_min_mv | 370 mV | passives_low_hot_low, 85 °C | at least 250 mV |
+| pol_delay | 0.914 ns | passives_low_hot_low, 85 °C | at most 1 ns |
+| vce_limit | 1.350 V | passives_high, 2.625 V | at most 1.5 V |
+| wake_up | 5.73 ns | slow_hot_low | at most 20 ns |
+| vce_at_wakeup | 1.399 V | fast_cold_low, 2.625 V | at most 1.5 V |
+| powerdown_current | 0.038 µA | fast_hot_low | at most 1 µA |
+| reverse_vbe_powerdown | 0.233 V | passives_low_hot_low | at most 0.5 V |
+| psrr_min_db | 39.9 dB | slow_hot_low | at least 26 dB |
 
-These are the sparam runs repeated on this tree, worst over -40, 27 and 85 °C. fast_hot_low and fast_cold_low differ only in their own temperature, which the sparam bench replaces with all three, so their figures are the same.
+The new crossing passives_low_hot_low (ss transistors, bcs passives, 2.375 V, 85 °C) sets the lowest gain, -5.81 dB, which leaves only 0.19 dB to the specification's -6 dB. CI judges the passives crossings at 2.5 V only (`signoff/crossings.toml`), so this figure is in no CI row. pol_delay there is 0.914 ns against 1 ns.
 
-| Corner | sds21_min | sds21_max | phase_step | s11 | stability | quad_drive_min_mv |
-|---|---|---|---|---|---|---|
-| slow_hot_high | -3.72 dB | -3.04 dB | 0.89° | -13.7 dB | 1.74 | 523 mV |
-| fast_hot_low, fast_cold_low | -4.30 dB | -3.56 dB | 0.84° | -12.7 dB | 1.58 | 488 mV |
+The run of release 0.3, before the gain repair, had missed sds21_min with -6.30 dB at passives_low and 85 °C, and its sparam repeats on the tree of the gain repair read -3.72 dB lowest at slow_hot_high and -4.30 dB at fast_hot_low and fast_cold_low.
 
 A first crossings run, before the threshold tails were raised to 0.85 mA, missed quad_drive_min_mv with 241 mV and sds21_min with -6.94 dB at passives_low and 85 °C (see `doc/design-notes.md`).
-
-The full table of release 0.3, with the command of every run, is in `doc/crossings_table.md`.
