@@ -316,9 +316,11 @@ README unless a row names another run.
        width that no run covers. The 4.5 to 5.5 ns pulses still stop ngspice
        at tt and slow, and a 12 or 52 ns pulse rising near an impulse at
        slow. A power-down latch met these rows but left the sparam and model
-       benches without an operating point, and a one-shot hold with one DC
-       state met them too but leaks the muted impulse after the controller's
-       EN fall (Z1), so neither is in this release. ``make reenable-scan``
+       benches without an operating point. A one-shot hold with one DC state
+       met them in two versions that differ in one device (reenable_long_near
+       with a 50 µm follower, the others with 100 µm, where reenable_long_near
+       stopped at tt and slow), but it leaks the muted impulse after the
+       controller's EN fall (Z1), so neither is in this release. ``make reenable-scan``
        ran every width from 0.25 to 16 ns at tt, slow and fast. 184 of its
        384 pulses are in runs that stop in the simulator, and every pulse
        that ran met both limits (1.413 V, 0.369 V). The open rows are in
@@ -385,10 +387,11 @@ Review of the plan revised after release 0.3
        Every power-down passed the helper and the tails through deep
        saturation as the rail fell.
      - Open. The latch that cleared only once the clamps had held, and
-       then a one-shot hold, were built and met the reenable and rewake rows,
-       but neither is in this release (see X2 and Z1). The one-shot cell
-       shorts the helper's base to its collector and takes the bias down once
-       the rail sags, which let every reenable deck complete.
+       then a one-shot hold, were built and met the reenable and rewake rows
+       (the one-shot in two versions, see X2), but neither is in this release
+       (see Z1). The one-shot cell shorts the helper's base to its collector
+       and takes the bias down once the rail sags, which let reenable_short
+       and rewake_short complete.
      - reenable and rewake rows
    * - Y2
      - serious
@@ -427,7 +430,7 @@ Review of the plan revised after release 0.3
        still drains.
      - Open (see X2 and Z1). With the one-shot hold the drain and clamp
        took 4.91 ns at worst (slow, 2.375 V), the hold 7.40 to 8.69 ns and the
-       wake after a 0.25 ns pulse at most 12.4 ns, so the controller's 10 ns
+       wake after a pulse at most 12.4 ns (rewake_short, tt), so the controller's 10 ns
        minimum power-down needs no more cycles. The tree's cell has no hold.
      - ``wake_after_reenable_*``; ``wake_up``; ``ctrl_burst``
    * - Y6
@@ -490,8 +493,8 @@ The states below are those of this tree.
        and model benches found at tt and 85 °C and in 13 of 60 mismatch
        samples at fast.
      - Open. A one-shot hold with no loop (commit cbe026d) gives every
-       bench an operating point at every corner and sample and met every
-       reenable and rewake row, but the muted impulse after the controller's
+       deck of a sign-off run an operating point at every corner and sample
+       and met the reenable and rewake rows in two versions (see X2), but the muted impulse after the controller's
        EN fall reaches 0.23 (tt) and 0.33 (fast) of a passed one, and a
        second EN fall as the hold ends reads 1.90 V in the output tails.
        The tree keeps the cell without a hold.

@@ -496,18 +496,14 @@ module biphase_ctrl_tb;
         end
 
         // first impulses after the minimum power-down
+        // The loop above already judges the pins, the sign and the correlation of every impulse
+        // that is to pass, so this one only asks that these are among them.
         for (int k = restart_impulse; k < restart_impulse + RESTART_IMPULSES; k++) begin
             centre = $rtoi(FIRST_IMPULSE + k * SLOT) + lag;
-            correlation = signed_correlation(centre, expect_sign[k]);
             $display("logic: impulse %0d after the restart, sign %0d, correlation %0.3f",
-                k, expect_sign[k], correlation);
-            if (!expect_pass[k] || !pins_pass[k])
-                fail($sformatf("impulse %0d after the restart did not pass", k));
-            else if (pins_sign[k] != expect_sign[k])
-                fail($sformatf("impulse %0d after the restart: POL %0d at the pin, latched %0d",
-                    k, pins_sign[k], expect_sign[k]));
-            else if (correlation < CORRELATION_MIN)
-                fail($sformatf("impulse %0d after the restart: correlation %0.3f", k, correlation));
+                k, expect_sign[k], signed_correlation(centre, expect_sign[k]));
+            if (!expect_pass[k])
+                fail($sformatf("impulse %0d after the restart is not released", k));
         end
 
         $display("logic: %0d EN rises", bursts);

@@ -302,7 +302,7 @@ The kept one-shot cell (follower 50 µm) gives, in `signoff sim signoff/biphase.
 | slow | 4.91 / 4.46 | 8.39 / 8.69 | 3.49 / 4.24 | 1.395, 0.375 | 0.091 |
 | fast | 4.78 / 4.34 | 7.43 / 7.40 | 2.65 / 3.07 | 1.361, 0.339 | 0.333 |
 
-The shortest hold anywhere (7.40 ns, fast) exceeds the longest drain and clamp (4.91 ns, slow at 2.375 V) by 2.5 ns, and the longest hold (8.69 ns) lies within the controller's 10 ns minimum power-down. An earlier version of the same cell, before the rail-sag detector was added, drained in 5.63 ns at ss, 2.375 V and 85 °C with wcs passives and held for 7.77 ns at the same corner with bcs passives (`signoff sim crossings/biphase_crossings.toml reenable_sequence --corner slow_hot_low,passives_low_hot_low`). A whole sign-off run with the 100 µm follower (`signoff run signoff/biphase.toml` in this tree) met every reenable and rewake row except reenable_long_near, which stopped at tt and slow: 1.394 V and 0.411 V worst over short, window and long_gap, 12.4 ns worst wake after a pulse (tt, rewake_short), 4.59 ns worst drain and clamp (slow, 2.375 V) and 3.00 ns least hold after the clamps (fast, 2.375 V). The 50 µm follower let reenable_long_near complete at every corner.
+The shortest hold anywhere (7.40 ns, fast) exceeds the longest drain and clamp (4.91 ns, slow at 2.375 V) by 2.5 ns, and the longest hold (8.69 ns) lies within the controller's 10 ns minimum power-down. An earlier version of the same cell, before the rail-sag detector was added, drained in 5.63 ns at ss, 2.375 V and 85 °C with wcs passives and held for 7.77 ns at the same corner with bcs passives (`signoff sim crossings/biphase_crossings.toml reenable_sequence --corner slow_hot_low,passives_low_hot_low`). A whole sign-off run with the 100 µm follower (`signoff run signoff/biphase.toml` in this tree) met every reenable and rewake row of release 0.4 except reenable_long_near, which stopped at tt and slow (the reenable_double rows are below): 1.394 V and 0.411 V worst over short, window and long_gap, 12.4 ns worst wake after a pulse (tt, rewake_short), 4.59 ns worst drain and clamp (slow, 2.375 V) and 3.00 ns least hold after the clamps (fast, 2.375 V). The 50 µm follower let reenable_long_near complete at every corner.
 
 Two faults are open, and they are why the cell is not in this release:
 
