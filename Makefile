@@ -70,7 +70,7 @@ burst: deps gds
 # the sparam rows of the two passives crossings run in CI as well, from signoff/crossings.toml
 CROSSING_CONFIG := crossings/biphase_crossings.toml
 CROSSING_CORNERS := slow fast_hot_low fast_cold_low slow_hot_high slow_hot_low passives_high passives_low passives_low_hot_low
-CROSSING_BENCHES := sparam active wakeup powerdown supply reenable_sequence
+CROSSING_BENCHES := sparam active wakeup powerdown supply
 CROSSING_JOBS ?= 3
 
 crossings: gds

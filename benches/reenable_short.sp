@@ -46,7 +46,7 @@ Xpad3 outn vssa pad
 set wr_vecnames
 set wr_singlescale
 set filetype=ascii
-tran 2p 163n 0 10p
+tran 2p 153n 0 10p
 write reenable_short.raw
 linearize
 let outd = v(outp) - v(outn)

@@ -53,19 +53,7 @@ XCr vref vssa cap_cmim w=8e-6 l=8e-6 ; 0.1 pF, holds vref against the switching 
 XCrt vref vsw cap_cmim w=19.5e-6 l=19.5e-6 ; 0.58 pF, compensates the divider so vref follows vsw as bp does
 
 * power-down clamps
-XMc1 s1 c1g vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
+XMc1 s1 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
 XMc2 s2 pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.3e-12 ad=0.3e-12 ps=2.6e-6 pd=2.6e-6 ; minimum clamp, leakage below 20 pA
-
-* quad drive shorted while the header is off
-* The s1 clamp pulls the idle polarity pair's common emitter down as the rail drains, and the
-* device with the higher base then draws that current from qp or qn alone, which unbalanced the
-* muted drive by up to 69 mV while the core still ran. qp and qn are shorted for the whole drain,
-* and the s1 clamp waits for the short.
-XMsgn sg pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; trips low
-XMsgp sg pd vsw vsw sg13_hv_pmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; weak pull-up, sg follows the rail while active
-XMsh1 qp sg qn vsw sg13_hv_pmos w=40e-6 l=0.45e-6 ng=4 as=10.6e-12 ad=7.6e-12 ps=62.12e-6 pd=41.52e-6 ; about 100 ohm with its twin, leaves the muted drive within 5 mV
-XMsh2 qn sg qp vsw sg13_hv_pmos w=40e-6 l=0.45e-6 ng=4 as=10.6e-12 ad=7.6e-12 ps=62.12e-6 pd=41.52e-6 ; the same device turned round, so qp and qn carry equal junctions
-XMcgn c1g sg vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; holds the s1 clamp off while the short is open
-XMcgp c1g sg pd pd sg13_hv_pmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; passes pd to the s1 clamp once the short has closed, in a well of its own on pd
 
 .ends threshold_switch

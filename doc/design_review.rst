@@ -497,7 +497,14 @@ The states below are those of this tree.
        and met the reenable and rewake rows in two versions (see X2), but the muted impulse after the controller's
        EN fall reaches 0.23 (tt) and 0.33 (fast) of a passed one, and a
        second EN fall as the hold ends reads 1.90 V in the output tails.
-       The tree keeps the cell without a hold.
+       A second one-shot with a minimum on time after each wake met the
+       drain and hold rows in schematic runs and the double-fall rows at
+       tt and fast, and a short of
+       the quad drive while the header is off removed the leak, but the
+       sparam bench lost its operating point in six mismatch samples at
+       fast, the wakes stopped in the beta helper at slow, and the drawn
+       short slowed pol_delay to 0.981 ns. Both are in the history; the
+       tree keeps the cell without a hold.
      - ``doc/design-notes.md``; the rows of X2
    * - Z2
      - serious

@@ -59,12 +59,6 @@ DEVICES = {
     "XCrt": ("cmim", {"w": 19.5, "l": 19.5}),
     "XMc1": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
     "XMc2": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
-    "XMsgn": ("nmosHV", {"w": 2, "l": 0.45, "ng": 1}),
-    "XMsgp": ("pmosHV", {"w": 1, "l": 0.45, "ng": 1}),
-    "XMsh1": ("pmosHV", {"w": 40, "l": 0.45, "ng": 4}),
-    "XMsh2": ("pmosHV", {"w": 40, "l": 0.45, "ng": 4}),
-    "XMcgn": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
-    "XMcgp": ("pmosHV", {"w": 1, "l": 0.45, "ng": 1}),
 }
 
 LAYERS = {
@@ -151,9 +145,7 @@ class Drawing:
     def drop(self, net, x, y_from, y_to, width=0.3):
         """Metal2 from a Via1 at y_from to a Via2 on the Metal3 track at y_to."""
         low, high = min(y_from, y_to), max(y_from, y_to)
-        # A drop onto a track at the bar's own height stacks its cuts: stretch the Metal2 to 0.5 um for M2.d.
-        grow = max(0.0, 0.5 - (high - low + 0.3)) / 2
-        self.rect("Metal2", x - width / 2, low - 0.15 - grow, x + width / 2, high + 0.15 + grow, net)
+        self.rect("Metal2", x - width / 2, low - 0.15, x + width / 2, high + 0.15, net)
         self.via2(net, x, y_to)
 
     # kit devices
@@ -251,14 +243,13 @@ def npn_dummy(drawing, name, x, y, side):
     return x + side * 0.925
 
 
-def mos(drawing, name, x, y, flip, top, bottom, gate, mirror=False):
+def mos(drawing, name, x, y, flip, top, bottom, gate):
     """A MOS PCell with its Activ corner at (x, y), or its top-left corner when flipped.
 
     The strips of one parity are joined by a Metal1 bar beyond the far end of the fingers (top),
     the others by a bar beyond the near end (bottom), and every finger by a poly bar below the
     bottom bar with one contact left of the Activ. Each of top, bottom and gate is (net, y of its
-    track); the drop to the track leaves from the bar's Via1 on Metal2. Mirrored, the gate contact
-    and the drops are the mirror image about the Activ's centre line, the contact on the right.
+    track); the drop to the track leaves from the bar's Via1 on Metal2.
     Returns the x of the drops."""
     kind, params = DEVICES[name]
     width = params["w"] / params["ng"]
@@ -284,47 +275,31 @@ def mos(drawing, name, x, y, flip, top, bottom, gate, mirror=False):
         local_rect("Metal1", cx - 0.08, width, cx + 0.08, width + BAR_GAP + 0.05)
     local_rect("Metal1", min(upper) - 0.16, width + BAR_GAP, max(upper) + 0.16, width + BAR_GAP + BAR, top[0])
     upper_x = upper[0] if len(upper) == 1 else upper[len(upper) // 2]
-    if mirror:
-        upper_x = upper[len(upper) - 1 - len(upper) // 2]
     upper_y = width + BAR_GAP + BAR / 2
 
     # lower bar beyond the near end
     for cx in lower:
         local_rect("Metal1", cx - 0.08, -BAR_GAP - 0.05, cx + 0.08, 0)
     local_rect("Metal1", min(lower) - 0.16, -BAR_GAP - BAR, max(lower) + 0.16, -BAR_GAP, bottom[0])
-    lower_x = lower[0] if mirror else lower[-1]
+    lower_x = lower[-1]
     lower_y = -BAR_GAP - BAR / 2
 
-    # gate fingers down to a poly bar, contact beside the Activ
-    activ_left = min(left for left, _, _, _ in strips) - 0.07
-    activ_right = max(right for _, _, right, _ in strips) + 0.07
-    gate_x = activ_right - GATE_X if mirror else x + GATE_X
+    # gate fingers down to a poly bar, contact left of the Activ
+    gate_x = x + GATE_X
     for left, _, right, _ in fingers:
         local_rect("GatPoly", left, -0.18, right, GATE_Y + 0.1)
-    poly_left = min(left for left, _, _, _ in fingers) if mirror else gate_x - 0.15
-    poly_right = gate_x + 0.15 if mirror else max(right for _, _, right, _ in fingers)
-    local_rect("GatPoly", poly_left, GATE_Y - 0.15, poly_right, GATE_Y + 0.15)
+    local_rect("GatPoly", gate_x - 0.15, GATE_Y - 0.15, max(right for _, _, right, _ in fingers), GATE_Y + 0.15)
     drawing.square("Cont", gate_x, gy(GATE_Y), 0.08)
     drawing.square("Metal1", gate_x, gy(GATE_Y), 0.16, gate[0])
     if kind.endswith("HV"):
-        oxide_left, oxide_right = (activ_left - 0.27, gate_x + 0.45) if mirror else (gate_x - 0.45, activ_right + 0.27)
-        local_rect("ThickGateOx", oxide_left, GATE_Y - 0.45, oxide_right, 0)
+        activ_right = max(right for _, _, right, _ in strips) + 0.07
+        local_rect("ThickGateOx", gate_x - 0.45, GATE_Y - 0.45, activ_right + 0.27, 0)
 
     # drops to the tracks
     for (net, track), px, py in ((top, upper_x, upper_y), (bottom, lower_x, lower_y), (gate, gate_x, GATE_Y)):
         drawing.via1(net, px, gy(py))
         drawing.drop(net, px, gy(py), track)
     return {"top": upper_x, "bottom": lower_x, "gate": gate_x}
-
-
-def tap(drawing, kind, net, x, y, track):
-    """A 1 um ntap1 or a 0.78 um ptap1 with its corner at (x, y), dropped to the Metal3 track."""
-    size = 1.0 if kind == "ntap1" else 0.78
-    cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
-    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
-    drawing.via1(net, x + size / 2, y + size / 2)
-    drawing.drop(net, x + size / 2, y + size / 2, track)
-    return x + size / 2
 
 
 def resistor_heads(drawing, name):
@@ -475,8 +450,7 @@ def draw():
 
     # power-down clamps and tail switches beside the tails
     y_side = -10.0
-    y_c1g = -12.0
-    side_devices = (("XMc1", -13.5, ("s1", band_b["s1"]), ("vssa", band_t["vssa"]), ("c1g", y_c1g)),
+    side_devices = (("XMc1", -13.5, ("s1", band_b["s1"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])),
                     ("XMta", -10.0, ("vssa", -7.8), ("ba", band_t["ba"]), ("mute", band_t["mute"])),
                     ("XMtb", 9.2, ("vssa", -7.8), ("bb", band_t["bb"]), ("muteb", band_t["muteb"])),
                     ("XMc2", 12.4, ("s2", band_b["s2"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])))
@@ -535,8 +509,7 @@ def draw():
         track_x.setdefault(net, []).append(drops[name])
     track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], side_x["XMc2"]["bottom"],
                         -NPN_PITCH / 2 - 0.5, NPN_PITCH / 2 - 0.5]
-    riser_x.update({"mute": -14.0, "muteb": -12.6, "pd": -13.5, "c1g": -14.3})
-    track_x["pd"] = [left_edge, riser_x["pd"], side_x["XMc2"]["gate"]]
+    track_x["pd"] = [left_edge, side_x["XMc1"]["gate"], side_x["XMc2"]["gate"]]
     track_x["ba"].append(side_x["XMta"]["bottom"])
     track_x["bb"].append(side_x["XMtb"]["bottom"])
     track_x["vbias"].append(left_edge)
@@ -544,6 +517,7 @@ def draw():
     track_x["bp"].append(riser_x["bp"])
     track_x["vsw"].append(frame["vsw_left"])
     track_x["ls"] += [riser_x["ls_cap"], riser_x["ls"]]
+    riser_x.update({"mute": -14.0, "muteb": -12.6})
     track_x["mute"] = [riser_x["mute"], side_x["XMta"]["gate"]]
     track_x["muteb"] = [riser_x["muteb"], side_x["XMtb"]["gate"]]
     for net, xs in track_x.items():
@@ -557,7 +531,7 @@ def draw():
         for dy in (-0.205, 0.205):
             cut_row(drawing, "Via3", x, band_t["vssa"] + dy, 2)
     drawing.via3("vsw", frame["vsw_left"], band_t["vsw"])
-    for net in ("vref", "bp", "ls", "mute", "muteb", "pd"):
+    for net in ("vref", "bp", "ls", "mute", "muteb"):
         drawing.via3(net, riser_x[net], band_t[net])
     drawing.via3("ls", riser_x["ls_cap"], band_t["ls"])
 
@@ -669,66 +643,6 @@ def draw():
     drawing.via4("vsw", frame["vsw_right"], -30.0)
     drawing.via4("vssa", frame["vssa_left"], -22.0)
     drawing.via4("ls", riser_x["ls_cap"], -29.5)
-
-    # quad drive short in a band above the rail
-    y_band = y_vsw + 1.8
-    band = {"sg": y_band + GATE_Y, "c1g": y_band + 2.2, "pd": y_band + 3.0, "vssa": y_band + 3.8,
-            "qp": y_band + 4.5, "qn": y_band + 5.5}
-    band_x = {net: [] for net in band}
-    track_y = dict(band, vsw=y_vsw)
-
-    def band_device(name, x, y, flip, top, bottom, gate, mirror=False):
-        drops = mos(drawing, name, x, y, flip, (top, track_y[top]), (bottom, track_y[bottom]), (gate, track_y[gate]),
-                    mirror)
-        for net, key in ((top, "top"), (bottom, "bottom"), (gate, "gate")):
-            if net in band_x:
-                band_x[net].append(drops[key])
-
-    # Msh2 first, so that Msh1 lands on its mirror image about the axis
-    band_device("XMsh2", 1.0, y_band, False, "qn", "qp", "sg", mirror=True)
-    short_right = max(box[2] for box in drawing.shapes_of("XMsh2", "Activ"))
-    band_device("XMsh1", -short_right, y_band, False, "qp", "qn", "sg")
-
-    # clamp gate and sg inverters left of the shorts
-    # The sg pair is flipped, so its drains meet the sg track below and its gates the pd track above.
-    band_device("XMcgp", -13.3, y_band, False, "c1g", "pd", "sg")
-    band_device("XMcgn", -10.9, y_band, False, "c1g", "vssa", "sg")
-    band_device("XMsgn", -9.1, y_band + 2.0, True, "sg", "vssa", "pd")
-    band_device("XMsgp", -6.6, y_band + 2.0, True, "sg", "vsw", "pd")
-
-    # wells and taps of the band
-    tap(drawing, "ntap1", "vsw", -0.5, y_band, y_vsw)
-    band_x["pd"].append(tap(drawing, "ntap1", "pd", -15.0, y_band, band["pd"]))
-    band_x["vssa"].append(tap(drawing, "ptap1", "vssa", -11.9, y_band + 4.4, band["vssa"]))
-    width_short = DEVICES["XMsh1"][1]["w"] / DEVICES["XMsh1"][1]["ng"]
-    drawing.rect("NWell", -7.3, y_band - 0.7, 7.3, y_band + width_short + 0.62)
-    drawing.rect("NWell", -15.62, y_band - 0.7, -11.55, y_band + 1.7)
-    drawing.rect("ThickGateOx", -16.0, y_vsw + 0.3, short_right + 1.0, y_band + width_short + 0.7)
-
-    # qp and qn risers from the collectors, started a track apart so both are the same length
-    for net, x, y_from in (("qp", columns[1], 2.5), ("qn", columns[3], 3.5)):
-        drawing.via2(net, x, y_from, 0.4)
-        drawing.via3(net, x, y_from, 0.4)
-        drawing.vwire("Metal4", net, x, y_from, band[net])
-        drawing.via3(net, x, band[net])
-        band_x[net].append(x)
-
-    # pd up from band T, c1g down to the s1 clamp, VSSA from the left frame riser
-    drawing.vwire("Metal4", "pd", riser_x["pd"], band_t["pd"], band["pd"])
-    drawing.via3("pd", riser_x["pd"], band["pd"])
-    band_x["pd"].append(riser_x["pd"])
-    drawing.hwire("Metal3", "c1g", y_c1g, riser_x["c1g"], side_x["XMc1"]["gate"])
-    drawing.via3("c1g", riser_x["c1g"], y_c1g)
-    drawing.vwire("Metal4", "c1g", riser_x["c1g"], y_c1g, band["c1g"])
-    drawing.via3("c1g", riser_x["c1g"], band["c1g"])
-    band_x["c1g"].append(riser_x["c1g"])
-    drawing.vwire("Metal4", "vssa", frame["vssa_left"], y_frame_top, band["vssa"], 0.6)
-    drawing.via3("vssa", frame["vssa_left"], band["vssa"], 0.4)
-    band_x["vssa"].append(frame["vssa_left"])
-
-    # band tracks
-    for net, y in band.items():
-        drawing.hwire("Metal3", net, y, min(band_x[net]), max(band_x[net]))
 
     # ports and probed nets
     drawing.label("qp", "Metal2", columns[1], 3.0)
