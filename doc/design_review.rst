@@ -501,7 +501,7 @@ The states below are those of this tree.
        drain and hold rows in schematic runs and the double-fall rows at
        tt and fast, and a short of
        the quad drive while the header is off removed the leak, but the
-       sparam bench lost its operating point in six mismatch samples at
+       sparam bench lost its operating point in mismatch samples at
        fast, the wakes stopped in the beta helper at slow, and the drawn
        short slowed pol_delay to 0.981 ns. Both are in the history; the
        tree keeps the cell without a hold.

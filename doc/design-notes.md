@@ -319,7 +319,7 @@ qp and qn are now shorted by two 40 µm sg13_hv_pmos devices, turned opposite wa
 Two DRC errors were found on the way. Stacked Via1 and Via2 pads of 0.09 µm² where a gate drop met a track at its own height broke M2.d, so the drop helper now stretches its Metal2 to 0.5 µm. The 0.3 µm Metal3 pads on the Q7 and Q8 collector stacks broke M3.d and are now 0.4 µm.
 
 ## One-shot with a minimum on time (open)
-The second fault of the one-shot cell, a second EN fall just as the hold ends, was repaired by a minimum on time. The old internal enable is now the request (req, EN and a discharged tim). The request's rise fires a second one-shot (wtm, 0.1 pF MIM and a 15 kohm rppd, about 2 ns), and the internal enable falls only when the request is low and wtm has decayed, so a wake that has begun brings the rail and the bias up before a power-down may start. The hold still runs from EN's fall, so there is still no loop through the hold. With it the double-fall deck met both rows at tt, slow and fast (1.384 V and 0.382 V worst, with the hold then 8.7 to 11.7 ns and the deck's falls 8.7, 10.05 and 11.6 ns apart, schematic), against 1.94 V before. With the final 27 kohm hold and the falls 7.05, 8.1 and 9.3 ns apart it met them at tt and fast (1.388 V, 0.431 V) and stopped in the beta helper at slow, at the wake after the second pulse (below).
+The second fault of the one-shot cell, a second EN fall just as the hold ends, was repaired by a minimum on time. The old internal enable is now the request (req, EN and a discharged tim). The request's rise fires a second one-shot (wtm, 0.1 pF MIM and a 15 kohm rppd, about 2 ns), and the internal enable falls only when the request is low and wtm has decayed, so a wake that has begun brings the rail and the bias up before a power-down may start. The hold still runs from EN's fall, so there is still no loop through the hold. With it the double-fall deck met both rows at tt, slow and fast (1.384 V and 0.382 V worst, with the hold then 8.7 to 11.7 ns and the deck's falls 8.7, 10.05 and 11.6 ns apart, schematic), against 1.94 V before. With the final 27 kohm hold and the falls 7.05, 8.1 and 9.3 ns apart it met them at tt and fast (1.388 V, 0.431 V) and stopped in the beta helper at slow, in the wake that follows the second pair (below).
 
 Three more things were found and changed on the way:
 
@@ -329,5 +329,5 @@ Three more things were found and changed on the way:
 
 Two faults are open, and they are why this cell is not in the release either. It is in the history with the quad-drive short above, as the commit "Bias mirror with a minimum on time after each wake and a full-fill hold, quad drive shorted in the threshold switch while the header is off":
 
-- The sparam bench lost its operating point in six mismatch samples at fast and at slow and 27 °C. Taking the minimum on time's nor back to 32 µm, or the kick's nand back to the internal enable, each gave three of four of those decks an operating point. The one-shot cell of the first attempt with the faster header taper and the full-fill pulse, without the minimum on time, gave all four, but lost ctrl_burst's operating point at fast.
-- At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). The helper's saturation at a wake, and what the POL edge couples into it, are the next things to look at.
+- The sparam bench lost its operating point in six mismatch samples at fast and at slow and 27 °C with the 37 kohm hold resistor, and with the final 27 kohm in both of those decks that were tried (fast sample 1, slow at 27 °C). Taking the minimum on time's nor back to 32 µm, or the kick's nand back to the internal enable, each gave three of four of those decks an operating point. The one-shot cell of the first attempt with the faster header taper and the full-fill pulse, without the minimum on time, gave all four, but lost ctrl_burst's operating point at fast.
+- At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). The helper's saturation at a wake, and what the POL edge couples into it, are the next things to look at.
