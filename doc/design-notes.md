@@ -330,4 +330,4 @@ Three more things were found and changed on the way:
 Two faults are open, and they are why this cell is not in the release either. It is in the history with the quad-drive short above, as the commit "Bias mirror with a minimum on time after each wake and a full-fill hold, quad drive shorted in the threshold switch while the header is off":
 
 - The sparam bench lost its operating point in six mismatch samples at fast and at slow and 27 °C with the 37 kohm hold resistor, and with the final 27 kohm in both of those decks that were tried (fast sample 1, slow at 27 °C). Taking the minimum on time's nor back to 32 µm, or the kick's nand back to the internal enable, each gave three of four of those decks an operating point. The one-shot cell of the first attempt with the faster header taper and the full-fill pulse, without the minimum on time, gave all four, but lost ctrl_burst's operating point at fast.
-- At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). The helper's saturation at a wake, and what the POL edge couples into it, are the next things to look at.
+- At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). With POL held steady the final cell's reenable_double at slow ran past 72.5 ns and stopped at 92.35 ns, on an EN rise, in the helper again. The helper's saturation at a wake, and what an edge at the pins couples into it, are the next things to look at.
