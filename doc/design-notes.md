@@ -314,12 +314,12 @@ The scan decks of `make reenable-scan` now reach 16 ns, and `crossings/biphase_c
 ## Muted drive unbalanced while the rail drains (not in the tree)
 With the one-shot cell, the muted impulse after the controller's EN fall leaked because the threshold switch's emitter clamp on s1 takes railoff. As the header turns off, that clamp pulls the idle polarity pair's common emitter down while MUTE holds the pair's tail off. The pair device with the higher base (Q7 or Q8, by POL) then supplies the clamp's current from qp or qn alone, and qp and qn parted by up to 69 mV while the core still ran (ctrl_burst at tt, 2.5 ns after the EN fall). The faster drain of the one-shot cell put that moment onto the impulse 3.3 ns after the EN fall.
 
-qp and qn are now shorted by two 40 µm sg13_hv_pmos devices, turned opposite ways so both nets carry equal junctions, whose gate (sg) is an inverter of railoff on the switched rail. The s1 clamp takes its gate from c1g, which passes railoff only once sg has fallen, so the clamp never pulls s1 before the short has closed. The clamp on s2 keeps railoff, because the balance device draws from the loads' common node. A first version with the short alone and the clamp still on railoff gave 0.026 (tt) and 0.039 (fast) of a passed impulse, but 0.124 at slow, where the inverter trips late against the clamp's cold threshold and the imbalance reached 44 mV. A three-stage driver for sg still gave 0.079 at slow. With the clamp waiting for the short, the one-shot cell gave 0.031 at tt and 0.0019 at slow with a 2 µm XMcgp, and 0.0024 at slow with the 1 µm device that is drawn (schematic runs of ctrl_burst). At fast both lost ctrl_burst's operating point (next section). The drawn switch grew from 34.0 x 63.0 µm to 34.0 x 75.2 µm for a band of the new devices above the vsw rail, XMcgp in a well of its own on railoff, and passed DRC, LVS and its quad-drive row (529.0 mV worst, unchanged). With the bias mirror of release 0.3 and the switch extracted, ctrl_burst's largest muted impulse fell from 0.051 to 0.0066 of a passed one (slow, `signoff sim signoff/biphase.toml ctrl_burst --corner tt,slow,fast`), and every other row of the sparam, burst, active, wakeup, powerdown and reenable benches that ran was met, while reenable_window still stopped at tt and slow and reenable_long_near now stopped at tt in the beta helper instead of at slow. But pol_delay rose from 0.914 to 0.981 ns at slow and 85 °C, against the 1 ns row, because qp and qn now carry the shorts' junctions and the Metal4 risers up to the band. In copies of that run the risers alone gave 0.941 ns and shorts of 10 µm each 0.950 ns. The short is therefore kept in the history with the cell below and is not in the tree. It needs the shorts beside the pair's collectors, on short wires, and the smallest device that holds the imbalance under the impulse's tenth.
+In the attempt, qp and qn were shorted by two 40 µm sg13_hv_pmos devices, turned opposite ways so both nets carry equal junctions, whose gate (sg) is an inverter of railoff on the switched rail. The s1 clamp took its gate from c1g, which passes railoff only once sg has fallen, so the clamp never pulled s1 before the short had closed. The clamp on s2 kept railoff, because the balance device draws from the loads' common node. A first version with the short alone and the clamp still on railoff gave 0.026 (tt) and 0.039 (fast) of a passed impulse, but 0.124 at slow, where the inverter trips late against the clamp's cold threshold and the imbalance reached 44 mV. A three-stage driver for sg still gave 0.079 at slow. With the clamp waiting for the short, the one-shot cell gave 0.031 at tt and 0.0019 at slow with a 2 µm XMcgp, and 0.0024 at slow with the 1 µm device that is drawn (schematic runs of ctrl_burst). At fast both lost ctrl_burst's operating point (next section). The drawn switch grew from 34.0 x 63.0 µm to 34.0 x 75.2 µm for a band of the new devices above the vsw rail, XMcgp in a well of its own on railoff, and passed DRC, LVS and its quad-drive row (529.0 mV worst, unchanged). With the bias mirror of release 0.3 and the switch extracted, ctrl_burst's largest muted impulse fell from 0.051 to 0.0066 of a passed one (slow, `signoff sim signoff/biphase.toml ctrl_burst --corner tt,slow,fast`), and every other row of the sparam, burst, active, wakeup, powerdown and reenable benches that ran was met, while reenable_window still stopped at tt and slow and reenable_long_near now stopped at tt in the beta helper instead of at slow. But pol_delay rose from 0.914 to 0.981 ns at slow and 85 °C, against the 1 ns row, because qp and qn now carry the shorts' junctions and the Metal4 risers up to the band. In copies of that run the risers alone gave 0.941 ns and shorts of 10 µm each 0.950 ns. The short is therefore kept in the history with the cell below and is not in the tree. It needs the shorts beside the pair's collectors, on short wires, and the smallest device that holds the imbalance under the impulse's tenth.
 
-Two DRC errors were found on the way. Stacked Via1 and Via2 pads of 0.09 µm² where a gate drop met a track at its own height broke M2.d, so the drop helper now stretches its Metal2 to 0.5 µm. The 0.3 µm Metal3 pads on the Q7 and Q8 collector stacks broke M3.d and are now 0.4 µm.
+Two DRC errors were found on the way. Stacked Via1 and Via2 pads of 0.09 µm² where a gate drop met a track at its own height broke M2.d, so the drop helper of that layout stretches its Metal2 to 0.5 µm. The 0.3 µm Metal3 pads on the Q7 and Q8 collector stacks broke M3.d and were made 0.4 µm.
 
 ## One-shot with a minimum on time (open)
-The second fault of the one-shot cell, a second EN fall just as the hold ends, was repaired by a minimum on time. The old internal enable is now the request (req, EN and a discharged tim). The request's rise fires a second one-shot (wtm, 0.1 pF MIM and a 15 kohm rppd, about 2 ns), and the internal enable falls only when the request is low and wtm has decayed, so a wake that has begun brings the rail and the bias up before a power-down may start. The hold still runs from EN's fall, so there is still no loop through the hold. With it the double-fall deck met both rows at tt, slow and fast (1.384 V and 0.382 V worst, with the hold then 8.7 to 11.7 ns and the deck's falls 8.7, 10.05 and 11.6 ns apart, schematic), against 1.94 V before. With the final 27 kohm hold and the falls 7.05, 8.1 and 9.3 ns apart it met them at tt and fast (1.388 V, 0.431 V) and stopped in the beta helper at slow, in the wake that follows the second pair (below).
+The second fault of the one-shot cell, a second EN fall just as the hold ends, was repaired by a minimum on time. In that cell the old internal enable becomes the request (req, EN and a discharged tim). The request's rise fires a second one-shot (wtm, 0.1 pF MIM and a 15 kohm rppd, about 2 ns), and the internal enable falls only when the request is low and wtm has decayed, so a wake that has begun brings the rail and the bias up before a power-down may start. The hold still runs from EN's fall, so there is still no loop through the hold. With it the double-fall deck met both rows at tt, slow and fast (1.384 V and 0.382 V worst, with the hold then 8.7 to 11.7 ns and the deck's falls 8.7, 10.05 and 11.6 ns apart, schematic), against 1.94 V before. With the final 27 kohm hold and the falls 7.05, 8.1 and 9.3 ns apart it met them at tt and fast (1.388 V, 0.431 V) and stopped in the beta helper at slow, in the wake that follows the second pair (below).
 
 Three more things were found and changed on the way:
 
