@@ -5,10 +5,15 @@
 
 * ramped supplies behind the fixture's bond wires and pad
 * VDDA first with EN low, EN high, VDDD lost while active, VDDA off; VDDD first with EN high, EN low,
-* both off; VDDD first with EN low, EN high, both off; VDDA first with EN set to follow VDDD
+* both off; VDDD first with EN low, EN high, both off; VDDA first with EN set to follow VDDD; VDDD lost
+* in 10 ns while EN stays high, VDDA off and up again with VDDD absent and EN high, VDDD back
 Vdda vdda_ext 0 pwl(0 0 0.1u 0 0.3u {vdd} 2.3u {vdd} 2.5u 0 3.1u 0 3.3u {vdd} 4.1u {vdd} 4.3u 0
-+ 4.9u 0 5.1u {vdd} 5.9u {vdd} 6.1u 0 6.3u 0 6.5u {vdd})
++ 4.9u 0 5.1u {vdd} 5.9u {vdd} 6.1u 0 6.3u 0 6.5u {vdd} 8.0u {vdd} 8.2u 0 8.4u 0 8.6u {vdd})
 Vddd vddd_ext 0 pwl(0 0 0.7u 0 0.9u {vddd} 1.7u {vddd} 1.9u 0 2.7u 0 2.9u {vddd} 4.1u {vddd} 4.3u 0
++ 4.5u 0 4.7u {vddd} 5.9u {vddd} 6.1u 0 6.9u 0 7.1u {vddd} 7.6u {vddd} 7.61u 0 9.0u 0 9.2u {vddd})
+
+* supply of the EN driver, VDDD until 7.1 us and then a 1.2 V supply of its own
+Vden vdden 0 pwl(0 0 0.7u 0 0.9u {vddd} 1.7u {vddd} 1.9u 0 2.7u 0 2.9u {vddd} 4.1u {vddd} 4.3u 0
 + 4.5u 0 4.7u {vddd} 5.9u {vddd} 6.1u 0 6.9u 0 7.1u {vddd})
 Xw1 vdda_ext vdda bondwire
 Xw2 vssa 0 bondwire
@@ -19,14 +24,14 @@ Xp1 vdda vssa pad
 Xiref iref vdda_ext iref_source
 Xdut rfin outp outn pol mute en iref vdda vssa vddd vssd biphase_modulator
 
-* EN requested high from 1.3 to 3.7 us, 5.5 to 6.1 us and from 6.3 us, driven from VDDD
+* EN requested high from 1.3 to 3.7 us, 5.5 to 6.1 us and from 6.3 us
 Vrequest request 0 pwl(0 0 1.3u 0 1.31u 1 3.7u 1 3.71u 0 5.5u 0 5.51u 1 6.1u 1 6.11u 0 6.3u 0 6.31u 1)
-Ben en_in 0 v = v(request)*v(vddd_ext)
+Ben en_in 0 v = v(request)*v(vdden)
 Vpol pol_in 0 0
 Vmute mute_in 0 0
 Xdpol pol_in pol vddd logic_driver
 Xdmute mute_in mute vddd logic_driver
-Xden en_in en vddd logic_driver
+Xden en_in en vdden logic_driver
 
 * quiet input
 Rs rfin vssa 50
@@ -37,10 +42,10 @@ Rload outp outn 100
 Xpad2 outp vssa pad
 Xpad3 outn vssa pad
 
-.save v(vdda) v(vddd) v(en) v(xdut.vsw) v(xdut.pd) i(vdda)
+.save v(vdda) v(vddd) v(vdden) v(en) v(xdut.vsw) v(xdut.pd) i(vdda)
 .control
 set filetype=ascii
-tran 1n 7.5u 0 0.2n
+tran 1n 9.6u 0 0.2n
 write powerup.raw
 let idda = -i(vdda)
 
@@ -132,6 +137,43 @@ let right10 = (vsw10 gt vdda10-0.2) * (pd10 lt 0.1)
 let wrong = wrong + 1 - right10
 echo "ramp 10: vsw $&vsw10 V, pd $&pd10 V, right $&right10"
 
+* VDDD lost while EN stays high, power-down
+meas tran vsw11 find v(xdut.vsw) at=7.9u
+meas tran pd11 find v(xdut.pd) at=7.9u
+meas tran vdda11 find v(vdda) at=7.9u
+let right11 = (vsw11 lt 0.1) * (pd11 gt 0.9*vdda11)
+meas tran idda11 avg idda from=7.8u to=7.9u
+let wrong = wrong + 1 - right11
+echo "ramp 11: vsw $&vsw11 V, pd $&pd11 V, right $&right11"
+
+* time from VDDD at half its level to the rail drained and the clamps closed
+meas tran vddd_level find v(vdden) at=7.55u
+let half_vddd = 0.5*vddd_level
+let pd_closed = 0.9*vdda11
+meas tran vddd_lost when v(vddd)=$&half_vddd fall=1 from=7.5u
+meas tran rail_drained when v(xdut.vsw)=0.1 fall=1 from=7.5u
+meas tran clamps_closed when v(xdut.pd)=$&pd_closed rise=1 from=7.5u
+let powered_down = rail_drained gt clamps_closed ? rail_drained : clamps_closed
+let vddd_loss_to_powerdown_ns = 1e9*(powered_down - vddd_lost)
+echo "vddd_loss_to_powerdown_ns = $&vddd_loss_to_powerdown_ns"
+
+* VDDA up again with VDDD absent and EN held high, power-down
+meas tran vsw12 find v(xdut.vsw) at=8.9u
+meas tran pd12 find v(xdut.pd) at=8.9u
+meas tran vdda12 find v(vdda) at=8.9u
+let right12 = (vsw12 lt 0.1) * (pd12 gt 0.9*vdda12)
+meas tran idda12 avg idda from=8.7u to=8.9u
+let wrong = wrong + 1 - right12
+echo "ramp 12: vsw $&vsw12 V, pd $&pd12 V, right $&right12"
+
+* VDDD back with EN high, active
+meas tran vsw13 find v(xdut.vsw) at=9.5u
+meas tran pd13 find v(xdut.pd) at=9.5u
+meas tran vdda13 find v(vdda) at=9.5u
+let right13 = (vsw13 gt vdda13-0.2) * (pd13 lt 0.1)
+let wrong = wrong + 1 - right13
+echo "ramp 13: vsw $&vsw13 V, pd $&pd13 V, right $&right13"
+
 * figures
 let idda_off_max = idda1
 let idda_off_max = max(idda_off_max, idda2)
@@ -139,6 +181,8 @@ let idda_off_max = max(idda_off_max, idda4)
 let idda_off_max = max(idda_off_max, idda6)
 let idda_off_max = max(idda_off_max, idda7)
 let idda_off_max = max(idda_off_max, idda9)
+let idda_off_max = max(idda_off_max, idda11)
+let idda_off_max = max(idda_off_max, idda12)
 let idda_off_max_ua = idda_off_max*1e6
 echo "idda_off_max_ua = $&idda_off_max_ua"
 echo "wrong_states = $&wrong"

@@ -1,12 +1,17 @@
 * bias mirror
 .subckt bias_mirror en iref vbias vsw pd railoff vdda vddd vssa
 
-* complement of en on vddd
+* en and its complement on vddd
+* Both shifter inputs come through gates on vddd, so an EN pin held high while VDDD is absent
+* reaches neither, and the resting devices below keep the macro powered down.
 XMenbn enb en vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; minimum inverter
 XMenbp enb en vddd vddd sg13_lv_pmos w=1.68u l=0.13u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u ; minimum inverter
+XMenan ena enb vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; minimum inverter
+XMenap ena enb vddd vddd sg13_lv_pmos w=1.68u l=0.13u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u ; minimum inverter
+XMenar ena vdda vssa vssa sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes ena to VSSA once VDDD falls below the pmos threshold
 
 * level shifter, no static current
-XMlsan shifta en vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; overpowers the pull-up at a 1.08 V gate
+XMlsan shifta ena vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; overpowers the pull-up at a 1.08 V gate
 XMlsbn shiftb enb vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; overpowers the pull-up at a 1.08 V gate
 XMlsap shifta shiftb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled pull-up
 XMlsbp shiftb shifta vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled pull-up
@@ -14,8 +19,8 @@ XMlsbp shiftb shifta vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p 
 * resting state without VDDD
 * With VDDD absent both shifter inputs are low, so these two weak devices put the shifter on the
 * power-down side. They conduct only while EN is high.
-XMresta shifta vssa vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; under 1 uA against the EN pull-down
-XMrestb shiftb vdda vssa vssa sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; under 1 uA against the cross-coupled pull-up
+XMresta shifta vssa vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 10 uA against the EN pull-down, flips the shifter within nanoseconds of VDDD loss
+XMrestb shiftb vdda vssa vssa sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 10 uA against the cross-coupled pull-up
 
 * rail-low detector
 XMlown low vsw vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong pull-down puts the trip near 0.5 V

@@ -14,4 +14,10 @@ XRtn etn vssa vssa rppd w=5e-6 l=0.816e-6 ; 56 ohm rppd, the reference's kind, s
 * power-down clamps
 XMc1 outp pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; 2 um, drains the pad and load capacitance
 XMc2 outn pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; 2 um, drains the pad and load capacitance
+
+* output bleed
+* The clamps need pd, which is gone with VDDA, so these take the outputs down when both supplies
+* collapse while active.
+XRbp outp vssa vssa rppd w=0.5e-6 l=9.535e-6 b=9 ; 52.5 kohm, 30 uA while active
+XRbn outn vssa vssa rppd w=0.5e-6 l=9.535e-6 b=9 ; 52.5 kohm, 30 uA while active
 .ends output_buffer
