@@ -537,13 +537,22 @@ The states below are those of this tree.
      - moderate
      - EN held high by another supply wakes a macro whose VDDD is absent,
        and losing VDDD while active leaves the macro active.
-     - Open.
-     - A later change
+     - Repaired. EN reaches both inputs of the bias mirror's level shifter
+       through two inverters on VDDD, and the shifter's resting devices are
+       about ten times stronger. The powerup bench holds EN high from a
+       driver on its own supply while VDDD falls in 10 ns and while VDDA
+       ramps up with VDDD absent; both ramps end in power-down (24.5 mA at
+       tt before), and the macro is powered down 9.0 to 12.3 ns after VDDD
+       falls through half its level (tt, slow, fast).
+     - powerup (vddd_loss_to_powerdown, vce_at_powerup, veb_at_powerup,
+       powerup_wrong_state)
    * - Z7
      - moderate
      - Supply rejection is judged without mismatch.
-     - Open.
-     - A later change
+     - Repaired. psrr_min_db is also judged in the 20 fixed-seed mismatch
+       samples of every corner, worst 27.2 dB (slow, sample 13) against
+       39.9 dB nominal, so its margin over 26 dB is thin.
+     - supply (psrr_min_db_mismatch)
    * - Z8
      - minor
      - Sds21 at passives_low, vce_at_compression and pol_delay keep thin

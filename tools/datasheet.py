@@ -31,10 +31,13 @@ GROUPS = [
     ("Power, wake-up and power-down", ("wakeup", "powerdown", "reenable_short", "reenable_window", "reenable_long_gap",
                                        "reenable_long_near", "rewake_short", "rewake_window", "rewake_long_gap",
                                        "rewake_long_near", "powerup")),
+    ("MUTE", ("mute",)),
     ("Device stress", ()),
     ("Controller on transistors", ("ctrl_burst",)),
 ]
-OWN_SECTIONS = ("Polarity drive", "Power, wake-up and power-down", "Controller on transistors")
+OWN_SECTIONS = ("Polarity drive", "Power, wake-up and power-down", "MUTE", "Controller on transistors")
+# benches whose rows stay in their own section, stress figures included
+OWN_BENCHES = {"mute": "MUTE"}
 FIGURE_GROUPS = {
     "vce_max_v": "Device stress",
     "veb_reverse_max_v": "Device stress",
@@ -285,6 +288,8 @@ def typical(entries):
 
 def group_of(spec):
     bench, figure = spec["figure"].split(".", 1)
+    if bench in OWN_BENCHES:
+        return OWN_BENCHES[bench]
     if figure in FIGURE_GROUPS:
         return FIGURE_GROUPS[figure]
     for title, benches in GROUPS:
@@ -652,13 +657,34 @@ def main():
         "The rows below judge EN low pulses of 0.25, 3.5, 4, 12 and 52 ns, each rising once in a gap and once "
         "0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop "
         "the simulator at tt and slow and are open (`signoff/pending`), and widths between 5.5 and 12 ns are not "
-        "judged by this run. With VDDD absent the macro rests in power-down.")
+        "judged by this run. The macro has no power-down hold in this release, so a power-down is complete only "
+        "if EN stays low for the drain and clamp time (drain_and_clamp_time below), and the controller keeps EN "
+        "low for longer than that.")
+    add("")
+    add("EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down "
+        "whatever level EN has, so EN may be driven from another supply. When VDDD is lost while the macro is "
+        "active it powers down on its own within the time of the vddd_loss_to_powerdown row below, and the "
+        "powerup bench judges the collector-emitter and reverse base-emitter voltages over every supply ramp.")
     add("")
     lines.extend(header)
     lines.extend(tables["Power, wake-up and power-down"])
     add("")
     add(f"![Wake-up envelope]({args.figures}/wakeup.png)")
     add("")
+
+    # mute
+    if tables["MUTE"]:
+        add("## MUTE")
+        add("")
+        add("MUTE high balances the quad drive, so the output carries no signal while the bias is still settling "
+            "or between bursts. The controller asserts it at the start and the end of every burst, each time in a "
+            "gap between impulses. The mute bench asserts and releases MUTE during a burst, once in a gap and once "
+            "0.25 ns before an impulse, and judges every npn13G2 across both edges. The depth of the mute is the "
+            "mute_depth row of the small-signal table.")
+        add("")
+        lines.extend(header)
+        lines.extend(tables["MUTE"])
+        add("")
 
     # controller
     add("## Controller")

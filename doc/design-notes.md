@@ -330,4 +330,11 @@ Three more things were found and changed on the way:
 Two faults are open, and they are why this cell is not in the release either. It is in the history with the quad-drive short above, as the commit "Bias mirror with a minimum on time after each wake and a full-fill hold, quad drive shorted in the threshold switch while the header is off":
 
 - The sparam bench lost its operating point in six mismatch samples at fast and at slow and 27 °C with the 37 kohm hold resistor, and with the final 27 kohm in both of those decks that were tried (fast sample 1, slow at 27 °C). Taking the minimum on time's nor back to 32 µm, or the kick's nand back to the internal enable, each gave three of four of those decks an operating point. The one-shot cell of the first attempt with the faster header taper and the full-fill pulse, without the minimum on time, gave all four, but lost ctrl_burst's operating point at fast.
-- At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). With POL held steady the final cell's reenable_double at slow ran past 72.5 ns and stopped at 92.35 ns, on an EN rise, in the helper again. The helper's saturation at a wake, and what an edge at the pins couples into it, are the next things to look at.
+- At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). With POL held steady the final cell's reenable_double at slow ran past 72.5 ns and stopped at 92.35 ns, on an EN rise, in the helper again. The helper's saturation at a wake, and what an edge at the pins couples into it, are the next things to look at. A diode-connected npn13G2 in place of the collector resistor, which holds the helper's collector one VBE under the rail at any current, did not help either: with the mirror of this release, which has no hold, reenable_window at tt and slow then stopped at 72.5 ns in the helper, where EN and POL rise together 5 ns after the EN fall (against 154.75 ns at tt and 72.5 ns at slow with the resistor, `signoff sim signoff/biphase.toml reenable_window --corner tt,slow --samples 0` and copies of its runs).
+
+## Logic supply lost or absent with EN high
+With release 0.4 the EN pin drove the first input of the bias mirror's level shifter directly. In the powerup bench, with VDDA ramped up while VDDD was absent and EN held at 1.2 V by a driver on a supply of its own, that input flipped the shifter against the resting devices, and the macro came up active with 24.5 mA at tt and 26.5 mA at fast. When VDDD fell in 10 ns while EN stayed high, both shifter inputs fell and the cross-coupled shifter simply held, so the macro stayed active with MUTE and POL undefined (ramps 11 and 12 of the present powerup deck with the release 0.4 mirror, `signoff sim signoff/biphase.toml powerup --corner tt,fast --samples 0`). The same bench also showed that the resting devices, under 1 µA each, flipped the shifter so slowly when VDDD fell with EN that the rail drained, came back up for about 1 ns and drained again, and the beta helper conducted at 2.40 V collector-emitter on the way (ramp 4, tt).
+
+EN now reaches both shifter inputs through two inverters on VDDD (ena and enb), so a pin held high without VDDD reaches neither, and a long nmos on VDDA (XMenar) takes ena to VSSA once VDDD is below the pmos threshold. The resting devices are about ten times stronger (2 and 4 µm long instead of 20 and 40 µm). They conduct only while the macro is active, so they add nothing to the power-down current. The same bench then reached the right state after all thirteen ramps at tt, slow and fast (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`), with 0.041 µA at most from VDDA while EN was low or VDDD absent, and went from VDDD at half its level to a drained rail with the clamps closed in 10.9, 9.0 and 12.3 ns.
+
+Both supplies collapsing together while the macro is active left OUTP and OUTN at 0.76 V over grounded follower bases (reverse VBE 0.58 V at tt, 0.76 V at fast, at 6.3 µs in the same bench), because the output clamps need pd, which is gone with VDDA. A 52.5 kohm rppd bleed on each output takes them down and costs 30 µA each while active. The balance device of the threshold switch then read 0.67 V reverse VBE at fast in the same ramp, because its emitter node s2 is left floating while the macro is active and unmuted.
