@@ -33,7 +33,7 @@ Rload outp outn 100
 Xpad2 outp vssa pad
 Xpad3 outn vssa pad
 
-.save v(vs) v(vssa) v(outp) v(outn) v(pol) v(mute) v(xdut.xswitch.s1)
+.save v(vs) v(vssa) v(outp) v(outn) v(pol) v(mute) v(xdut.xswitch.s1) v(xdut.xswitch.balance)
 .control
 set filetype=ascii
 tran 2p 100n 0 10p

@@ -32,13 +32,11 @@ DEVICES = {
     "XQd1": ("npn13G2", {"Nx": 1}),
     "XQd2": ("npn13G2", {"Nx": 1}),
     "XQta": ("npn13G2", {"Nx": 1}),
-    "XQtb": ("npn13G2", {"Nx": 1}),
     "XRea": ("rppd", {"w": 2, "l": 1.35}),
-    "XReb": ("rppd", {"w": 2, "l": 1.35}),
     "XRba": ("rppd", {"w": 0.5, "l": 8.955, "b": 3}),
-    "XRbb": ("rppd", {"w": 0.5, "l": 8.955, "b": 3}),
-    "XMta": ("nmos", {"w": 1, "l": 0.13, "ng": 1}),
-    "XMtb": ("nmos", {"w": 1, "l": 0.13, "ng": 1}),
+    "XRf": ("rppd", {"w": 0.5, "l": 9.23, "b": 1}),
+    "XRd": ("rppd", {"w": 0.5, "l": 9.23, "b": 1}),
+    "XMm": ("nmosHV", {"w": 8, "l": 0.45, "ng": 2}),
     "XMinvn": ("nmos", {"w": 0.74, "l": 0.13, "ng": 1}),
     "XMinvp": ("pmos", {"w": 1.12, "l": 0.13, "ng": 1}),
     "XMpinvn": ("nmos", {"w": 2, "l": 0.13, "ng": 1}),
@@ -49,16 +47,15 @@ DEVICES = {
     "XMlsbp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
     "XMdrvn": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
     "XMdrvp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
-    "XRa": ("rppd", {"w": 0.5, "l": 8.49}),
-    "XRb": ("rppd", {"w": 0.5, "l": 9.535, "b": 9}),
+    "XRa": ("rppd", {"w": 0.5, "l": 9.85}),
+    "XRb": ("rppd", {"w": 0.5, "l": 8.855, "b": 3}),
     "XRc": ("rppd", {"w": 0.5, "l": 9.13, "b": 3}),
     "XCc": ("cmim", {"w": 2, "l": 2}),
-    "XRr1": ("rppd", {"w": 1, "l": 7.865, "b": 1}),
-    "XRr2": ("rppd", {"w": 0.5, "l": 7.56, "b": 5}),
+    "XRr1": ("rppd", {"w": 1, "l": 9.04, "b": 1}),
+    "XRr2": ("rppd", {"w": 0.5, "l": 6.405, "b": 3}),
     "XCr": ("cmim", {"w": 8, "l": 8}),
-    "XCrt": ("cmim", {"w": 19.5, "l": 19.5}),
+    "XCrt": ("cmim", {"w": 13.6, "l": 13.6}),
     "XMc1": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
-    "XMc2": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
 }
 
 LAYERS = {
@@ -337,14 +334,14 @@ def draw():
     # polarity row: dummy, Q7, Qb, Q8, dummy
     y_row = 0.0
     y_qtop, y_vsw = 9.3, 10.3
-    band_b = {"vref": -4.2, "bp": -5.0, "s2": -5.8, "s1": -6.7}
+    band_b = {"vref": -4.2, "bp": -5.0, "balance": -5.8, "s1": -6.7}
     for name, x, side in (("XQd1", columns[0], -1), ("XQd2", columns[4], 1)):
         edge = npn_dummy(drawing, name, x, y_row, side)
         riser = frame["vssa_left"] if side < 0 else frame["vssa_right"]
         drawing.hwire("Metal2", "vssa", y_row, edge - side * 0.3, riser, 0.6)
         drawing.via2("vssa", riser, y_row, 0.4)
         drawing.via3("vssa", riser, y_row, 0.4)
-    pair = {"XQ7": (columns[1], "qp", "bp", "s1"), "XQb": (columns[2], "qtop", "vref", "s2"),
+    pair = {"XQ7": (columns[1], "qp", "bp", "s1"), "XQb": (columns[2], "qtop", "balance", "s1"),
             "XQ8": (columns[3], "qn", "vref", "s1")}
     drops = {}
     emitter_paths = {}
@@ -408,10 +405,10 @@ def draw():
     for key in ("vsw_left", "vsw_right"):
         drawing.via3("vsw", frame[key], y_vsw)
 
-    # tails below the pair, emitter resistors below them
+    # tail below the pair, emitter resistor below it
     y_tail = -8.6
-    tails = {"XQta": (-NPN_PITCH / 2, "s1", "ba", "XRea"), "XQtb": (NPN_PITCH / 2, "s2", "bb", "XReb")}
-    band_t = {"vssa": -15.4, "pd": -16.4, "mute": -17.2, "ba": -18.0, "bb": -18.0, "vbias": -18.8,
+    tails = {"XQta": (-NPN_PITCH / 2, "s1", "ba", "XRea")}
+    band_t = {"vssa": -15.4, "pd": -16.4, "qtop": -16.4, "balance": -17.2, "ba": -18.0, "bd": -18.0, "vbias": -18.8,
               "vref": -19.6, "bp": -20.4, "vsw": -21.2, "ls": -21.2, "muteb": -22.0}
     y_emitter_resistor = -14.5
     tail_paths = {}
@@ -440,7 +437,7 @@ def draw():
             density.Line("Metal3", (x + riser) / 2, band_t["vssa"], "x"),
             density.Cuts("Via3", (riser - 0.5, band_t["vssa"] - 0.5, riser + 0.5, band_t["vssa"] + 0.5)),
             density.Line("Metal4", riser, band_t["vssa"] - 3.0, "y")])
-    for name, tail in (("XQ7", "XQta"), ("XQ8", "XQta"), ("XQb", "XQtb")):
+    for name, tail in (("XQ7", "XQta"), ("XQ8", "XQta"), ("XQb", "XQta")):
         emitter_x = pair[name][0]
         tail_x = tails[tail][0]
         drawing.paths.append(density.DcPath(f"{name[1:]} to its tail and VSSA", TAIL_MA,
@@ -448,20 +445,18 @@ def draw():
                                                                                 band_b[pair[name][3]], "x")]
                                             + tail_paths[tail][0] + tail_paths[tail][1]))
 
-    # power-down clamps and tail switches beside the tails
-    y_side = -10.0
-    side_devices = (("XMc1", -13.5, ("s1", band_b["s1"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])),
-                    ("XMta", -10.0, ("vssa", -7.8), ("ba", band_t["ba"]), ("mute", band_t["mute"])),
-                    ("XMtb", 9.2, ("vssa", -7.8), ("bb", band_t["bb"]), ("muteb", band_t["muteb"])),
-                    ("XMc2", 12.4, ("s2", band_b["s2"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])))
+    # power-down clamp left of the tail, balance-base switch right of it
+    side_devices = (("XMc1", -13.5, -10.0, ("s1", band_b["s1"]), ("vssa", band_t["vssa"]), ("pd", band_t["pd"])),
+                    ("XMm", 11.8, -11.0, ("vssa", -7.8), ("bd", band_t["bd"]), ("muteb", band_t["muteb"])))
     side_x = {}
-    for name, x, top, bottom, gate in side_devices:
-        side_x[name] = mos(drawing, name, x, y_side, False, top, bottom, gate)
-    for side, x in ((-1, side_x["XMta"]["top"]), (1, side_x["XMtb"]["top"])):
+    for name, x, y, top, bottom, gate in side_devices:
+        side_x[name] = mos(drawing, name, x, y, False, top, bottom, gate)
+
+    # substrate ties on a VSSA track to each riser
+    for side, tie_x in ((-1, -11.7), (1, 9.6)):
         riser = frame["vssa_left"] if side < 0 else frame["vssa_right"]
-        drawing.hwire("Metal3", "vssa", -7.8, x, riser)
+        drawing.hwire("Metal3", "vssa", -7.8, tie_x + 0.39, riser)
         drawing.via3("vssa", riser, -7.8)
-        tie_x = -11.7 if side < 0 else 10.9
         cell = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
         drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(tie_x), nm(-7.8 - 0.39))))
         drawing.via1("vssa", tie_x + 0.39, -7.8)
@@ -469,8 +464,9 @@ def draw():
 
     # band B tracks
     drawing.hwire("Metal3", "s1", band_b["s1"], side_x["XMc1"]["top"], columns[3] - 0.3, 0.6)
-    drawing.hwire("Metal3", "s2", band_b["s2"], columns[2] - 1.1, side_x["XMc2"]["top"], 0.6)
-    riser_x = {"bp": -4.8, "vref": -5.6, "ls_cap": -6.4, "ls": 5.6}
+    riser_x = {"bp": -4.8, "vref": -5.6, "ls_cap": -6.4, "ls": 5.6, "balance": 12.0, "qtop": 13.6}
+    drawing.hwire("Metal3", "balance", band_b["balance"], drops["XQb"], riser_x["balance"])
+    drawing.via3("balance", riser_x["balance"], band_b["balance"])
     drawing.hwire("Metal3", "bp", band_b["bp"], drops["XQ7"], riser_x["bp"])
     drawing.hwire("Metal3", "vref", band_b["vref"], riser_x["vref"], drops["XQ8"])
     drawing.via3("bp", riser_x["bp"], band_b["bp"])
@@ -478,7 +474,8 @@ def draw():
 
     # resistor bank, heads up, bodies down
     y_head = -22.8
-    bank = [("XRba", 0.5), ("XRr1", 1.0), ("XRr2", 0.5), ("XRb", 0.5), ("XRa", 0.5), ("XRc", 0.5), ("XRbb", 0.5)]
+    bank = [("XRba", 0.5), ("XRr1", 1.0), ("XRr2", 0.5), ("XRb", 0.5), ("XRa", 0.5), ("XRc", 0.5), ("XRf", 0.5),
+            ("XRd", 0.5)]
     bank_heads = {}
     x = -14.0
     for name, leg in bank:
@@ -488,7 +485,7 @@ def draw():
         bank_heads[name] = resistor_heads(drawing, name)
         x += legs * leg + (legs - 1) * 0.18 + 1.2
     head_nets = {"XRba": ("ba", "vbias"), "XRr1": ("vsw", "vref"), "XRr2": ("vssa", "vref"),
-                 "XRb": ("bp", "vssa"), "XRc": ("bp", "ls"), "XRbb": ("vbias", "bb")}
+                 "XRb": ("bp", "vssa"), "XRc": ("bp", "ls"), "XRf": ("qtop", "balance"), "XRd": ("balance", "bd")}
     track_x = {}
     for name, nets in head_nets.items():
         heads = sorted(bank_heads[name])
@@ -504,22 +501,21 @@ def draw():
     y_ra_foot = ra_heads[0][1]
 
     # band T tracks
-    for name in ("XQta", "XQtb"):
+    for name in tails:
         net = tails[name][2]
         track_x.setdefault(net, []).append(drops[name])
-    track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], side_x["XMc2"]["bottom"],
-                        -NPN_PITCH / 2 - 0.5, NPN_PITCH / 2 - 0.5]
-    track_x["pd"] = [left_edge, side_x["XMc1"]["gate"], side_x["XMc2"]["gate"]]
-    track_x["ba"].append(side_x["XMta"]["bottom"])
-    track_x["bb"].append(side_x["XMtb"]["bottom"])
+    track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], -NPN_PITCH / 2 - 0.5]
+    track_x["pd"] = [left_edge, side_x["XMc1"]["gate"]]
+    track_x["bd"].append(side_x["XMm"]["bottom"])
+    track_x["balance"].append(riser_x["balance"])
+    track_x["qtop"].append(riser_x["qtop"])
     track_x["vbias"].append(left_edge)
     track_x["vref"].append(riser_x["vref"])
     track_x["bp"].append(riser_x["bp"])
     track_x["vsw"].append(frame["vsw_left"])
     track_x["ls"] += [riser_x["ls_cap"], riser_x["ls"]]
     riser_x.update({"mute": -14.0, "muteb": -12.6})
-    track_x["mute"] = [riser_x["mute"], side_x["XMta"]["gate"]]
-    track_x["muteb"] = [riser_x["muteb"], side_x["XMtb"]["gate"]]
+    track_x["muteb"] = [riser_x["muteb"], side_x["XMm"]["gate"]]
     for net, xs in track_x.items():
         drawing.hwire("Metal3", net, band_t[net], min(xs), max(xs), 1.0 if net == "vssa" else TRACK)
 
@@ -531,7 +527,7 @@ def draw():
         for dy in (-0.205, 0.205):
             cut_row(drawing, "Via3", x, band_t["vssa"] + dy, 2)
     drawing.via3("vsw", frame["vsw_left"], band_t["vsw"])
-    for net in ("vref", "bp", "ls", "mute", "muteb"):
+    for net in ("vref", "bp", "ls", "muteb", "balance", "qtop"):
         drawing.via3(net, riser_x[net], band_t[net])
     drawing.via3("ls", riser_x["ls_cap"], band_t["ls"])
 
@@ -577,7 +573,7 @@ def draw():
     drawing.hwire("Metal3", "lsb", bottom["lsb"], riser_x["lsb"], gate_x[("n", "lsb")][0])
     drawing.hwire("Metal3", "lsb", channel["lsb_g"], min(gate_x[("p", "lsb")]), max(gate_x[("p", "lsb")]))
     drawing.hwire("Metal3", "lsa", channel["lsa"], riser_x["lsa"], gate_x[("p", "lsa")][0])
-    for net, low, high in (("mute", bottom["mute"], band_t["mute"]), ("pol", bottom["pol"], channel["pol_g"]),
+    for net, low, high in (("mute", bottom["mute"], channel["mute_g"]), ("pol", bottom["pol"], channel["pol_g"]),
                            ("polb", bottom["polb"], y_mid), ("lsa", y_mid, channel["lsa"]),
                            ("lsb", bottom["lsb"], channel["lsb_g"]), ("muteb", y_mid, band_t["muteb"]),
                            ("ls", y_mid, band_t["ls"])):
@@ -625,14 +621,15 @@ def draw():
     drawing.hwire("Metal4", "bp", y_bp_island, riser_x["bp"], -7.0)
     drawing.vwire("Metal4", "vref", riser_x["vref"], band_b["vref"], band_t["vref"])
     drawing.vwire("Metal4", "ls", riser_x["ls_cap"], band_t["ls"], -29.5)
+    drawing.vwire("Metal4", "balance", riser_x["balance"], band_b["balance"], band_t["balance"])
 
     # capacitors: Cqc over the pair and loads, Cr, Cc and Crt over the bank
     drawing.place("XCqc", -14.5, -16.2)
     drawing.place("XCr", -15.8, -25.8)
     drawing.place("XCc", -8.0, -30.5)
-    drawing.place("XCrt", -3.35, -37.5)
+    drawing.place("XCrt", 1.45, -32.4)
     top_plate_lead(drawing, "XCqc", 13.6, 8.0, "qtop")
-    drawing.vwire("Metal4", "qtop", 13.6, 8.0, y_qtop)
+    drawing.vwire("Metal4", "qtop", riser_x["qtop"], band_t["qtop"], y_qtop)
     drawing.via3("qtop", 13.6, y_qtop)
     top_plate_lead(drawing, "XCr", riser_x["vref"], -19.3, "vref")
     top_plate_lead(drawing, "XCrt", riser_x["vref"], -19.3, "vref")
@@ -652,7 +649,7 @@ def draw():
     drawing.label("vbias", "Metal3", left_edge, band_t["vbias"])
     drawing.label("pd", "Metal3", left_edge, band_t["pd"])
     drawing.label("vddd", "Metal3", left_edge, channel["vddd"])
-    drawing.label("mute", "Metal4", riser_x["mute"], -30.0)
+    drawing.label("mute", "Metal4", riser_x["mute"], -40.0)
     drawing.label("pol", "Metal4", riser_x["pol"], -45.0)
     drawing.label("bp", "Metal3", riser_x["bp"], band_b["bp"])
     drawing.label("vref", "Metal3", riser_x["vref"] + 1.0, band_b["vref"])
