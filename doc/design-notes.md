@@ -331,3 +331,27 @@ Two faults are open, and they are why this cell is not in the release either. It
 
 - The sparam bench lost its operating point in six mismatch samples at fast and at slow and 27 °C with the 37 kohm hold resistor, and with the final 27 kohm in both of those decks that were tried (fast sample 1, slow at 27 °C). Taking the minimum on time's nor back to 32 µm, or the kick's nand back to the internal enable, each gave three of four of those decks an operating point. The one-shot cell of the first attempt with the faster header taper and the full-fill pulse, without the minimum on time, gave all four, but lost ctrl_burst's operating point at fast.
 - At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). With POL held steady the final cell's reenable_double at slow ran past 72.5 ns and stopped at 92.35 ns, on an EN rise, in the helper again. The helper's saturation at a wake, and what an edge at the pins couples into it, are the next things to look at.
+
+## Balance tail switched on at a high VCE on a MUTE edge
+The mute bench (`signoff sim signoff/biphase.toml mute --corner tt,slow,fast`, MUTE asserted and released during a burst at 2.625 V) first read 1.728 V at tt, 1.613 V at slow and 1.848 V at fast in the threshold switch's balance tail (Qtb), 0.4 to 0.6 ns after MUTE rose. MUTE then picked one of two tails, and the tail that was off left its collector node floating. s2, the balance device's emitter, floated up toward vref while unmuted, and s1 did the same under the pair while muted. The tail that turned on conducted before its node came down. Even at its settled level a tail at 50 µA sits at the higher base less about 0.8 V, which is about 1.6 V at fast with the pair's bases at 0.935 and 0.85 of the rail.
+
+The balance device now shares the pair's tail, which is never switched, so s1 always carries the tail current and follows the highest of the three bases. The balance base is fed from qtop through Rf (10 kohm), which puts it above both pair bases while muted. Otherwise XMm (an 8 µm sg13_hv_nmos on muteb) pulls it to about half of qtop through Rd (10 kohm), which is below both pair bases and within 0.5 V of s1. Because qtop sits about 0.19 V under the rail, both dividers were moved down (bp at 0.825 or 0.655 of vsw, vref at 0.74), so the muted base clears the higher pair base by about 0.25 V. The pair's bases are then about 0.3 V lower, which also brings Q7 and Q8 out of the heavy saturation they ran in (up to 0.6 V forward VBC). Crt went from 0.58 to 0.28 pF to keep the reference divider compensated at its new ratio with the 0.1 pF Cr. A lost VDDD lowers muteb, which now mutes the switch without switching any tail.
+
+In the layout the balance tail, its emitter resistor, both tail switches and the s2 clamp are gone. Rf and Rd close the resistor bank, XMm stands right of the tail, qtop comes down to the bank on a Metal4 riser beside the frame, and the block stays 34.0 x 63.0 µm. The first LVS run failed on Cr and Crt, because the schematic had a 0.18 pF Cr whose plate would reach the vref island of the capacitor leads. Cr keeps its 8 µm plate, and Crt is sized against it. The first DRC run failed on the 5 nm grid, because the new resistor lengths taken from the sheet resistance (9.848, 9.039 and 6.407 µm) were not multiples of 5 nm. They are now 9.85, 9.04 and 6.405 µm.
+
+Two devices now carry the largest collector-emitter voltage, both at low current with their collector near qtop and their emitter at vref less a small VBE. The balance device reads 1.387 V at slow on the mute bench as MUTE is released 0.25 ns before an impulse, and Q8 reads 1.401 V at slow and 2.625 V in the wakeup bench, where Q5 of the core set 1.380 V before (`signoff sim signoff/biphase.toml wakeup --corner tt,slow,fast`). Both dividers 0.025 of vsw higher (bp at 0.85 or 0.68, vref at 0.765) would lower both by about 0.06 V, but the nominal mute depth at tt and 85 °C then rose from -55.7 to -39.5 dB (`signoff sim signoff/biphase.toml sparam --corner tt,fast --schematic --samples 0`, 2.5 V). At 0.85 mA the balance device's series resistances take about 40 mV off the margin between the bases, so the step from qtop to the higher pair base was kept.
+
+In ctrl_burst at tt the largest muted impulse fell from 0.0112 to 0.0046 of a passed one (`signoff sim signoff/biphase.toml ctrl_burst --corner tt`). With `tools/npn_stress.py` run on a copy of that deck that writes its rawfile, the largest VCE over the run fell from 1.475 V, in the polarity tail at the MUTE release, to 1.317 V in the core at wake-up.
+
+| Figure | Before | After |
+|---|---|---|
+| vce_at_mute, tt / slow / fast (V) | 1.728 / 1.613 / 1.848 | 1.332 / 1.387 / 1.348 |
+| veb_at_mute, tt / slow / fast (V) | -0.012 / -0.037 / 0.019 | 0.025 / -0.045 / 0.072 |
+| mute_depth, worst of 60 samples (dB) | -28.29 (slow, sample 6) | -28.30 (slow, sample 6) |
+| quad_drive_min_mv, whole modulator (mV) | 469.9 (slow, 85 °C) | 473.6 (slow, 85 °C) |
+| quad_drive_min_mv, drawn block (mV) | 529.0 | 525.3 |
+| pol_delay, slow at 85 / -40 °C (ns) | 0.911 / 0.809 | 0.865 / 0.790 |
+| pol_delay, fast at 85 / -40 °C (ns) | 0.527 / 0.438 | 0.506 / 0.430 |
+| vce_at_wakeup, slow at 2.625 V (V) | 1.380 (core Q5) | 1.401 (switch Q8) |
+
+The figures come from the extracted switch in `signoff sim signoff/biphase.toml mute --corner tt,slow,fast`, `signoff sim signoff/biphase.toml sparam --corner tt,slow,fast` (with its 20 mismatch samples a corner), `signoff sim signoff/biphase.toml active --corner tt,slow,fast`, the wakeup run above and `signoff run signoff/threshold_switch.toml`.
