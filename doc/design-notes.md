@@ -343,6 +343,8 @@ Two devices now carry the largest collector-emitter voltage, both at low current
 
 In ctrl_burst at tt the largest muted impulse fell from 0.0112 to 0.0046 of a passed one (`signoff sim signoff/biphase.toml ctrl_burst --corner tt`). With `tools/npn_stress.py` run on a copy of that deck that writes its rawfile, the largest VCE over the run fell from 1.475 V, in the polarity tail at the MUTE release, to 1.317 V in the core at wake-up.
 
+reenable_long_near and rewake_window, which stopped with 'Timestep too small' in the beta helper at slow, now complete at every corner, with 1.421 V, 0.380 V reverse VBE and a 2.24 ns wake at worst (slow, `signoff sim signoff/biphase.toml reenable_long_near --corner tt,slow,fast` and the same for rewake_window). reenable_window still stops in the beta helper at tt and slow.
+
 | Figure | Before | After |
 |---|---|---|
 | vce_at_mute, tt / slow / fast (V) | 1.728 / 1.613 / 1.848 | 1.332 / 1.387 / 1.348 |
