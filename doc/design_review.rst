@@ -516,8 +516,14 @@ The states below are those of this tree.
      - serious
      - A MUTE edge while active puts the balance or polarity tail of the
        threshold switch at up to 1.86 V collector-emitter.
-     - Open. No mute bench is built yet.
-     - A later change
+     - Repaired. The balance device shares the polarity pair's tail, which
+       is never switched, and MUTE moves the balance device's base from
+       below both pair bases to above them. The mute bench read 1.728,
+       1.613 and 1.848 V before and 1.332, 1.387 and 1.348 V after (tt,
+       slow, fast, 2.625 V), with the mute depth and the quad drive kept
+       and the drawn block the same size. A lost VDDD now mutes the switch
+       without switching a tail.
+     - mute (vce_at_mute, veb_at_mute); ctrl_burst
    * - Z4
      - serious
      - The drain is slowest hot at low supply and the one-shot's hold

@@ -318,6 +318,8 @@ In the attempt, qp and qn were shorted by two 40 µm sg13_hv_pmos devices, turne
 
 Two DRC errors were found on the way. Stacked Via1 and Via2 pads of 0.09 µm² where a gate drop met a track at its own height broke M2.d, so the drop helper of that layout stretches its Metal2 to 0.5 µm. The 0.3 µm Metal3 pads on the Q7 and Q8 collector stacks broke M3.d and were made 0.4 µm.
 
+The threshold switch with one tail (section "Balance tail switched on at a high VCE on a MUTE edge") removes this leak at its cause. Its tail never stops, and while MUTE is asserted the balance device has the highest base, so the tail and the clamp draw through it from qtop and not through Q7 or Q8. With the first one-shot cell (commit cbe026d) and that switch as a schematic, the largest muted impulse in ctrl_burst at tt fell from 0.228 to 0.0010 of a passed one (a copy of the tt run of `signoff sim signoff/biphase.toml ctrl_burst --corner tt`). The same pair of cells lost ctrl_burst's operating point at fast ("Transient op failed", gmin and source stepping failed, and larger step counts, a smaller gmin and rshunt did not help), and the cell with the minimum on time together with the new switch still stopped in the beta helper at slow in reenable_short, reenable_window and reenable_double (at 122.5, 162.5 and 94.65 ns, copies of their slow runs), so the stops there do not come from the switch.
+
 ## One-shot with a minimum on time (open)
 The second fault of the one-shot cell, a second EN fall just as the hold ends, was repaired by a minimum on time. In that cell the old internal enable becomes the request (req, EN and a discharged tim). The request's rise fires a second one-shot (wtm, 0.1 pF MIM and a 15 kohm rppd, about 2 ns), and the internal enable falls only when the request is low and wtm has decayed, so a wake that has begun brings the rail and the bias up before a power-down may start. The hold still runs from EN's fall, so there is still no loop through the hold. With it the double-fall deck met both rows at tt, slow and fast (1.384 V and 0.382 V worst, with the hold then 8.7 to 11.7 ns and the deck's falls 8.7, 10.05 and 11.6 ns apart, schematic), against 1.94 V before. With the final 27 kohm hold and the falls 7.05, 8.1 and 9.3 ns apart it met them at tt and fast (1.388 V, 0.431 V) and stopped in the beta helper at slow, in the wake that follows the second pair (below).
 
