@@ -9,9 +9,10 @@ PYTHON_EXE ?= python3
 
 all: test
 
-# regenerate the npn13G2 probe lists from the cells
+# regenerate the npn13G2 and MOS probe lists from the cells
 probes:
 	$(PYTHON) tools/npn_probes.py
+	$(PYTHON) tools/mos_probes.py
 
 # drawn blocks, never committed
 gds: build/gds/gilbert_core.gds build/gds/threshold_switch.gds
@@ -36,6 +37,7 @@ deps:
 
 unit: deps
 	$(PYTHON) tools/npn_probes.py --check
+	$(PYTHON) tools/mos_probes.py --check
 	$(PYTHON) -m pytest -q tests
 
 # the flow's synthesised controller as a SPICE netlist of the kit's cells
