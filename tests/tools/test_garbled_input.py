@@ -65,13 +65,20 @@ RAW_GARBLES = {
 }
 
 
+# rawfile tools and their options
+RAW_TOOLS = {
+    "npn_stress.py": ["--probes", os.path.join(CASES, "npn_pair.json"), "--vb-at", 1e-9],
+    "mos_junction.py": ["--probes", os.path.join(CASES, "mos_pair.json"), "--window", "0:2e-9"],
+}
+
+
+@pytest.mark.parametrize("script", RAW_TOOLS)
 @pytest.mark.parametrize("garbled", RAW_GARBLES)
-def test_garbled_rawfile_fails(tmp_path, garbled):
+def test_garbled_rawfile_fails(tmp_path, script, garbled):
     message, change = RAW_GARBLES[garbled]
     path = write_raw(tmp_path / "pair.raw", {"time": [0, 1e-9, 2e-9], "v(xdut.ca)": [0, 1, 2]})
     if change is None:
         path.unlink()
     else:
         path.write_text(change(path.read_text()))
-    fails("npn_stress.py", "--raw", path, "--probes", os.path.join(CASES, "npn_pair.json"), "--vb-at", 1e-9,
-          message=message)
+    fails(script, "--raw", path, *RAW_TOOLS[script], message=message)
