@@ -2,6 +2,7 @@
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
 .include benches/include/npn_probes.inc
+.include benches/include/mos_probes.inc
 
 * ramped supplies behind the fixture's bond wires and pad
 * VDDA first with EN low, EN high, VDDD lost while active, VDDA off; VDDD first with EN high, EN low,

@@ -2,6 +2,7 @@
 .include cells/biphase_modulator.spice
 .include benches/include/fixture.spice
 .include benches/include/npn_probes.inc
+.include benches/include/mos_probes.inc
 
 Xsup vdda vssa vddd vssd vdda_ext supplies
 Xiref iref vdda_ext iref_source
