@@ -3,7 +3,7 @@
 
 * blocks
 Xbias en iref vbias vsw pd railoff vdda vddd vssa bias_mirror
-Xconv rfin cp cn vsw vbias pd vssa input_converter
+Xconv rfin cp cn vsw vbias pd railoff vssa input_converter
 Xcore cp cn qp qn op on vsw vbias pd vssa gilbert_core
 Xswitch pol mute qp qn vsw vbias railoff vddd vssa threshold_switch
 Xbuf op on outp outn vsw vbias pd vssa output_buffer

@@ -1,5 +1,5 @@
 * input converter
-.subckt input_converter in outp outn vsw vbias pd vssa
+.subckt input_converter in outp outn vsw vbias pd railoff vssa
 
 * input coupling, 400 MHz corner with the 50 ohm source and match
 XCin xin in cap_cmim w=52e-6 l=52e-6 ; 4.1 pF, 0.1 dB loss at 3.1 GHz into the 50 ohm match
@@ -52,6 +52,12 @@ XCcb vcb vssa cap_cmim w=26e-6 l=26e-6 ; 1 pF, grounds the common base above 0.2
 XMlift vcb lift vsw vsw sg13_hv_pmos w=400e-6 l=0.45e-6 ng=40 as=79e-12 ad=76e-12 ps=435.8e-6 pd=415.2e-6 ; 400 um, lifts vcb and the tail bias within the rail edge at slow
 XRlift vsw lift vssa rppd w=1e-6 l=1.8e-6 ; 500 ohm, the gate catches up with the rail after about 2 ns
 XClift lift vssa cap_cmim w=45e-6 l=45e-6 ; 3 pF, holds the gate down against the PMOS gate capacitance during the edge
+
+* pull-downs while the rail drains
+* vcb and xin hold their charge on their capacitors while the rail falls, so both are pulled to VSSA with the drain.
+* Without them the lift's drain junction was forward-biased into its well by up to 0.92 V before pd clamped vcb.
+XMpullb vcb railoff vssa vssa sg13_hv_nmos w=4.5e-6 l=0.45e-6 as=1.35e-12 ad=1.35e-12 ps=9.6e-6 pd=9.6e-6 ; 4.5 um, keeps vcb within 0.35 V of the rail at slow, and no wider, because an EN rise during the drain then finds vcb low and T10c's VCE rises
+XMpulle xin railoff vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; takes T9's emitter down with its base, so its reverse VBE stays below 0.25 V
 
 * power-down clamps
 XMc1 vcb pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; discharges Ccb within the power-down edge

@@ -10,7 +10,7 @@ XRref eref 0 0 rppd w=1e-6 l=11.2e-6
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
 Cpad rfin 0 40f
-Xdut rfin outp outn vsw vbias pd 0 input_converter
+Xdut rfin outp outn vsw vbias pd 0 0 input_converter
 XCcp bp outp cap_cmim w=26e-6 l=26e-6
 XCcn bn outn cap_cmim w=26e-6 l=26e-6
 Rbp bp vbl 1k

@@ -11,7 +11,7 @@ Rs src rfin 50
 Cpad rfin 0 40f
 Vqp qp 0 {vdd-0.14-0.02}
 Vqn qn 0 {vdd-0.14-0.33}
-Xconv rfin cp cn vsw vbias pd 0 input_converter
+Xconv rfin cp cn vsw vbias pd 0 0 input_converter
 Xcore cp cn qp qn op on vsw vbias pd 0 gilbert_core
 Xbuf op on outp outn vsw vbias pd 0 output_buffer
 Cpp outp 0 40f

@@ -17,7 +17,7 @@ XCsw vsw vssa cap_cmim w=40e-6 l=40e-6
 XCdd vddd vssd cap_cmim w=30e-6 l=30e-6
 
 * converter under test, loaded by the core with its quad drive
-Xconv rfin cp cn vsw vbias pd vssa input_converter
+Xconv rfin cp cn vsw vbias pd railoff vssa input_converter
 Xcore cp cn qp qn op on vsw vbias pd vssa gilbert_core
 Xswitch pol mute qp qn vsw vbias railoff vddd vssa threshold_switch
 
