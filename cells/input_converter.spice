@@ -56,8 +56,10 @@ XClift lift vssa cap_cmim w=45e-6 l=45e-6 ; 3 pF, holds the gate down against th
 * pull-downs while the rail drains
 * vcb and xin hold their charge on their capacitors while the rail falls, so both are pulled to VSSA with the drain.
 * Without them the lift's drain junction was forward-biased into its well by up to 0.92 V before pd clamped vcb.
-XMpullb vcb railoff vssa vssa sg13_hv_nmos w=4.5e-6 l=0.45e-6 as=1.35e-12 ad=1.35e-12 ps=9.6e-6 pd=9.6e-6 ; 4.5 um, keeps vcb within 0.35 V of the rail at slow, and no wider, because an EN rise during the drain then finds vcb low and T10c's VCE rises
-XMpulle xin railoff vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; takes T9's emitter down with its base, so its reverse VBE stays below 0.25 V
+* The lift's gate is pulled down as well, so that an EN rise during the drain finds the lift ready to restore vcb.
+XMpullb vcb railoff vssa vssa sg13_hv_nmos w=4.5e-6 l=0.45e-6 as=1.35e-12 ad=1.35e-12 ps=9.6e-6 pd=9.6e-6 ; 4.5 um, keeps vcb within 0.36 V of the rail at slow
+XMpulle xin railoff vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; takes T9's emitter down with its base, so its reverse VBE stays near 0.25 V
+XMpullg lift railoff vssa vssa sg13_hv_nmos w=8e-6 l=0.45e-6 as=2.4e-12 ad=2.4e-12 ps=16.6e-6 pd=16.6e-6 ; against the 500 ohm feed the gate stays near the rail until the rail falls
 
 * power-down clamps
 XMc1 vcb pd vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.6e-12 ad=0.6e-12 ps=4.6e-6 pd=4.6e-6 ; discharges Ccb within the power-down edge
