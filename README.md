@@ -81,7 +81,7 @@ Each figure below is the worst over tt, slow and fast and every temperature, sup
 | mute_depth (project) | at most -20 dB | -28.3 dB | slow, sample 6 | 8.3 dB | T |
 | pol_delay (project) | at most 1 ns | 0.91 ns | slow, 85 °C | 0.09 ns | T |
 
-The open rows are vce_at_reenable_window, veb_at_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and wake_after_reenable_window, whose runs stop in the beta helper or in T9 at tt or slow.
+The open rows are vce_at_reenable_window, veb_at_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and wake_after_reenable_window, whose runs stop in the beta helper or in T9 at tt or slow. The junction_at_* rows (project, at most 0.4 V of forward bias on any MOS drain or source junction in the powerdown, reenable and powerup benches) came after that run and are open because of the threshold switch's POL shifter (see the open items).
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
@@ -153,14 +153,14 @@ make datasheet DATASHEET_RUN=build/signoff DATASHEET_LABEL='`bash .ci/run` on a 
 
 ### Benches
 
-Every bench is a plain ngspice deck under `benches/` that includes the top cell and the shared fixture in `benches/include/fixture.spice`. The fixture holds 40 fF pads, 1 nH bond wires with a Q of 20 at 6.5 GHz, the 50 Ω source, the 100 Ω differential load, an sg13_hv_pmos IREF mirror on VDDA and the kit's sg13g2_buf_4 driving every logic input from VDDD. The npn13G2 probe lists in `benches/include/npn_probes.{json,inc}` are written by `tools/npn_probes.py` from the cells (`make probes`), and a unit test fails when they are out of date.
+Every bench is a plain ngspice deck under `benches/` that includes the top cell and the shared fixture in `benches/include/fixture.spice`. The fixture holds 40 fF pads, 1 nH bond wires with a Q of 20 at 6.5 GHz, the 50 Ω source, the 100 Ω differential load, an sg13_hv_pmos IREF mirror on VDDA and the kit's sg13g2_buf_4 driving every logic input from VDDD. The npn13G2 probe lists in `benches/include/npn_probes.{json,inc}` are written by `tools/npn_probes.py` from the cells (`make probes`), and a unit test fails when they are out of date. The MOS probe lists in `benches/include/mos_probes.{json,inc}` hold the drain, source and bulk nodes of every sg13_hv and sg13_lv device of the analog blocks and are written the same way by `tools/mos_probes.py`. `tools/mos_junction.py` reads them in the powerdown, reenable and powerup benches and prints junction_forward_max_v, the largest forward drain or source junction bias of any MOS device, which the junction_at_* rows hold to 0.4 V.
 
 | Bench | Stimulus | Runs at tt | Time at tt |
 |---|---|---|---|
 | sparam | AC 0.1 to 40 GHz, passing, inverting and muted, with the quad drive of each state | 3 temperatures and 20 mismatch samples | 22 s |
 | burst | 20 Gaussian monocycles (6.5 GHz, 100 mV peak into 50 Ω), 5 ns apart, POL alternating 2.5 ns after each | 1 | 202 s |
 | wakeup | 6.5 GHz tone at -20 dBm, active start, EN low from 2 to 20 ns | 2 (2.5 and 2.625 V) | 128 s |
-| powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 1 | 25 s |
+| powerdown | active, then 400 ns of power-down through all four POL and MUTE states, then active | 2 (2.5 and 2.625 V) | 25 s |
 | active | four impulses with POL alternating | 4 (2.5 and 2.625 V, -40 and 85 °C) | 50 s |
 | compression | 6 GHz tone stepped from -25 to +5 dBm | 2 (2.5 and 2.625 V) | 170 s |
 | reenable_short | impulse burst, POL alternating, EN low for 0.25, 3.5 and 4 ns, each rising once in a gap and once 0.25 ns before an impulse | 1 (2.625 V) | 66 s |
@@ -168,7 +168,7 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | reenable_long_gap | the same with EN low for 12 and 52 ns, rising in a gap | 1 (2.625 V) | 51 s |
 | reenable_long_near | the same with EN low for 12 and 52 ns, rising 0.25 ns before an impulse | 1 (2.625 V) | 54 s |
 | rewake_short, rewake_window, rewake_long_gap, rewake_long_near | 6.5 GHz tone at -20 dBm with the EN pulses of the matching reenable deck, wake-up read from the tone's envelope after each rise | 1 (2.625 V) each | 91, 106, 69 and 79 s |
-| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD in the last ramp | 1 and 3 mismatch samples | 95 s |
+| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD in the last ramp | 2 (2.5 and 2.625 V) and 3 mismatch samples | 95 s |
 | supply | AC ripple on VDDA outside the bond wire, 1 MHz to 10.6 GHz, in both POL states, IREF from a mirror on the VDDA pin | 1 | about 1 s |
 | model | block simulations for the model's parameters, the model driven by a 6 GHz tone, the whole modulator's Sds21 at 6 GHz | 1 | 82 s |
 | ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | 222 s |
@@ -209,7 +209,7 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns at tt and slow) and a long pulse rising 0.25 ns before an impulse at slow, which stop the simulator in the beta helper or in T9, the hold that would keep every power-down to its end (a latch and a one-shot with a minimum on time were left out because of their operating points, and the first one-shot because the muted impulse after the controller's EN fall leaks through it), the runs of `make reenable-scan` that stop for the same reason (184 of its 384 pulses, `doc/reenable_scan.md`; every pulse that ran met both limits), and a drain junction of the converter's wake-up lift that is forward-biased while the rail drains (`doc/design-notes.md`). The passives_low crossing meets the specification's -6 dB with 0.42 dB of margin, short of the 0.5 dB that was aimed for, and `make crossings` reads -5.81 dB at the same passives with 2.375 V and 85 °C (passives_low_hot_low, `doc/crossings.md`), a crossing that no CI row judges.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns at tt and slow) and a long pulse rising 0.25 ns before an impulse at slow, which stop the simulator in the beta helper or in T9, the hold that would keep every power-down to its end (a latch and a one-shot with a minimum on time were left out because of their operating points, and the first one-shot because the muted impulse after the controller's EN fall leaks through it), the runs of `make reenable-scan` that stop for the same reason (184 of its 384 pulses, `doc/reenable_scan.md`; every pulse that ran met both limits), and the MOS junctions of the threshold switch's POL shifter, which POL edges forward-bias by up to 0.65 V (`doc/design-notes.md`). The passives_low crossing meets the specification's -6 dB with 0.42 dB of margin, short of the 0.5 dB that was aimed for, and `make crossings` reads -5.81 dB at the same passives with 2.375 V and 85 °C (passives_low_hot_low, `doc/crossings.md`), a crossing that no CI row judges.
 
 ## Documents
 

@@ -233,7 +233,7 @@ Each attempt on the way was run at tt unless a corner is named:
 | the same with 1 pF on cm (slow) | 44.0 dB | 1.579 V in T9 |
 | the tail capacitor to VSSA instead of vcb (slow) | 36.5 dB | 1.581 V in T9 |
 
-The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction would discharge vcb into the rail for a few nanoseconds, with the well's parasitic pnp passing part of the charge to the substrate. A well on VDDA, which no terminal ever exceeds, with a VDDA port on the converter, read 3.923 and 4.494 ns, 1.354 and 1.370 V in the output tails and 0.08 and 0.13 mV on the drained rail in the wakeup bench (tt, slow), 40.9 dB in the supply bench and 0.204 V reverse VBE in the powerdown bench at tt. With the power-down latch in the bias mirror, however, every reenable deck then stopped at fast with no operating point ("Transient op failed", gmin and source stepping failed), and the same deck with the well back on the rail found one, so the well stays on the rail and the forward-biased junction is listed in `signoff/pending`.
+The 400 um PMOS with the 1 pF feed filter was kept. Its lift holds vcb near 2.0 V for about 1.5 ns before the diodes take it back, which puts T9 into saturation for that time and lengthens the wake-up time from 2.2 to 3.9 ns at tt. Note that while the rail drains, vcb stays up on its capacitors until pd closes its clamp, so the PMOS's drain junction is forward-biased into its well (the rail) by up to 0.82 V at tt and 2.625 V, about 7.8 ns after EN falls. That junction would discharge vcb into the rail for a few nanoseconds, with the well's parasitic pnp passing part of the charge to the substrate. A well on VDDA, which no terminal ever exceeds, with a VDDA port on the converter, read 3.923 and 4.494 ns, 1.354 and 1.370 V in the output tails and 0.08 and 0.13 mV on the drained rail in the wakeup bench (tt, slow), 40.9 dB in the supply bench and 0.204 V reverse VBE in the powerdown bench at tt. With the power-down latch in the bias mirror, however, every reenable deck then stopped at fast with no operating point ("Transient op failed", gmin and source stepping failed), and the same deck with the well back on the rail found one, so the well stayed on the rail and the forward-biased junction was listed in `signoff/pending` until vcb was pulled down with the rail (see the section on the lift's drain junction below).
 
 ## Power-down cut short by an EN rise
 Release 0.3 let an EN rise during the rail drain turn the header back on at once, while the bias was still on and the helper and the tails were saturated, and ngspice stopped there (the section above). The bias mirror now holds every power-down to its end. EN falling sets a latch (down) that turns the header off and the drain on. pd, and with it the IREF switch and every clamp, follows once the rail is below about 0.5 V, and a timer (hold, held) then keeps the clamps closed for about 0.5 ns before EN high can clear the latch. An EN rise during the drain therefore acts only once the clamps have held, and every wake starts from the drained state. With VDDD absent both inputs of the EN shifter are low, and two weak devices (XMresta, XMrestb) rest it on the power-down side.
@@ -331,3 +331,18 @@ Two faults are open, and they are why this cell is not in the release either. It
 
 - The sparam bench lost its operating point in six mismatch samples at fast and at slow and 27 °C with the 37 kohm hold resistor, and with the final 27 kohm in both of those decks that were tried (fast sample 1, slow at 27 °C). Taking the minimum on time's nor back to 32 µm, or the kick's nand back to the internal enable, each gave three of four of those decks an operating point. The one-shot cell of the first attempt with the faster header taper and the full-fill pulse, without the minimum on time, gave all four, but lost ctrl_burst's operating point at fast.
 - At slow, reenable_short and reenable_window stopped with 'Timestep too small' in the beta helper at a wake. In a copy with the cell without the minimum on time the stop came 1.5 ns after the rail came up: while vbias charges the tail bases, the helper draws 225 µA through its 5.9 kohm collector resistor against 126 µA at rest, its collector falls to 1.19 V under a 2.10 V base, and it sits in deep saturation. The cell without the minimum on time stopped in the same way in reenable_short and reenable_double at slow. Every one of these stops came on a POL edge of its deck (72.5, 77.5, 97.5, 102.5, 107.5 and 162.5 ns), while the helper was saturated in a wake. With a collector resistor of 4 or 3 kohm in place of 5.9 kohm, reenable_short and reenable_double at slow still stopped at the same POL edges with the final cell, and reenable_window completed (it was not run with 5.9 kohm and the final cell). With POL held steady the final cell's reenable_double at slow ran past 72.5 ns and stopped at 92.35 ns, on an EN rise, in the helper again. The helper's saturation at a wake, and what an edge at the pins couples into it, are the next things to look at.
+
+## Lift's drain junction forward-biased while the rail drains
+The junction figure of `tools/mos_junction.py` (junction_forward_max_v) read 0.812, 0.894 and 0.724 V in the powerdown bench at tt, slow and fast, and 0.915 V at slow and 2.625 V, each in the drain of the converter's lift (XMlift) about 6 ns after EN fell (`signoff sim signoff/biphase.toml powerdown --corner tt,slow,fast -j 2`). vcb held its charge on Ccb and Ct9 at 1.45 V while the rail fell through 0.7 V, and only pd's clamp (XMc1) took it down afterwards.
+
+The converter now takes railoff as a port, and three sg13_hv_nmos gated by it pull down while the header is off. 4.5 µm take vcb to VSSA, 2 µm take xin (T9's emitter behind Cin), and 8 µm take the lift's gate. vcb then stays within 0.185, 0.354 and 0.072 V of the rail at tt, slow and fast (0.249 V at slow and 2.625 V), and no MOS junction of the converter exceeds 0.354 V in the powerdown, reenable_short and reenable_long_gap benches. The lift's well stays on the rail, because with vcb following the rail neither of the lift's junctions exceeds that figure, so the VDDA port of the earlier attempt is not needed. The supply bench read 40.90, 39.97 and 42.32 dB against 40.88, 39.96 and 42.29 dB before (`signoff sim signoff/biphase.toml supply --corner tt,slow,fast -j 2`).
+
+These were tried on the way, in copies of the run folders of the same `signoff sim` commands with the candidate cell, each run with `ngspice -b run.sp` in place:
+
+- A pull-down on vcb alone raised T9's reverse VBE in the powerdown bench to 0.44 V at slow (5 µm), because xin stays up on Cin once T9's tail is off. The pull-down on xin brings it to 0.25 V.
+- With 6 µm on vcb, reenable_short read 1.498 V in T10c at slow against 1.319 V before, because an EN rise during the drain then finds vcb pulled down, and the supply bench found no operating point at slow ("Transient op failed", trouble in Xqdrop).
+- With 4.5 µm and no pull-down on the lift's gate, reenable_window read 1.819 V in T9 at fast against 1.338 V before. The gate follows the rail only through 500 ohm and 3 pF, so the wake 5.5 ns into the pulse found the lift off and vcb at 0.49 V. The 8 µm pull-down on the gate brought that to 1.395 V. Against the 500 ohm feed it leaves the gate at the rail until the rail falls, so the lift does not raise vcb as the drain begins.
+- An nmos from vcb to the rail gated by railoff left vcb 0.62 and 0.75 V above the rail (tt, slow, 40 µm), because its gate rises above the rail only late in the fall. An inverter of the rail supplied from railoff, gating the pull-down, switched only once the rail was at 0.7 V (0.75 V left at tt). A 20 µm switch in series with about 1.5 kohm of rppd left 0.56 V at slow.
+
+## Junctions of the threshold switch's POL shifter (open)
+Once the converter followed the rail, the largest forward MOS junction in every bench is in the POL level shifter of the threshold switch, which runs from the switched rail. In power-down the shifter floats with lsa at 0.39 V, and the POL edge at 120 ns lifts lsa 0.65 V above its drained well (XMlsap's drain, slow, powerdown bench) and takes lsb 0.31 V below VSSA. While active, a POL edge takes lsa 0.52 V below VSSA as the shifter flips (XMlsan's drain, tt and 2.625 V, reenable_short at 67.75 ns). The rows stay open in `signoff/pending` until the shifter is changed with the threshold switch.
