@@ -209,7 +209,7 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 ## Open items
 
-`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns at tt and slow) and a long pulse rising 0.25 ns before an impulse at slow, which stop the simulator in the beta helper or in T9, the hold that would keep every power-down to its end (a latch and a one-shot with a minimum on time were left out because of their operating points, and the first one-shot because the muted impulse after the controller's EN fall leaks through it), the runs of `make reenable-scan` that stop for the same reason (184 of its 384 pulses, `doc/reenable_scan.md`; every pulse that ran met both limits), and the MOS junctions of the threshold switch's POL shifter, which POL edges forward-bias by up to 0.65 V (`doc/design-notes.md`). The passives_low crossing meets the specification's -6 dB with 0.42 dB of margin, short of the 0.5 dB that was aimed for, and `make crossings` reads -5.81 dB at the same passives with 2.375 V and 85 °C (passives_low_hot_low, `doc/crossings.md`), a crossing that no CI row judges.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns at tt and slow) and a long pulse rising 0.25 ns before an impulse at tt and slow, which stop the simulator in the beta helper or in T9, the hold that would keep every power-down to its end (a latch and a one-shot with a minimum on time were left out because of their operating points, and the first one-shot because the muted impulse after the controller's EN fall leaks through it), the runs of `make reenable-scan` that stop for the same reason (184 of its 384 pulses, `doc/reenable_scan.md`; every pulse that ran met both limits), and the MOS junctions of the threshold switch's POL shifter, which POL edges forward-bias by up to 0.65 V (`doc/design-notes.md`). The passives_low crossing meets the specification's -6 dB with 0.42 dB of margin, short of the 0.5 dB that was aimed for, and `make crossings` reads -5.81 dB at the same passives with 2.375 V and 85 °C (passives_low_hot_low, `doc/crossings.md`), a crossing that no CI row judges.
 
 ## Documents
 

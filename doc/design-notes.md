@@ -335,7 +335,7 @@ Two faults are open, and they are why this cell is not in the release either. It
 ## Lift's drain junction forward-biased while the rail drains
 The junction figure of `tools/mos_junction.py` (junction_forward_max_v) read 0.812, 0.894 and 0.724 V in the powerdown bench at tt, slow and fast, and 0.915 V at slow and 2.625 V, each in the drain of the converter's lift (XMlift) about 6 ns after EN fell (`signoff sim signoff/biphase.toml powerdown --corner tt,slow,fast -j 2`). vcb held its charge on Ccb and Ct9 at 1.45 V while the rail fell through 0.7 V, and only pd's clamp (XMc1) took it down afterwards.
 
-The converter now takes railoff as a port, and three sg13_hv_nmos gated by it pull down while the header is off. 4.5 µm take vcb to VSSA, 2 µm take xin (T9's emitter behind Cin), and 8 µm take the lift's gate. vcb then stays within 0.185, 0.354 and 0.072 V of the rail at tt, slow and fast (0.249 V at slow and 2.625 V), and no MOS junction of the converter exceeds 0.354 V in the powerdown, reenable_short and reenable_long_gap benches. The lift's well stays on the rail, because with vcb following the rail neither of the lift's junctions exceeds that figure, so the VDDA port of the earlier attempt is not needed. The supply bench read 40.90, 39.97 and 42.32 dB against 40.88, 39.96 and 42.29 dB before (`signoff sim signoff/biphase.toml supply --corner tt,slow,fast -j 2`).
+The converter now takes railoff as a port, and three sg13_hv_nmos gated by it pull down while the header is off. 4.5 µm take vcb to VSSA, 2 µm take xin (T9's emitter behind Cin), and 8 µm take the lift's gate. vcb then stays within 0.185, 0.354 and 0.072 V of the rail at tt, slow and fast (0.249 V at slow and 2.625 V), and no MOS junction of the converter exceeds 0.354 V in the powerdown, reenable_short and reenable_long_gap benches. The lift's well stays on the rail, because with vcb following the rail neither of the lift's junctions exceeds that figure, so the VDDA port of the earlier attempt is not needed. The pull-downs moved the beta helper's stops in reenable_long_near, which has no hold to avoid them: it now stops at tt at 107.5 ns and at slow at 37.5 ns, a POL edge 2.7 ns after the first pulse's EN rise, where before only slow stopped, at 107.5 ns (`signoff sim signoff/biphase.toml reenable_long_near --corner tt,slow,fast -j 2`). reenable_window stops at tt and slow at 72.5 ns as before. The supply bench read 40.90, 39.97 and 42.32 dB against 40.88, 39.96 and 42.29 dB before (`signoff sim signoff/biphase.toml supply --corner tt,slow,fast -j 2`).
 
 These were tried on the way, in copies of the run folders of the same `signoff sim` commands with the candidate cell, each run with `ngspice -b run.sp` in place:
 
