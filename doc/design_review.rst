@@ -510,8 +510,14 @@ The states below are those of this tree.
      - serious
      - The converter's lift PMOS has its drain junction forward-biased by up
        to 0.81 V while the rail drains.
-     - Open, listed in ``signoff/pending``.
-     - A later change
+     - In part. The converter takes railoff, and three small nmos pull vcb,
+       T9's emitter and the lift's gate to VSSA while the header is off, so
+       no junction of the converter exceeds 0.354 V (0.81 to 0.92 V
+       before) and the lift's well stays on the rail. A committed generator
+       lists every MOS device, and the junction rows of the powerdown,
+       reenable and powerup benches are open because of the threshold
+       switch's POL shifter and MUTE inverter (up to 0.65 V).
+     - powerdown, reenable_*, powerup (junction_at_*)
    * - Z3
      - serious
      - A MUTE edge while active puts the balance or polarity tail of the

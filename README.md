@@ -42,9 +42,11 @@ This is release 0.4. Every analog block is a hand-written transistor-level subci
 
 Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
 
-EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_* and wake_after_reenable_*). Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, and a 12 or 52 ns pulse rising 0.25 ns before an impulse at slow stop the simulator in the beta helper, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. A power-down latch that holds every power-down to its end met all of these rows, but it left the small-signal benches without an operating point. A one-shot hold with one DC state met them too, in two versions that differ in one device size, but it lets the muted impulse after the controller's EN fall through at up to a third of a passed one, so neither is in this release (`doc/design-notes.md`). That leak comes from the threshold switch's emitter clamp, and shorting the quad drive while the header is off removed it in every run that completed, but the drawn short slows the polarity switching to 0.981 ns at slow and 85 °C. A second one-shot, which lets a wake that has begun finish before the next power-down, met the drain and hold rows in schematic runs and the double-fall rows at tt and fast, but the small-signal bench lost its operating point in mismatch samples at fast and the wake stopped the simulator in the beta helper at slow, so it is not in this release either. Without a hold, a power-down is complete only once EN has stayed low for the drain and clamp time, 6 to 7 ns from the EN fall at the pin (row drain_and_clamp_time, open against the 5 ns budget).
+EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages and the MOS junctions over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_*, junction_at_reenable_* and wake_after_reenable_*). The macro has no power-down hold in this release, so there is no T_hold, and an EN rise during the drain turns the header back on at once. Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop the simulator in the beta helper at tt and slow, and so does a 12 or 52 ns pulse rising 0.25 ns before an impulse at slow, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. Three hold cells were tried and are described in `doc/design-notes.md`: a latch, which left the small-signal benches without an operating point, a one-shot, which let the muted impulse after the controller's EN fall through at up to a third of a passed one, and a one-shot with a minimum on time after each wake, whose small-signal bench lost its operating point in mismatch samples at fast. The leak came from the old threshold switch, and with the one-tail switch of this release the first one-shot's leak fell to 0.0010 of a passed impulse at tt, but the controller bench then lost its operating point at fast. Without a hold, a power-down is complete only once EN has stayed low for the drain and clamp time, 6.1 to 6.8 ns from the EN fall at the pin in the wakeup bench (row drain_and_clamp_time, open against the 5 ns budget), and that is also the shortest EN low pulse that gives a full power-down.
 
 EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply, and when VDDD is lost while the macro is active it powers down on its own within 25 ns (row vddd_loss_to_powerdown). The powerup bench ramps both supplies in both orders with EN low and high, holds EN high from a driver on its own supply while VDDD falls and while VDDA ramps up without VDDD, and judges the supply current, the state reached, the time to power-down and the device stress over every ramp (rows powerup_*, vddd_loss_to_powerdown*, vce_at_powerup and veb_at_powerup).
+
+MUTE high balances the quad drive, so the output carries no signal. The polarity pair and a balance device share one tail current, which is never switched. MUTE only moves the balance device's base from below both pair bases to above them, so every tail keeps a steady collector-emitter voltage across a MUTE edge, and the tail current then flows past both loads alike. The controller asserts MUTE at the end of every burst and releases it at the start, each time in a gap. The mute bench asserts and releases MUTE during a burst, once in a gap and once 0.25 ns before an impulse, at 2.625 V (rows vce_at_mute and veb_at_mute), and a lost VDDD mutes the switch too.
 
 ## Results
 
