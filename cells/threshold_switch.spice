@@ -38,6 +38,10 @@ XMlsan lsa pol vssa vssa sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=5.3e-12 ad=3.8e-
 XMlsbn lsb polb vssa vssa sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=5.3e-12 ad=3.8e-12 ps=32.6e-6 pd=21.9e-6 ; wins the fight within 0.2 ns at a 1.08 V gate, cold
 XMlsap lsa lsb vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; cross-coupled pull-up, a tenth of the pull-down
 XMlsbp lsb lsa vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; cross-coupled pull-up, a tenth of the pull-down
+XMfollowa vsw polb lsa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; lifts lsa off VSSA as POL falls, before XMlsap turns on
+XMfollowb vsw pol lsb vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; lifts lsb off VSSA as POL rises, before XMlsbp turns on
+XMholda lsa pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; holds lsa at VSSA in power-down
+XMholdb lsb pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; holds lsb at VSSA in power-down
 XMdrvn ls lsb vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; light load on lsb, Rc draws under 10 uA
 XMdrvp ls lsb vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; light load on lsb, Rc draws under 10 uA
 

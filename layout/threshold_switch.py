@@ -45,6 +45,10 @@ DEVICES = {
     "XMlsbn": ("nmosHV", {"w": 20, "l": 0.45, "ng": 4}),
     "XMlsap": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
     "XMlsbp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
+    "XMfollowa": ("nmosHV", {"w": 2, "l": 0.45, "ng": 1}),
+    "XMfollowb": ("nmosHV", {"w": 2, "l": 0.45, "ng": 1}),
+    "XMholda": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
+    "XMholdb": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
     "XMdrvn": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
     "XMdrvp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
     "XRa": ("rppd", {"w": 0.5, "l": 9.85}),
@@ -505,7 +509,8 @@ def draw():
         net = tails[name][2]
         track_x.setdefault(net, []).append(drops[name])
     track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], -NPN_PITCH / 2 - 0.5]
-    track_x["pd"] = [left_edge, side_x["XMc1"]["gate"]]
+    riser_x["pd"] = 4.8
+    track_x["pd"] = [left_edge, side_x["XMc1"]["gate"], riser_x["pd"]]
     track_x["bd"].append(side_x["XMm"]["bottom"])
     track_x["balance"].append(riser_x["balance"])
     track_x["qtop"].append(riser_x["qtop"])
@@ -536,7 +541,7 @@ def draw():
     y_pmos = -37.7
     y_mid = -42.7
     y_nmos = -43.7
-    bottom = {"mute": -50.5, "pol": -50.5, "lsb": -50.5, "polb": -51.3, "vssa": -52.1}
+    bottom = {"mute": -50.5, "pol": -50.5, "lsb": -50.5, "pd": -50.5, "vsw": -50.5, "polb": -51.3, "vssa": -52.1}
     logic = [
         ("XMinvn", "XMinvp", -13.0, "muteb", ("mute", "mute"), "vddd"),
         ("XMpinvn", "XMpinvp", -11.0, "polb", ("pol", "pol"), "vddd"),
@@ -583,6 +588,34 @@ def draw():
                     ("lsb", [bottom["lsb"], y_mid, channel["lsb_g"]]), ("muteb", [y_mid]), ("ls", [y_mid])):
         for y in ys:
             drawing.via3(net, riser_x[net], y)
+
+    # shifter holds and followers right of the logic, each drain led up to its shifter node on Metal4
+    y_pol_right = -49.7
+    shifter_extras = (("XMholda", 8.4, "lsa", ("vssa", bottom["vssa"]), ("pd", bottom["pd"])),
+                      ("XMholdb", 10.3, "lsb", ("vssa", bottom["vssa"]), ("pd", bottom["pd"])),
+                      ("XMfollowa", 12.2, "lsa", ("vsw", bottom["vsw"]), ("polb", bottom["polb"])),
+                      ("XMfollowb", 14.1, "lsb", ("vsw", bottom["vsw"]), ("pol", y_pol_right)))
+    extra_x = {}
+    for name, x, node, source, gate in shifter_extras:
+        width = DEVICES[name][1]["w"]
+        extra_x[name] = mos(drawing, name, x, y_nmos - width, False, (node, y_mid), source, gate)
+        drain = extra_x[name]["top"]
+        drawing.hwire("Metal3", node, y_mid, drain, drain)
+        drawing.via3(node, drain, y_mid)
+        drawing.vwire("Metal4", node, drain, y_mid, channel[node if node == "lsa" else "lsb_g"])
+        drawing.via3(node, drain, channel[node if node == "lsa" else "lsb_g"])
+    drawing.rect("ThickGateOx", 7.7, bottom["vssa"] + 0.3, 15.7, y_nmos + 0.8)
+    drawing.hwire("Metal3", "lsa", channel["lsa"], riser_x["lsa"], extra_x["XMfollowa"]["top"])
+    drawing.hwire("Metal3", "lsb", channel["lsb_g"], min(gate_x[("p", "lsb")]), extra_x["XMfollowb"]["top"])
+    drawing.hwire("Metal3", "pd", bottom["pd"], riser_x["pd"], extra_x["XMholdb"]["gate"])
+    drawing.vwire("Metal4", "pd", riser_x["pd"], band_t["pd"], bottom["pd"])
+    for y in (band_t["pd"], bottom["pd"]):
+        drawing.via3("pd", riser_x["pd"], y)
+    drawing.hwire("Metal3", "vsw", bottom["vsw"], extra_x["XMfollowa"]["bottom"], frame["vsw_right"])
+    drawing.via3("vsw", frame["vsw_right"], bottom["vsw"])
+    drawing.hwire("Metal3", "polb", bottom["polb"], riser_x["polb"], extra_x["XMfollowa"]["gate"])
+    drawing.hwire("Metal3", "pol", y_pol_right, riser_x["pol"], extra_x["XMfollowb"]["gate"])
+    drawing.via3("pol", riser_x["pol"], y_pol_right)
 
     # supplies of the logic
     drawing.hwire("Metal3", "vssa", bottom["vssa"], frame["vssa_left"], frame["vssa_right"])
