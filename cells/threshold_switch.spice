@@ -42,7 +42,7 @@ XMfollowa vsw polb lsa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-1
 XMfollowb vsw pol lsb vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; lifts lsb off VSSA as POL rises, before XMlsbp turns on
 XMholda lsa pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; holds lsa at VSSA in power-down
 XMholdb lsb pd vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; holds lsb at VSSA in power-down
-XMdrvn ls lsb vssa vssa sg13_hv_nmos w=1e-6 l=0.45e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6 ; light load on lsb, Rc draws under 10 uA
+XMdrvn ls lsb vssa vssa sg13_hv_nmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; as wide as XMdrvp, so ls falls early in the slow rise of lsb
 XMdrvp ls lsb vsw vsw sg13_hv_pmos w=2e-6 l=0.45e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6 ; light load on lsb, Rc draws under 10 uA
 
 * polarity divider, 0.825 or 0.655 of vsw as ls is at vsw or at VSSA

@@ -49,7 +49,7 @@ DEVICES = {
     "XMfollowb": ("nmosHV", {"w": 2, "l": 0.45, "ng": 1}),
     "XMholda": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
     "XMholdb": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
-    "XMdrvn": ("nmosHV", {"w": 1, "l": 0.45, "ng": 1}),
+    "XMdrvn": ("nmosHV", {"w": 2, "l": 0.45, "ng": 1}),
     "XMdrvp": ("pmosHV", {"w": 2, "l": 0.45, "ng": 1}),
     "XRa": ("rppd", {"w": 0.5, "l": 9.85}),
     "XRb": ("rppd", {"w": 0.5, "l": 8.855, "b": 3}),
@@ -509,7 +509,7 @@ def draw():
         net = tails[name][2]
         track_x.setdefault(net, []).append(drops[name])
     track_x["vssa"] += [frame["vssa_left"], frame["vssa_right"], side_x["XMc1"]["bottom"], -NPN_PITCH / 2 - 0.5]
-    riser_x["pd"] = 4.8
+    riser_x["pd"] = 3.0
     track_x["pd"] = [left_edge, side_x["XMc1"]["gate"], riser_x["pd"]]
     track_x["bd"].append(side_x["XMm"]["bottom"])
     track_x["balance"].append(riser_x["balance"])
@@ -541,7 +541,7 @@ def draw():
     y_pmos = -37.7
     y_mid = -42.7
     y_nmos = -43.7
-    bottom = {"mute": -50.5, "pol": -50.5, "lsb": -50.5, "pd": -50.5, "vsw": -50.5, "polb": -51.3, "vssa": -52.1}
+    bottom = {"mute": -50.5, "pol": -50.5, "lsb": -50.5, "polb": -51.3, "vssa": -52.1}
     logic = [
         ("XMinvn", "XMinvp", -13.0, "muteb", ("mute", "mute"), "vddd"),
         ("XMpinvn", "XMpinvp", -11.0, "polb", ("pol", "pol"), "vddd"),
@@ -589,33 +589,39 @@ def draw():
         for y in ys:
             drawing.via3(net, riser_x[net], y)
 
-    # shifter holds and followers right of the logic, each drain led up to its shifter node on Metal4
-    y_pol_right = -49.7
-    shifter_extras = (("XMholda", 8.4, "lsa", ("vssa", bottom["vssa"]), ("pd", bottom["pd"])),
-                      ("XMholdb", 10.3, "lsb", ("vssa", bottom["vssa"]), ("pd", bottom["pd"])),
-                      ("XMfollowa", 12.2, "lsa", ("vsw", bottom["vsw"]), ("polb", bottom["polb"])),
-                      ("XMfollowb", 14.1, "lsb", ("vsw", bottom["vsw"]), ("pol", y_pol_right)))
+    # shifter holds and followers right of the logic, lsb's pair nearer its track, each led up on Metal4
+    # lsa runs a track above its channel, away from lsb, so the two opposite swings couple less
+    y_lsa_right = -33.7
+    right_track = {"vsw": -48.1, "pd": -48.9, "pol": -49.7, "polb": bottom["polb"], "vssa": bottom["vssa"],
+                   "lsa": y_lsa_right, "lsb": channel["lsb_g"]}
+    shifter_extras = (("XMholdb", 8.4, "lsb", "vssa", "pd"), ("XMfollowb", 10.3, "lsb", "vsw", "pol"),
+                      ("XMholda", 12.2, "lsa", "vssa", "pd"), ("XMfollowa", 14.1, "lsa", "vsw", "polb"))
     extra_x = {}
     for name, x, node, source, gate in shifter_extras:
         width = DEVICES[name][1]["w"]
-        extra_x[name] = mos(drawing, name, x, y_nmos - width, False, (node, y_mid), source, gate)
+        extra_x[name] = mos(drawing, name, x, y_nmos - width, False, (node, y_mid),
+                            (source, right_track[source]), (gate, right_track[gate]))
         drain = extra_x[name]["top"]
         drawing.hwire("Metal3", node, y_mid, drain, drain)
         drawing.via3(node, drain, y_mid)
-        drawing.vwire("Metal4", node, drain, y_mid, channel[node if node == "lsa" else "lsb_g"])
-        drawing.via3(node, drain, channel[node if node == "lsa" else "lsb_g"])
+        drawing.vwire("Metal4", node, drain, y_mid, right_track[node])
+        drawing.via3(node, drain, right_track[node])
     drawing.rect("ThickGateOx", 7.7, bottom["vssa"] + 0.3, 15.7, y_nmos + 0.8)
-    drawing.hwire("Metal3", "lsa", channel["lsa"], riser_x["lsa"], extra_x["XMfollowa"]["top"])
+
+    # their tracks
+    drawing.vwire("Metal4", "lsa", riser_x["lsa"], channel["lsa"], y_lsa_right)
+    drawing.via3("lsa", riser_x["lsa"], y_lsa_right)
+    drawing.hwire("Metal3", "lsa", y_lsa_right, riser_x["lsa"], extra_x["XMfollowa"]["top"])
     drawing.hwire("Metal3", "lsb", channel["lsb_g"], min(gate_x[("p", "lsb")]), extra_x["XMfollowb"]["top"])
-    drawing.hwire("Metal3", "pd", bottom["pd"], riser_x["pd"], extra_x["XMholdb"]["gate"])
-    drawing.vwire("Metal4", "pd", riser_x["pd"], band_t["pd"], bottom["pd"])
-    for y in (band_t["pd"], bottom["pd"]):
+    drawing.hwire("Metal3", "pd", right_track["pd"], riser_x["pd"], extra_x["XMholda"]["gate"])
+    drawing.vwire("Metal4", "pd", riser_x["pd"], band_t["pd"], right_track["pd"])
+    for y in (band_t["pd"], right_track["pd"]):
         drawing.via3("pd", riser_x["pd"], y)
-    drawing.hwire("Metal3", "vsw", bottom["vsw"], extra_x["XMfollowa"]["bottom"], frame["vsw_right"])
-    drawing.via3("vsw", frame["vsw_right"], bottom["vsw"])
+    drawing.hwire("Metal3", "vsw", right_track["vsw"], extra_x["XMfollowb"]["bottom"], frame["vsw_right"])
+    drawing.via3("vsw", frame["vsw_right"], right_track["vsw"])
     drawing.hwire("Metal3", "polb", bottom["polb"], riser_x["polb"], extra_x["XMfollowa"]["gate"])
-    drawing.hwire("Metal3", "pol", y_pol_right, riser_x["pol"], extra_x["XMfollowb"]["gate"])
-    drawing.via3("pol", riser_x["pol"], y_pol_right)
+    drawing.hwire("Metal3", "pol", right_track["pol"], riser_x["pol"], extra_x["XMfollowb"]["gate"])
+    drawing.via3("pol", riser_x["pol"], right_track["pol"])
 
     # supplies of the logic
     drawing.hwire("Metal3", "vssa", bottom["vssa"], frame["vssa_left"], frame["vssa_right"])
