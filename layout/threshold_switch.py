@@ -589,23 +589,25 @@ def draw():
         for y in ys:
             drawing.via3(net, riser_x[net], y)
 
-    # shifter holds and followers right of the logic, lsb's pair nearer its track, each led up on Metal4
-    # lsa runs a track above its channel, away from lsb, so the two opposite swings couple less
+    # shifter holds and followers right of the logic
+    # lsa runs a track above its channel, away from lsb, so the two opposite swings couple less.
     y_lsa_right = -33.7
     right_track = {"vsw": -48.1, "pd": -48.9, "pol": -49.7, "polb": bottom["polb"], "vssa": bottom["vssa"],
                    "lsa": y_lsa_right, "lsb": channel["lsb_g"]}
     shifter_extras = (("XMholdb", 8.4, "lsb", "vssa", "pd"), ("XMfollowb", 10.3, "lsb", "vsw", "pol"),
                       ("XMholda", 12.2, "lsa", "vssa", "pd"), ("XMfollowa", 14.1, "lsa", "vsw", "polb"))
     extra_x = {}
-    for name, x, node, source, gate in shifter_extras:
+    for name, x, node, other, gate in shifter_extras:
         width = DEVICES[name][1]["w"]
         extra_x[name] = mos(drawing, name, x, y_nmos - width, False, (node, y_mid),
-                            (source, right_track[source]), (gate, right_track[gate]))
-        drain = extra_x[name]["top"]
-        drawing.hwire("Metal3", node, y_mid, drain, drain)
-        drawing.via3(node, drain, y_mid)
-        drawing.vwire("Metal4", node, drain, y_mid, right_track[node])
-        drawing.via3(node, drain, right_track[node])
+                            (other, right_track[other]), (gate, right_track[gate]))
+        lead = extra_x[name]["top"]
+        drawing.hwire("Metal3", node, y_mid, lead, lead)
+        drawing.via3(node, lead, y_mid)
+        drawing.vwire("Metal4", node, lead, y_mid, right_track[node])
+        drawing.via3(node, lead, right_track[node])
+
+    # One ThickGateOx over all four, because their own leave gaps under the 0.86 um TGO space.
     drawing.rect("ThickGateOx", 7.7, bottom["vssa"] + 0.3, 15.7, y_nmos + 0.8)
 
     # their tracks

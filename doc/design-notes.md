@@ -379,5 +379,34 @@ These were tried on the way, in copies of the run folders of the same `signoff s
 - With 4.5 µm and no pull-down on the lift's gate, reenable_window read 1.819 V in T9 at fast against 1.338 V before. The gate follows the rail only through 500 ohm and 3 pF, so the wake 5.5 ns into the pulse found the lift off and vcb at 0.49 V. The 8 µm pull-down on the gate brought that to 1.395 V. Against the 500 ohm feed it leaves the gate at the rail until the rail falls, so the lift does not raise vcb as the drain begins.
 - An nmos from vcb to the rail gated by railoff left vcb 0.62 and 0.75 V above the rail (tt, slow, 40 µm), because its gate rises above the rail only late in the fall. An inverter of the rail supplied from railoff, gating the pull-down, switched only once the rail was at 0.7 V (0.75 V left at tt). A 20 µm switch in series with about 1.5 kohm of rppd left 0.56 V at slow.
 
-## Junctions of the threshold switch's POL shifter (open)
-Once the converter followed the rail, the largest forward MOS junction in every bench is in the POL level shifter of the threshold switch, which runs from the switched rail. In power-down the shifter floats with lsa at 0.39 V, and the POL edge at 120 ns lifts lsa 0.65 V above its drained well (XMlsap's drain, slow, powerdown bench) and takes lsb 0.31 V below VSSA. While active, a POL edge takes lsa 0.52 V below VSSA as the shifter flips (XMlsan's drain, tt and 2.625 V, reenable_short at 67.75 ns). The rows stay open in `signoff/pending` until the shifter is changed with the threshold switch.
+## Junctions of the threshold switch's POL shifter
+Once the converter followed the rail, the largest forward MOS junction in every bench was in the POL level shifter of the threshold switch, which runs from the switched rail. Probes of pol, polb, lsa and lsb in copies of the run folders of `signoff sim signoff/biphase.toml powerdown reenable_short reenable_long_gap --corner tt,slow,fast -j 3` showed three couplings, all from the gates of the wide pull-downs (XMlsan, XMlsbn, 20 µm) into a node that nothing held at that moment:
+
+- In power-down both shifter nodes float on the drained rail. lsa rested at 0.39 V, and the POL rise at 120 ns lifted it to 0.65 V before XMlsan turned on (XMlsap's drain against its drained well, slow). The polb fall took lsb to -0.318 V, where it stayed, because XMlsbn and XMlsbp were both off.
+- While active, a POL fall takes the gate charge of XMlsan into lsa, which sits at VSSA until XMlsbn has pulled lsb down and XMlsap turns on. lsa reached -0.35 V on the POL edge and -0.47 V as lsb then fell, coupled through XMlsap's gate (XMlsan's drain, tt, 2.625 V, reenable_short at 67.75 ns). The POL rise does the same to lsb through polb, which is slower than the pin, so lsb went only to -0.26 V.
+- In reenable_long_gap lsb stayed at 0.58 V while the rail drained to 0.1 V, and a POL edge then lifted it 0.567 V above the rail (XMlsbp's drain, slow, 57.75 ns).
+
+Four small sg13_hv_nmos now hold the nodes. XMholda and XMholdb (1 µm, gate pd) hold lsa and lsb at VSSA while the header is off, so the power-down edges start from 0 V. XMfollowa (2 µm, from vsw, gate polb) lifts lsa as polb rises, and XMfollowb (2 µm, gate pol) lifts lsb as POL rises. Each follower conducts only while its node is below its gate less a threshold, so it does not fight the pull-up and draws no current once the shifter has settled. The followers also start the slow pull-up of the 2 µm pmos, and XMdrvn went from 1 to 2 µm, as wide as XMdrvp, so that ls falls earlier in the rise of lsb. The drawn block stays 34.0 x 63.0 µm with the four devices right of the logic row, lsa led on a Metal3 track 1.6 µm from lsb's, and the pd riser clear of ls.
+
+These were tried on the way, each in a copy of the run folders above with devices added to the extracted switch and `ngspice -b run.sp` run in place:
+
+- The holds alone met the powerdown bench (0.373 V at slow, in the converter's lift) but left lsa at -0.457 V in reenable_short at tt and slow.
+- A 10 fF MIM from polb to lsa and one from pol to lsb, with the holds, kept lsa above -0.21 V, but pol_delay rose from 0.865 to 1.062 ns at slow and 85 °C. With the capacitor on lsa alone it still read 0.920 ns, because lsa then falls more slowly on the POL rise.
+- Followers of 1 µm met reenable_short with 0.365 V at worst against 0.348 V with 2 µm, and 4 µm on XMfollowb gained only 7 ps of pol_delay over 2 µm.
+- The first layout ran lsa beside lsb on the channel tracks for 18 µm, so lsa and lsb were coupled by 3.28 fF instead of 0.79 fF, and pol_delay read 0.969 ns at slow and 85 °C. With the coupling set back to 0.79 fF in the extracted netlist the same run read 0.899 ns. The drawn coupling is now 1.50 fF.
+
+| Figure | Before | After |
+|---|---|---|
+| junction_at_powerdown, tt / slow / fast (V) | 0.559 / 0.651 / 0.472 (XMlsap's drain) | 0.369 / 0.377 / 0.319 (bias mirror's XMpd1m) |
+| junction_at_reenable_short, tt / slow / fast (V) | 0.521 / 0.508 / 0.482 (XMlsan's drain) | 0.321 (XMfollowa's source) / 0.307 (converter's XMlift) / 0.320 (XMfollowa's source) |
+| junction_at_reenable_long_gap, tt / slow / fast (V) | 0.520 / 0.567 (XMlsbp's drain) / 0.479 (XMlsan's drain) | 0.369 / 0.377 / 0.319 (bias mirror's XMpd1m) |
+| largest junction of the switch, those three benches (V) | 0.651 | 0.321 |
+| pol_delay, slow at -40 / 85 °C (ns) | 0.790 / 0.865 | 0.763 / 0.839 |
+| pol_delay, fast at -40 / 85 °C (ns) | 0.430 / 0.506 | 0.414 / 0.484 |
+| quad_drive_min_mv, drawn block (mV) | 525.3 | 528.2 |
+| quad_drive_min_mv, whole modulator (mV) | 473.5 (slow, 85 °C) | 481.4 (slow, 85 °C) |
+| mute_depth without mismatch, worst corner (dB) | -48.23 (slow, 85 °C) | -48.23 (slow, 85 °C) |
+| vce_at_mute, tt / slow / fast (V) | 1.328 / 1.384 / 1.347 | 1.332 / 1.383 / 1.348 |
+| veb_at_mute, tt / slow / fast (V) | 0.025 / -0.045 / 0.071 | 0.027 / -0.040 / 0.073 |
+| mute_depth, worst of 20 mismatch samples at slow (dB) | -26.47 (sample 8) | -26.46 (sample 8) |
+The junction figures come from `signoff sim signoff/biphase.toml powerdown reenable_short reenable_long_gap --corner tt,slow,fast -j 3`, pol_delay from `signoff sim signoff/biphase.toml active --corner tt,slow,fast -j 3`, the sparam and mute rows from `signoff sim signoff/biphase.toml sparam mute --corner tt,slow,fast --samples 0 -j 3` and the sampled mute depth from `signoff sim signoff/biphase.toml sparam --corner slow -j 3`, and the drawn quad drive from `signoff run signoff/threshold_switch.toml`, all on the extracted switch after `make gds`. The figures before are from the same commands on the tree before this change. muteb, the inverter output on VDDD that drives XMm, still drops 0.431 V below VSSA as VDDD falls while active (XMinvn's drain, powerup bench at 1.9 µs, fast sample 3). It was not looked at here.
