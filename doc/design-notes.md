@@ -409,4 +409,9 @@ These were tried on the way, each in a copy of the run folders above with device
 | vce_at_mute, tt / slow / fast (V) | 1.328 / 1.384 / 1.347 | 1.332 / 1.383 / 1.348 |
 | veb_at_mute, tt / slow / fast (V) | 0.025 / -0.045 / 0.071 | 0.027 / -0.040 / 0.073 |
 | mute_depth, worst of 20 mismatch samples at slow (dB) | -26.47 (sample 8) | -26.46 (sample 8) |
-The junction figures come from `signoff sim signoff/biphase.toml powerdown reenable_short reenable_long_gap --corner tt,slow,fast -j 3`, pol_delay from `signoff sim signoff/biphase.toml active --corner tt,slow,fast -j 3`, the sparam and mute rows from `signoff sim signoff/biphase.toml sparam mute --corner tt,slow,fast --samples 0 -j 3` and the sampled mute depth from `signoff sim signoff/biphase.toml sparam --corner slow -j 3`, and the drawn quad drive from `signoff run signoff/threshold_switch.toml`, all on the extracted switch after `make gds`. The figures before are from the same commands on the tree before this change. muteb, the inverter output on VDDD that drives XMm, still drops 0.431 V below VSSA as VDDD falls while active (XMinvn's drain, powerup bench at 1.9 µs, fast sample 3). It was not looked at here.
+| junction_at_powerup, tt / slow / fast (V) | 0.455 (XMinvn's drain) / 0.493 (XMlsap's drain) / 0.441 (XMinvn's drain) | 0.449 (XMinvn's drain) / 0.415 (bias mirror's XMlowp) / 0.437 (XMinvn's drain) |
+
+The junction figures come from `signoff sim signoff/biphase.toml powerdown reenable_short reenable_long_gap --corner tt,slow,fast -j 3`, pol_delay from `signoff sim signoff/biphase.toml active --corner tt,slow,fast -j 3`, the sparam and mute rows from `signoff sim signoff/biphase.toml sparam mute --corner tt,slow,fast --samples 0 -j 3` the sampled mute depth from `signoff sim signoff/biphase.toml sparam --corner slow -j 3`, junction_at_powerup from `signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0 -j 3`, and the drawn quad drive from `signoff run signoff/threshold_switch.toml`, all on the extracted switch after `make gds`. The figures before are from the same commands on the tree before this change. reenable_window and reenable_long_near still stop at tt and slow for the reasons in `signoff/pending`, but at fast they now read 0.326 V (the bias mirror's XMlsbn) and 0.323 V (XMfollowa's source) against 0.478 and 0.558 V in the shifter before (`signoff sim signoff/biphase.toml reenable_window reenable_long_near --corner fast -j 2`).
+
+### muteb as VDDD falls (open)
+junction_at_powerup is still missed, at tt and fast in the threshold switch. muteb, the inverter output on VDDD that drives XMm, drops 0.449, 0.355 and 0.437 V below VSSA at tt, slow and fast (XMinvn's drain, 2.625 V, where the bias mirror's XMlowp sets the row at slow with 0.415 V) when VDDD falls while the macro is active at 7.6 µs (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0 -j 3`). With VDDD gone the inverter leaves muteb floating near 0.2 V, XMm is off, and bd sits at qtop. As the rail drains, bd falls from 2.3 V to VSSA within about 3 ns and pulls muteb down through XMm's gate. A hold from muteb to VSSA on pd alone would fight XMinvp in power-down whenever VDDD is up and MUTE is low, so it must come with an hv pmos on pd in series with XMinvp, which makes the inverter a NOR of MUTE and pd. That change was not made here. Before this change the same bench read 0.455, 0.363 and 0.441 V in muteb.
