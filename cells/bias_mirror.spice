@@ -6,12 +6,12 @@
 * reaches neither, and the resting devices below keep the macro powered down.
 XMenbn enb en vssa vssa sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u ; minimum inverter
 XMenbp enb en vddd vddd sg13_lv_pmos w=1.68u l=0.13u ng=1 as=0.5712p ad=0.5712p ps=4.04u pd=4.04u ; minimum inverter
-XMenan ena enb vssa vssa sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5p ad=0.5p ps=3.64u pd=3.64u ; drives the 16 um shifter input
-XMenap ena enb vddd vddd sg13_lv_pmos w=3.36u l=0.13u ng=1 as=1.14p ad=1.14p ps=7.4u pd=7.4u ; drives the 16 um shifter input
+XMenan ena enb vssa vssa sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5p ad=0.5p ps=3.64u pd=3.64u ; drives the 12 um shifter input
+XMenap ena enb vddd vddd sg13_lv_pmos w=3.36u l=0.13u ng=1 as=1.14p ad=1.14p ps=7.4u pd=7.4u ; drives the 12 um shifter input
 XMenar ena vdda vssa vssa sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; takes ena to VSSA once VDDD falls below the pmos threshold
 
 * level shifter, no static current
-XMlsan shifta ena vssa vssa sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; turns the header on as fast as the pin did before the gates on VDDD
+XMlsan shifta ena vssa vssa sg13_hv_nmos w=12u l=0.45u ng=3 as=3.4p ad=2.48p ps=20.9u pd=14.06u ; turns the header on about as fast as the pin did before the gates on VDDD
 XMlsbn shiftb enb vssa vssa sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; overpowers the pull-up at a 1.08 V gate
 XMlsap shifta shiftb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled pull-up
 XMlsbp shiftb shifta vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled pull-up

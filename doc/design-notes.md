@@ -339,7 +339,7 @@ With release 0.4 the EN pin drove the first input of the bias mirror's level shi
 
 EN now reaches both shifter inputs through two inverters on VDDD (ena and enb), so a pin held high without VDDD reaches neither, and a long nmos on VDDA (XMenar) takes ena to VSSA once VDDD is below the pmos threshold. The resting devices are about ten times stronger (2 and 4 µm long instead of 20 and 40 µm). They conduct only while the macro is active, so they add nothing to the power-down current. The same bench then reached the right state after all thirteen ramps at tt, slow and fast (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`), with 0.041 µA at most from VDDA while EN was low or VDDD absent, and went from VDDD at half its level to a drained rail with the clamps closed in 10.9, 9.0 and 12.3 ns.
 
-The two gates and the stronger pull-up on shifta delayed the header's turn-on at an EN rise, and an EN rise during the drain then found the rail further down. reenable_short at slow and 2.625 V read 1.695 V in the converter's cascode (XQ10c) 2.5 ns after the 4 ns pulse rose in the gap, against 1.355 V with the release 0.4 mirror, and each change alone gave 1.51 and 1.58 V (copies of the slow run of `signoff sim signoff/biphase.toml reenable_short --corner tt,slow,fast --samples 0`). Twice the width in the ena inverter and a 16 µm shifter input (XMlsan) restore the turn-on, and the same run then read 1.347 V. Without a hold, the stress of an EN rise during the drain depends on how far the drain has gone when the header turns back on, so any change of the enable path's delay needs this deck.
+The two gates and the stronger pull-up on shifta delayed the header's turn-on at an EN rise, and an EN rise during the drain then found the rail further down. reenable_short at slow and 2.625 V read 1.695 V in the converter's cascode (XQ10c) 2.5 ns after the 4 ns pulse rose in the gap, against 1.355 V with the release 0.4 mirror, and each change alone gave 1.51 and 1.58 V (copies of the slow run of `signoff sim signoff/biphase.toml reenable_short --corner tt,slow,fast --samples 0`). Twice the width in the ena inverter and a 16 µm shifter input (XMlsan) restored the turn-on, and the same run then read 1.347 V, but ctrl_burst then lost its operating point at fast ("Transient op failed", in the reference diode). With a 12 µm input it converged at tt, slow and fast, and the run read 1.431 V. Without a hold, the stress of an EN rise during the drain depends on how far the drain has gone when the header turns back on, so any change of the enable path's delay needs this deck.
 
 Both supplies collapsing together while the macro is active left OUTP and OUTN at 0.76 V over grounded follower bases (reverse VBE 0.58 V at tt, 0.76 V at fast, at 6.3 µs in the same bench), because the output clamps need pd, which is gone with VDDA. A 52.5 kohm rppd bleed on each output takes them down and costs 30 µA each while active. The balance device of the threshold switch then read 0.67 V reverse VBE at fast in the same ramp, because its emitter node s2 is left floating while the macro is active and unmuted.
 
