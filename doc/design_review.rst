@@ -504,7 +504,9 @@ The states below are those of this tree.
        sparam bench lost its operating point in mismatch samples at
        fast, the wakes stopped in the beta helper at slow, and the drawn
        short slowed pol_delay to 0.981 ns. Both are in the history; the
-       tree keeps the cell without a hold.
+       tree keeps the cell without a hold. With the one-tail threshold
+       switch of Z3 the first one-shot's leak fell to 0.0010 at tt, but
+       ctrl_burst then lost its operating point at fast.
      - ``doc/design-notes.md``; the rows of X2
    * - Z2
      - serious
@@ -569,5 +571,8 @@ The states below are those of this tree.
      - minor
      - Sds21 at passives_low, vce_at_compression and pol_delay keep thin
        margins.
-     - Open. The figures are unchanged (-5.58 dB, 1.441 V, 0.911 ns).
+     - In part. pol_delay fell from 0.911 to 0.839 ns with the one-tail
+       switch and the POL shifter's followers, and Sds21 at passives_low
+       and 85 °C is -5.56 dB, still short of -5.5 dB. vce_at_compression is
+       unchanged at 1.441 V, because no repair touched that path.
      - The rows named

@@ -677,8 +677,8 @@ def main():
         add("## MUTE")
         add("")
         add("MUTE high balances the quad drive, so the output carries no signal while the bias is still settling "
-            "or between bursts. The controller asserts it at the start and the end of every burst, each time in a "
-            "gap between impulses. The mute bench asserts and releases MUTE during a burst, once in a gap and once "
+            "or between bursts. The controller holds it asserted while the macro wakes, releases it in a gap after "
+            "the wake count and asserts it again in the gap after the last impulse of every burst. The mute bench asserts and releases MUTE during a burst, once in a gap and once "
             "0.25 ns before an impulse, and judges every npn13G2 across both edges. The depth of the mute is the "
             "mute_depth row of the small-signal table.")
         add("")

@@ -40,7 +40,7 @@ This is release 0.4. Every analog block is a hand-written transistor-level subci
 | VDDA, VSSA | supply | 2.375 to 2.625 V analog supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V logic supply for the input inverters and level shifters |
 
-Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
+Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. That record was made with the threshold switch before the one-tail repair of this release and has not been run again on this tree, whose polarity drive is faster (pol_delay 0.839 ns against 0.911 ns at slow and 85 °C), so it is listed in `signoff/pending`. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
 
 EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages and the MOS junctions over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_*, junction_at_reenable_* and wake_after_reenable_*). The macro has no power-down hold in this release, so there is no T_hold, and an EN rise during the drain turns the header back on at once. Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop the simulator in the beta helper at tt and slow, and so does a 12 or 52 ns pulse rising 0.25 ns before an impulse at slow, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. Three hold cells were tried and are described in `doc/design-notes.md`: a latch, which left the small-signal benches without an operating point, a one-shot, which let the muted impulse after the controller's EN fall through at up to a third of a passed one, and a one-shot with a minimum on time after each wake, whose small-signal bench lost its operating point in mismatch samples at fast. The leak came from the old threshold switch, and with the one-tail switch of this release the first one-shot's leak fell to 0.0010 of a passed impulse at tt, but the controller bench then lost its operating point at fast. Without a hold, a power-down is complete only once EN has stayed low for the drain and clamp time, 6.1 to 6.8 ns from the EN fall at the pin in the wakeup bench (row drain_and_clamp_time, open against the 5 ns budget), and that is also the shortest EN low pulse that gives a full power-down.
 
@@ -50,42 +50,51 @@ MUTE high balances the quad drive, so the output carries no signal. The polarity
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-23 in 25.8 minutes on 8 cores, shared with `make crossings`, after 256 unit tests had passed. It ended in biphase SIGNOFF OPEN, with only the five rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone of this tree with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-24 in 19.6 minutes on 8 cores, after 287 unit tests had passed. It ended in biphase SIGNOFF OPEN, with only the rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
 Each figure below is the worst over tt, slow and fast and every temperature, supply or mismatch sample that its row names, from that run. Source T is the whole modulator on transistors with gilbert_core and threshold_switch extracted and the other blocks schematic, M the model against those transistors, C the controller's logic simulation or flow, and T+C the synthesised controller on transistors driving the modulator.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| sds21_min | at least -6 dB | -4.04 dB | fast, 85 °C | 1.96 dB | T |
-| sds21_max | at most 0 dB | -3.24 dB | tt, -40 °C | 3.24 dB | T |
-| sds21_min at the passives crossings (crossings) | at least -6 dB | -5.58 dB | passives_low, 85 °C | 0.42 dB | T |
-| sds21_max at the passives crossings (crossings) | at most 0 dB | -1.64 dB | passives_high, -40 °C | 1.64 dB | T |
-| phase_step | at most 10° | 1.05° | slow, 85 °C | 8.95° | T |
-| phase_step_mismatch (20 samples a corner) | at most 10° | 1.60° | slow, sample 17 | 8.4° | T |
+| sds21_min | at least -6 dB | -4.03 dB | fast, 85 °C | 1.97 dB | T |
+| sds21_max | at most 0 dB | -3.23 dB | tt, -40 °C | 3.23 dB | T |
+| sds21_min at the passives crossings (crossings) | at least -6 dB | -5.56 dB | passives_low, 85 °C | 0.44 dB | T |
+| sds21_max at the passives crossings (crossings) | at most 0 dB | -1.63 dB | passives_high, -40 °C | 1.63 dB | T |
+| phase_step | at most 10° | 1.01° | slow, 85 °C | 8.99° | T |
+| phase_step_mismatch (20 samples a corner) | at most 10° | 2.40° | slow, sample 8 | 7.6° | T |
 | s11 | at most -8 dB | -12.6 dB | fast, -40 °C | 4.6 dB | T |
 | stability (mu) | at least 1 | 1.53 | fast, -40 °C | 0.53 | T |
 | function, function_typical | 20 pulses | 20 | every corner | met | T |
-| pulse_correlation | at least 0.9 | 0.991 | fast | 0.091 | T |
-| wake_up | at most 20 ns | 4.50 ns | slow | 15.5 ns | T |
+| pulse_correlation | at least 0.9 | 0.990 | fast | 0.090 | T |
+| wake_up | at most 20 ns | 4.04 ns | slow | 16.0 ns | T |
 | powerdown_current | at most 1 µA | 0.041 µA | fast | 0.96 µA | T |
-| vce_limit | at most 1.5 V | 1.330 V | fast, 2.625 V | 0.170 V | T |
-| active_power | at most 100 mW | 59.2 mW | tt | 40.8 mW | T |
-| model_agreement | at most 1 dB | 0.044 dB | slow | 0.96 dB | M |
+| vce_limit | at most 1.5 V | 1.328 V | slow, 2.625 V | 0.172 V | T |
+| active_power | at most 100 mW | 59.9 mW | tt | 40.1 mW | T |
+| model_agreement | at most 1 dB | 0.042 dB | slow | 0.96 dB | M |
 | controller_slack | at least 0 ns | 0.131 ns | hold, fast Liberty | 0.131 ns | C |
 | ctrl_burst_correlation (project) | at least 0.9 | 0.984 | slow | 0.084 | T+C |
 | ctrl_burst_leaked (project) | 0 | 0 | every corner | met | T+C |
 | psrr_min_db (project) | at least 26 dB | 40.0 dB | slow | 14.0 dB | T |
-| powerup_current and its mismatch row (project) | at most 1 µA | 0.049 µA | fast | 0.95 µA | T |
+| psrr_min_db_mismatch (project, 20 samples a corner) | at least 26 dB | 27.3 dB | slow, sample 6 | 1.3 dB | T |
+| powerup_current and its mismatch row (project) | at most 1 µA | 0.042 µA | fast | 0.96 µA | T |
 | powerup_wrong_state and its mismatch row (project) | 0 | 0 | every corner and sample | met | T |
-| vce_at_wakeup (project) | at most 1.5 V | 1.380 V | slow, 2.625 V | 0.120 V | T |
+| vddd_loss_to_powerdown and its mismatch row (project) | at most 25 ns | 12.0 ns | fast | 13.0 ns | T |
+| vce_at_powerup (project) | at most 1.5 V | 1.400 V | fast | 0.100 V | T |
+| veb_at_powerup (project) | at most 0.5 V | 0.288 V | fast | 0.212 V | T |
+| vce_at_wakeup (project) | at most 1.5 V | 1.410 V | slow, 2.625 V | 0.090 V | T |
 | vce_at_compression (project) | at most 1.5 V | 1.441 V | slow, 2.625 V | 0.059 V | T |
-| vce_at_reenable_short, _long_gap (project) | at most 1.5 V | 1.413 V | long_gap, slow, 2.625 V | 0.087 V | T |
-| veb_at_reenable_short, _long_gap (project) | at most 0.5 V | 0.363 V | long_gap, slow, 2.625 V | 0.137 V | T |
-| wake_after_reenable_short, _long_gap, _long_near (project) | at most 20 ns | 4.98 ns | long_near, slow, 2.625 V | 15.0 ns | T |
-| mute_depth (project) | at most -20 dB | -28.3 dB | slow, sample 6 | 8.3 dB | T |
-| pol_delay (project) | at most 1 ns | 0.91 ns | slow, 85 °C | 0.09 ns | T |
+| vce_at_mute (project) | at most 1.5 V | 1.385 V | slow, 2.625 V | 0.115 V | T |
+| veb_at_mute (project) | at most 0.5 V | 0.073 V | fast, 2.625 V | 0.427 V | T |
+| vce_at_reenable_short, _long_gap (project) | at most 1.5 V | 1.428 V | short, slow, 2.625 V | 0.072 V | T |
+| veb_at_reenable_short, _long_gap (project) | at most 0.5 V | 0.262 V | long_gap, slow, 2.625 V | 0.238 V | T |
+| junction_at_powerdown, _reenable_short, _reenable_long_gap (project) | at most 0.4 V | 0.391 V | long_gap, slow, 2.625 V | 0.009 V | T |
+| wake_after_reenable_short, _long_gap, _long_near (project) | at most 20 ns | 4.46 ns | long_gap, slow, 2.625 V | 15.5 ns | T |
+| mute_depth (project, 20 samples a corner) | at most -20 dB | -26.5 dB | slow, sample 8 | 6.5 dB | T |
+| pol_delay (project) | at most 1 ns | 0.839 ns | slow, 85 °C | 0.161 ns | T |
+| drain_and_clamp_time (project) | at most 5 ns | 6.79 ns | slow | missed by 1.79 ns | T |
+| junction_at_powerup (project) | at most 0.4 V | 0.453 V | tt, 2.625 V | missed by 0.053 V | T |
 
-The open rows are vce_at_reenable_window, veb_at_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and wake_after_reenable_window, whose runs stop in the beta helper or in T9 at tt or slow. The junction_at_* rows (project, at most 0.4 V of forward bias on any MOS drain or source junction in the powerdown, reenable and powerup benches) came after that run and are open because of the threshold switch's POL shifter (see the open items).
+The open rows are drain_and_clamp_time and junction_at_powerup (above), and vce_at_reenable_window, veb_at_reenable_window, junction_at_reenable_window, wake_after_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and junction_at_reenable_long_near, whose runs stop with 'Timestep too small' in the beta helper at slow, because the macro has no power-down hold. Every other corner of those benches ran and met its rows.
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
@@ -93,7 +102,7 @@ The whole circuit with its logic runs in the ctrl_burst bench: the flow's synthe
 
 The same run catches the four planted faults: `fault_circuit` (the converter's match resistor ten times too long) fails s11, `fault_layout` (the vias at the ends of Rdeg left out of the core's script) fails LVS, `fault_circuit_model` (the converter's R12 ten times too narrow) fails the model's own gain row, and `fault_logic` (POL latched at every clock edge rather than at strobe edges) fails the controller's bench.
 
-vce_at_compression and vce_at_reenable_long_gap keep less than 0.1 V of margin, and pol_delay 0.09 ns. The passives crossings (ss transistors with bcs resistors and capacitors, ff with wcs, at 2.5 V) are judged in CI by their own configuration, `signoff/crossings.toml`, at -40, 27 and 85 °C (`doc/crossings.md`).
+vce_at_compression, vce_at_wakeup and vce_at_reenable_short keep less than 0.1 V of margin, junction_at_reenable_long_gap 0.009 V (in the bias mirror, as the rail drains) and psrr_min_db_mismatch 1.3 dB. The passives crossings (ss transistors with bcs resistors and capacitors, ff with wcs, at 2.5 V) are judged in CI by their own configuration, `signoff/crossings.toml`, at -40, 27 and 85 °C (`doc/crossings.md`).
 
 ## Using it
 
@@ -172,8 +181,9 @@ Every bench is a plain ngspice deck under `benches/` that includes the top cell 
 | reenable_long_gap | the same with EN low for 12 and 52 ns, rising in a gap | 1 (2.625 V) | 51 s |
 | reenable_long_near | the same with EN low for 12 and 52 ns, rising 0.25 ns before an impulse | 1 (2.625 V) | 54 s |
 | rewake_short, rewake_window, rewake_long_gap, rewake_long_near | 6.5 GHz tone at -20 dBm with the EN pulses of the matching reenable deck, wake-up read from the tone's envelope after each rise | 1 (2.625 V) each | 91, 106, 69 and 79 s |
-| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD in the last ramp | 2 (2.5 and 2.625 V) and 3 mismatch samples | 95 s |
-| supply | AC ripple on VDDA outside the bond wire, 1 MHz to 10.6 GHz, in both POL states, IREF from a mirror on the VDDA pin | 1 | about 1 s |
+| powerup | VDDA and VDDD ramped over 0.2 µs in both orders, with EN low and high, VDDD removed while active, EN tied to VDDD, then VDDD lost in 10 ns and VDDA ramped without VDDD while EN is held high from a supply of its own | 2 (2.5 and 2.625 V) and 3 mismatch samples | 122 s |
+| mute | impulse burst at 2.625 V, POL alternating, MUTE asserted and released once in a gap and once 0.25 ns before an impulse | 1 (2.625 V) | 44 s |
+| supply | AC ripple on VDDA outside the bond wire, 1 MHz to 10.6 GHz, in both POL states, IREF from a mirror on the VDDA pin | 1 and 20 mismatch samples | about 1 s a run |
 | model | block simulations for the model's parameters, the model driven by a 6 GHz tone, the whole modulator's Sds21 at 6 GHz | 1 | 82 s |
 | ctrl_burst | the synthesised controller on transistors gating 8 impulses from its reset through a burst's start and end | 1 | 222 s |
 | logic | the controller's testbench around the model and its reset test, in Icarus Verilog | 1 (no corners) | 45 s |
@@ -207,13 +217,20 @@ The quad halves sit diagonally across two rows, so every quad device has its cen
 
 ### threshold_switch
 
-The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are all on VSSA. The tails and their emitter resistors sit below the row, the clamps and tail switches beside the tails, and the quad-drive loads above it with qp and qn in mirror image. The long rppd are bent with the same effective length as the straight bodies in the first schematic. The resistor bank and the logic (the POL inverter on VDDD, the level shifter on the switched rail) are below the tails, and the MIM capacitors cover the devices. Its own row is the quad drive of the extracted switch into a quad, biased by bias_mirror (`benches/blocks/threshold_switch_quad.sp`).
+The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are all on VSSA. The shared tail and its emitter resistor sit below the row, the clamp and the balance base switch (XMm) beside the tail, and the quad-drive loads above it with qp and qn in mirror image. The long rppd are bent with the same effective length as the straight bodies in the first schematic. The resistor bank, with the balance base divider at its end, and the logic (the POL and MUTE inverters on VDDD, the level shifter on the switched rail with its power-down holds and followers) are below the tail, and the MIM capacitors cover the devices. Its own row is the quad drive of the extracted switch into a quad, biased by bias_mirror (`benches/blocks/threshold_switch_quad.sp`).
 
 ![threshold_switch layout](doc/threshold_switch_layout.png)
 
 ## Open items
 
-`signoff/pending` lists everything that is not met, and CI prints it. In this release these are the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns at tt and slow) and a long pulse rising 0.25 ns before an impulse at tt and slow, which stop the simulator in the beta helper or in T9, the hold that would keep every power-down to its end (a latch and a one-shot with a minimum on time were left out because of their operating points, and the first one-shot because the muted impulse after the controller's EN fall leaks through it), the runs of `make reenable-scan` that stop for the same reason (184 of its 384 pulses, `doc/reenable_scan.md`; every pulse that ran met both limits), and the MOS junctions of the threshold switch's POL shifter, which POL edges forward-bias by up to 0.65 V (`doc/design-notes.md`). The passives_low crossing meets the specification's -6 dB with 0.42 dB of margin, short of the 0.5 dB that was aimed for, and `make crossings` reads -5.81 dB at the same passives with 2.375 V and 85 °C (passives_low_hot_low, `doc/crossings.md`), a crossing that no CI row judges.
+`signoff/pending` lists everything that is not met, and CI prints it. In this release these are:
+
+- the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns) and a long pulse rising 0.25 ns before an impulse, whose runs stop the simulator in the beta helper at slow, because the macro has no power-down hold;
+- the hold itself, with what depends on it (T_hold, the hold margin figure, a second EN fall as the hold ends, a controller minimum power-down of at least the longest hold), after three recorded cells (`doc/design-notes.md`);
+- the drain and clamp time, 6.79 ns at slow against the 5 ns budget;
+- the junction of the threshold switch's MUTE inverter, which is dragged 0.45 V below VSSA when VDDD is lost while active;
+- the records of `make reenable-scan` and `make pol-window`, which were made before the circuit changes of this tree and not run again;
+- Sds21 of -5.81 dB at ss transistors with bcs passives, 2.375 V and 85 °C (`doc/crossings.md`), a crossing that no CI row judges.
 
 ## Documents
 

@@ -29,16 +29,16 @@ The two passives crossings are judged in CI by a configuration of their own, `si
 signoff run signoff/crossings.toml
 ```
 
-In the sign-off run named in the README (`bash .ci/run` on a clean clone, release 0.4) it ended in SIGNOFF PASS with these worst figures over -40, 27 and 85 °C:
+In the sign-off run named in the README (`bash .ci/run` on a clean clone of this tree, 2026-12-24) it ended in SIGNOFF PASS with these worst figures over -40, 27 and 85 °C:
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
-| sds21_min | -5.58 dB | passives_low, 85 °C | at least -6 dB |
-| sds21_max | -1.64 dB | passives_high, -40 °C | at most 0 dB |
-| phase_step | 1.00° | passives_high, 85 °C | at most 10° |
-| s11 | -13.2 dB | passives_low, 85 °C | at most -8 dB |
+| sds21_min | -5.56 dB | passives_low, 85 °C | at least -6 dB |
+| sds21_max | -1.63 dB | passives_high, -40 °C | at most 0 dB |
+| phase_step | 1.02° | passives_high, 85 °C | at most 10° |
+| s11 | -13.1 dB | passives_low, 85 °C | at most -8 dB |
 
-The table below it, from the gain repair alone before the supply repair, gave -5.61 dB at passives_low and 85 °C.
+The sign-off run of release 0.4 before the one-tail threshold switch read -5.58 dB at passives_low and 85 °C. The table below it, from the gain repair alone before the supply repair, gave -5.61 dB at passives_low and 85 °C.
 
 | Corner | Temperature | sds21_min | sds21_max | phase_step | s11 |
 |---|---|---|---|---|---|

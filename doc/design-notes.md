@@ -337,7 +337,7 @@ Two faults are open, and they are why this cell is not in the release either. It
 ## Logic supply lost or absent with EN high
 With release 0.4 the EN pin drove the first input of the bias mirror's level shifter directly. In the powerup bench, with VDDA ramped up while VDDD was absent and EN held at 1.2 V by a driver on a supply of its own, that input flipped the shifter against the resting devices, and the macro came up active with 24.5 mA at tt and 26.5 mA at fast. When VDDD fell in 10 ns while EN stayed high, both shifter inputs fell and the cross-coupled shifter simply held, so the macro stayed active with MUTE and POL undefined (ramps 11 and 12 of the present powerup deck with the release 0.4 mirror, `signoff sim signoff/biphase.toml powerup --corner tt,fast --samples 0`). The same bench also showed that the resting devices, under 1 µA each, flipped the shifter so slowly when VDDD fell with EN that the rail drained, came back up for about 1 ns and drained again, and the beta helper conducted at 2.40 V collector-emitter on the way (ramp 4, tt).
 
-EN now reaches both shifter inputs through two inverters on VDDD (ena and enb), so a pin held high without VDDD reaches neither, and a long nmos on VDDA (XMenar) takes ena to VSSA once VDDD is below the pmos threshold. The resting devices are about ten times stronger (2 and 4 µm long instead of 20 and 40 µm). They conduct only while the macro is active, so they add nothing to the power-down current. The same bench then reached the right state after all thirteen ramps at tt, slow and fast (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`), with 0.041 µA at most from VDDA while EN was low or VDDD absent, and went from VDDD at half its level to a drained rail with the clamps closed in 10.9, 9.0 and 12.3 ns.
+EN now reaches both shifter inputs through two inverters on VDDD (ena and enb), so a pin held high without VDDD reaches neither, and a long nmos on VDDA (XMenar) takes ena to VSSA once VDDD is below the pmos threshold. The resting devices are about ten times stronger (2 and 4 µm long instead of 20 and 40 µm). They conduct only while the macro is active, so they add nothing to the power-down current. The same bench then reached the right state after all thirteen ramps at tt, slow and fast (`signoff sim signoff/biphase.toml powerup --corner tt,slow,fast --samples 0`), with 0.041 µA at most from VDDA while EN was low or VDDD absent, and went from VDDD at half its level to a drained rail with the clamps closed in 10.9, 9.0 and 12.3 ns. With the threshold switch and the shifter input of this tree, the clean-clone CI run named in the README read 10.6, 8.8 and 12.0 ns, with 1.400 V and 0.288 V at worst over every ramp (fast).
 
 The two gates and the stronger pull-up on shifta delayed the header's turn-on at an EN rise, and an EN rise during the drain then found the rail further down. reenable_short at slow and 2.625 V read 1.695 V in the converter's cascode (XQ10c) 2.5 ns after the 4 ns pulse rose in the gap, against 1.355 V with the release 0.4 mirror, and each change alone gave 1.51 and 1.58 V (copies of the slow run of `signoff sim signoff/biphase.toml reenable_short --corner tt,slow,fast --samples 0`). Twice the width in the ena inverter and a 16 µm shifter input (XMlsan) restored the turn-on, and the same run then read 1.347 V, but ctrl_burst then lost its operating point at fast ("Transient op failed", in the reference diode). With a 12 µm input it converged at tt, slow and fast, and the run read 1.431 V. Without a hold, the stress of an EN rise during the drain depends on how far the drain has gone when the header turns back on, so any change of the enable path's delay needs this deck.
 
