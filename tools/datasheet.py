@@ -364,6 +364,18 @@ def read_pending(path, config):
     return names
 
 
+def read_open_items(path):
+    """Items of the open list that name no row: parts not built or records not run again."""
+    items = []
+    for line in read_text(path).splitlines():
+        words = line.split(None, 1)
+        if words and ":" not in words[0]:
+            if len(words) < 2:
+                raise ToolError(f"{path} has an item with no reason: {line}")
+            items.append((words[0], re.sub(r"^open:\s*", "", words[1].strip())))
+    return items
+
+
 def passives_crossings(config):
     """Rows of the crossings configuration, worst over temperature at each passives crossing."""
     corner_names = [corner["name"] for corner in config["corners"]]
@@ -731,6 +743,17 @@ def main():
         add("")
         lines.extend(header)
         lines.extend(tables["Controller on transistors"])
+        add("")
+
+    # open items without a row
+    open_items = read_open_items(args.pending)
+    if open_items:
+        add("## Open items")
+        add("")
+        add("These parts are not built, or their records were not run again on this tree (`signoff/pending`):")
+        add("")
+        for name, reason in open_items:
+            add(f"- `{name}`: {cell_text(reason)}")
         add("")
 
     # model

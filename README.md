@@ -227,10 +227,10 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 - the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns) and a long pulse rising 0.25 ns before an impulse, whose runs stop the simulator in the beta helper at slow, because the macro has no power-down hold;
 - the hold itself, with what depends on it (T_hold, the hold margin figure, a second EN fall as the hold ends, a controller minimum power-down of at least the longest hold), after three recorded cells (`doc/design-notes.md`);
-- the drain and clamp time, 6.79 ns at slow against the 5 ns budget;
+- the drain and clamp time, 6.79 ns at slow and 8.32 ns at slow_hot_low (`make crossings`) against the 5 ns budget;
 - the junction of the threshold switch's MUTE inverter, which is dragged 0.45 V below VSSA when VDDD is lost while active;
 - the records of `make reenable-scan` and `make pol-window`, which were made before the circuit changes of this tree and not run again;
-- Sds21 of -5.81 dB at ss transistors with bcs passives, 2.375 V and 85 °C (`doc/crossings.md`), a crossing that no CI row judges.
+- Sds21 of -5.78 dB at ss transistors with bcs passives, 2.375 V and 85 °C (`doc/crossings.md`), a crossing that no CI row judges.
 
 ## Documents
 

@@ -53,27 +53,31 @@ The gain follows the sheet resistance of the converter's loads against the fixed
 
 ## Results of make crossings
 
-`make crossings CROSSING_JOBS=3` was run on the tree of release 0.4, with the bias mirror of release 0.3, on 2026-12-23, at the eight crossings above (slow_hot_low and passives_low_hot_low included) with the sparam, active, wakeup, powerdown and supply benches. It wrote `doc/crossings_table.md`, which gives every figure with the command of its run. The run shared the 8 cores with a CI run and took about 16 minutes.
+`make crossings CROSSING_JOBS=7` was run on this tree on 2026-12-24, after the clean-clone CI run named in the README, at the eight crossings above with the sparam, active, wakeup, powerdown and supply benches. It wrote `doc/crossings_table.md`, which gives every figure with the command of its run, and took about 11 minutes on an otherwise idle 8-core machine.
 
-Every row was met. The worst figures over the crossings are:
+Every row was met except drain_and_clamp_time, which is open at every sign-off corner too. The worst figures over the crossings are:
 
 | Figure | Worst over the crossings | Where | Limit |
 |---|---|---|---|
-| sds21_min | -5.81 dB | passives_low_hot_low, 85 °C | at least -6 dB |
-| sds21_max | -1.64 dB | passives_high, -40 °C | at most 0 dB |
-| phase_step | 1.05° | slow_hot_low, 85 °C | at most 10° |
-| s11 | -12.8 dB | fast_hot_low, -40 °C | at most -8 dB |
-| stability | 1.53 | passives_high, -40 °C | at least 1 |
-| quad_drive_min_mv | 370 mV | passives_low_hot_low, 85 °C | at least 250 mV |
-| pol_delay | 0.914 ns | passives_low_hot_low, 85 °C | at most 1 ns |
-| vce_limit | 1.350 V | passives_high, 2.625 V | at most 1.5 V |
-| wake_up | 5.73 ns | slow_hot_low | at most 20 ns |
-| vce_at_wakeup | 1.399 V | fast_cold_low, 2.625 V | at most 1.5 V |
+| sds21_min | -5.78 dB | passives_low_hot_low, 85 °C | at least -6 dB |
+| sds21_max | -1.63 dB | passives_high, -40 °C | at most 0 dB |
+| phase_step | 1.02° | passives_high, 85 °C | at most 10° |
+| s11 | -12.8 dB | fast_cold_low, -40 °C | at most -8 dB |
+| stability | 1.52 | passives_high, -40 °C | at least 1 |
+| quad_drive_min_mv | 381 mV | passives_low_hot_low, 85 °C | at least 250 mV |
+| pol_delay | 0.839 ns | slow, 85 °C | at most 1 ns |
+| vce_limit | 1.352 V | passives_high, 2.625 V | at most 1.5 V |
+| wake_up | 4.82 ns | slow_hot_low | at most 20 ns |
+| vce_at_wakeup | 1.409 V | slow, 2.625 V | at most 1.5 V |
 | powerdown_current | 0.038 µA | fast_hot_low | at most 1 µA |
-| reverse_vbe_powerdown | 0.233 V | passives_low_hot_low | at most 0.5 V |
+| reverse_vbe_powerdown | 0.256 V | slow | at most 0.5 V |
+| junction_at_powerdown | 0.377 V | slow, 2.625 V | at most 0.4 V |
 | psrr_min_db | 39.9 dB | slow_hot_low | at least 26 dB |
+| drain_and_clamp_time | 8.32 ns | slow_hot_low | at most 5 ns (missed at every crossing) |
 
-The new crossing passives_low_hot_low (ss transistors, bcs passives, 2.375 V, 85 °C) sets the lowest gain, -5.81 dB, which leaves only 0.19 dB to the specification's -6 dB. CI judges the passives crossings at 2.5 V only (`signoff/crossings.toml`), so this figure is in no CI row. pol_delay there is 0.914 ns against 1 ns.
+The crossing passives_low_hot_low (ss transistors, bcs passives, 2.375 V, 85 °C) sets the lowest gain, -5.78 dB, which leaves only 0.22 dB to the specification's -6 dB. CI judges the passives crossings at 2.5 V only (`signoff/crossings.toml`), so this figure is in no CI row. The drain and clamp are slowest at slow_hot_low, 8.32 ns, where the drain's MOS devices are weakest, and a power-down hold would have to outlast that by the 1 ns the plan asks for.
+
+The run of release 0.4 before the one-tail threshold switch, the converter's pull-downs and the gates on VDDD read -5.81 dB at passives_low_hot_low and pol_delay 0.914 ns there.
 
 The run of release 0.3, before the gain repair, had missed sds21_min with -6.30 dB at passives_low and 85 °C, and its sparam repeats on the tree of the gain repair read -3.72 dB lowest at slow_hot_high and -4.30 dB at fast_hot_low and fast_cold_low.
 

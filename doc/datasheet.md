@@ -148,27 +148,29 @@ The two passives crossings, slow transistors with low-sheet resistors and small 
 
 | Row | Least | Greatest | Unit | Limit | Status |
 |---|---|---|---|---|---|
-| `vce_limit` | 1.273 | 1.35 | V | ≤ 1.5 V, specification | met |
-| `active_power` | 48.15 | 61.54 | mW | ≤ 100 mW, specification | met |
-| `reverse_vbe_active` | -0.0581 | -0.035 | V | ≤ 0.5 V, project | met |
-| `emitter_current` | 1.524 | 2.012 | mA | ≤ 2.25 mA, project | met |
-| `pol_delay` | 0.4863 | 0.9143 | ns | ≤ 1 ns, project | met |
-| `powerdown_current` | 1.804e-05 | 0.03765 | uA | ≤ 1 uA, specification | met |
-| `powerdown_bases_low` | 0 | 0.004 | mV | ≤ 100 mV, specification | met |
-| `reverse_vbe_powerdown` | 0.2021 | 0.2328 | V | ≤ 0.5 V, project | met |
-| `sds21_min` | -5.809 | -2.014 | dB | ≥ -6 dB, specification | met |
-| `sds21_max` | -5.596 | -1.639 | dB | ≤ 0 dB, specification | met |
-| `phase_step` | 0.7994 | 1.05 | deg | ≤ 10 deg, specification | met |
-| `s11` | -14.34 | -12.81 | dB | ≤ -8 dB, specification | met |
-| `stability` | 1.527 | 2.169 |  | ≥ 1, specification | met |
-| `group_delay_variation` | 5.332 | 10.17 | ps | ≤ 15 ps, specification, stretch | met |
-| `quad_drive_min_mv` | 370.4 | 729.2 | mV | ≥ 250 mV, project | met |
-| `state_gain_difference_db` | 0.03421 | 0.09574 | dB | ≤ 0.5 dB, project | met |
-| `psrr_min_db` | 39.89 | 41.58 | dB | ≥ 26 dB, project | met |
-| `wake_up` | 3.61 | 5.733 | ns | ≤ 20 ns, specification | met |
-| `vce_at_wakeup` | 1.316 | 1.399 | V | ≤ 1.5 V, project | met |
-| `wakeup_rail_drained` | 0.01137 | 2.84 | mV | ≤ 5 mV, project | met |
-| `wakeup_clamps_closed` | 0.336 | 0.499 | mV | ≤ 10 mV, project | met |
+| `vce_limit` | 1.244 | 1.352 | V | ≤ 1.5 V, specification | met |
+| `active_power` | 49.06 | 62.23 | mW | ≤ 100 mW, specification | met |
+| `reverse_vbe_active` | -0.125 | 0.0496 | V | ≤ 0.5 V, project | met |
+| `emitter_current` | 1.523 | 2.022 | mA | ≤ 2.25 mA, project | met |
+| `pol_delay` | 0.469 | 0.8388 | ns | ≤ 1 ns, project | met |
+| `powerdown_current` | 2.502e-07 | 0.0377 | uA | ≤ 1 uA, specification | met |
+| `powerdown_bases_low` | 0 | 0.003 | mV | ≤ 100 mV, specification | met |
+| `reverse_vbe_powerdown` | 0.1598 | 0.2555 | V | ≤ 0.5 V, project | met |
+| `junction_at_powerdown` | 0.319 | 0.3772 | V | ≤ 0.4 V, project | met |
+| `sds21_min` | -5.778 | -2.002 | dB | ≥ -6 dB, specification | met |
+| `sds21_max` | -5.57 | -1.63 | dB | ≤ 0 dB, specification | met |
+| `phase_step` | 0.7971 | 1.021 | deg | ≤ 10 deg, specification | met |
+| `s11` | -14.27 | -12.8 | dB | ≤ -8 dB, specification | met |
+| `stability` | 1.522 | 2.149 |  | ≥ 1, specification | met |
+| `group_delay_variation` | 5.329 | 10.17 | ps | ≤ 15 ps, specification, stretch | met |
+| `quad_drive_min_mv` | 381.1 | 730.1 | mV | ≥ 250 mV, project | met |
+| `state_gain_difference_db` | 0.03405 | 0.09277 | dB | ≤ 0.5 dB, project | met |
+| `psrr_min_db` | 39.88 | 41.62 | dB | ≥ 26 dB, project | met |
+| `wake_up` | 3.459 | 4.815 | ns | ≤ 20 ns, specification | met |
+| `vce_at_wakeup` | 1.309 | 1.409 | V | ≤ 1.5 V, project | met |
+| `wakeup_rail_drained` | 0.02004 | 0.4261 | mV | ≤ 5 mV, project | met |
+| `wakeup_clamps_closed` | 0.334 | 0.483 | mV | ≤ 10 mV, project | met |
+| `drain_and_clamp_time` | 5.365 | 8.318 | ns | ≤ 5 ns, project | missed at fast_cold_low, fast_hot_low, passives_high, passives_low, passives_low_hot_low, slow, slow_hot_high, slow_hot_low |
 
 ## POL setup and hold
 
@@ -230,7 +232,7 @@ EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the mac
 
 ## MUTE
 
-MUTE high balances the quad drive, so the output carries no signal while the bias is still settling or between bursts. The controller asserts it at the start and the end of every burst, each time in a gap between impulses. The mute bench asserts and releases MUTE during a burst, once in a gap and once 0.25 ns before an impulse, and judges every npn13G2 across both edges. The depth of the mute is the mute_depth row of the small-signal table.
+MUTE high balances the quad drive, so the output carries no signal while the bias is still settling or between bursts. The controller holds it asserted while the macro wakes, releases it in a gap after the wake count and asserts it again in the gap after the last impulse of every burst. The mute bench asserts and releases MUTE during a burst, once in a gap and once 0.25 ns before an impulse, and judges every npn13G2 across both edges. The depth of the mute is the mute_depth row of the small-signal table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -267,6 +269,15 @@ The whole circuit with its logic runs as one bench (ctrl_burst): the flow's synt
 | passed impulses with the wrong sign or a correlation under 0.9 with the polarity latched for them (`ctrl_burst_wrong`) | tt, slow, fast | 0 | 0 | 0 |  | ≤ 0, project | met | T |
 | lowest correlation of a passed impulse with its correctly signed input, under the controller (`ctrl_burst_correlation`) | tt, slow, fast | 0.9836 | 0.9892 | 0.9892 |  | ≥ 0.9, project | met | T |
 | impulses muted or powered down whose output exceeds a tenth of a passed impulse, so none is cut by an EN, MUTE or POL edge (`ctrl_burst_leaked`) | tt, slow, fast | 0 | 0 | 0 |  | ≤ 0, project | met | T |
+
+## Open items
+
+These parts are not built, or their records were not run again on this tree (`signoff/pending`):
+
+- `power_down_hold`: the bias mirror does not hold a power-down to its end, so an EN rise during the drain meets a bias that is still on and the reenable_window and reenable_long_near rows above stop; not built for the same reason: hold_margin_ns in a reenable_sequence bench and in make crossings, a reenable case with a second EN fall as the hold ends, T_hold in the README and datasheet, and a controller minimum power-down of at least the longest hold. Three cells were tried and recorded (doc/design-notes.md): a latch (a second DC state), a one-shot (the muted impulse after the controller's EN fall leaked at 0.23 of a passed one at tt, a second EN fall as the hold ended read 1.90 V) and a one-shot with a minimum on time (the sparam operating point lost in mismatch samples at fast, wakes stopping in the beta helper at slow). With the one-tail threshold switch of this release the first one-shot's leak fell to 0.0010 at tt, but ctrl_burst then lost its operating point at fast
+- `reenable_scan`: make reenable-scan (doc/reenable_scan.md) was recorded before the one-tail threshold switch, the converter's pull-downs and the VDDD gates of this tree and not re-run on it; then 184 of its 384 pulses were in runs that stopped with 'Timestep too small', most in the beta helper, because the bias mirror has no hold, while every pulse that ran met both limits (1.413 V, 0.369 V)
+- `pol_window_record`: doc/pol_window.md (make pol-window) was recorded with the threshold switch before its one-tail repair and was not re-run on this tree, whose pol_delay is lower (0.865 ns against 0.911 ns at slow and 85 C in the active bench)
+- `passives_low_hot_low_gain`: make crossings reads Sds21 of -5.78 dB at ss transistors with bcs passives, 2.375 V and 85 C (doc/crossings.md), 0.22 dB inside the specification's -6 dB; signoff/crossings.toml judges the passives crossings at 2.5 V only
 
 ## Model
 
