@@ -667,8 +667,9 @@ def main():
         "EN low turns the header off and drains the switched rail while the tails still run, and only then "
         "clamps every base, bias line and emitter node to VSSA. In power-down the analog supply draws only leakage. "
         "The rows below judge EN low pulses of 0.25, 3.5, 4, 12 and 52 ns, each rising once in a gap and once "
-        "0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop "
-        "the simulator at tt and slow and are open (`signoff/pending`), and widths between 5.5 and 12 ns are not "
+        "0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, are "
+        "judged too, but their rows and some of the long pulses' rows are open (`signoff/pending`), because an EN "
+        "rise during the drain stresses the macro or stops the simulator, and widths between 5.5 and 12 ns are not "
         "judged by this run. The macro has no power-down hold in this release, so a power-down is complete only "
         "if EN stays low for the drain and clamp time (drain_and_clamp_time below), and the controller keeps EN "
         "low for longer than that.")

@@ -42,7 +42,7 @@ This is release 0.4. Every analog block is a hand-written transistor-level subci
 
 Change POL only in the gap between impulses. A POL edge at the pin must come at least 0.86 ns before an impulse's centre and may come as early as 0.04 ns before the centre of the one before it (worst over every corner and both ends of the temperature range, `make pol-window`, recorded in `doc/pol_window.md`), so almost the whole 5 ns gap is open to the driving logic. That record was made with the threshold switch before the one-tail repair of this release and has not been run again on this tree, whose polarity drive is faster (pol_delay 0.839 ns against 0.911 ns at slow and 85 °C), so it is listed in `signoff/pending`. The datasheet gives the window at each corner. The controller in `rtl/biphase_ctrl.sv` drives EN, MUTE and POL from a 400 MHz clock and places every edge in the gap (`doc/controller.md`).
 
-EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages and the MOS junctions over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_*, junction_at_reenable_* and wake_after_reenable_*). The macro has no power-down hold in this release, so there is no T_hold, and an EN rise during the drain turns the header back on at once. Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop the simulator in the beta helper at tt and slow, and so does a 12 or 52 ns pulse rising 0.25 ns before an impulse at slow, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. Three hold cells were tried and are described in `doc/design-notes.md`: a latch, which left the small-signal benches without an operating point, a one-shot, which let the muted impulse after the controller's EN fall through at up to a third of a passed one, and a one-shot with a minimum on time after each wake, whose small-signal bench lost its operating point in mismatch samples at fast. The leak came from the old threshold switch, and with the one-tail switch of this release the first one-shot's leak fell to 0.0010 of a passed impulse at tt, but the controller bench then lost its operating point at fast. Without a hold, a power-down is complete only once EN has stayed low for the drain and clamp time, 6.1 to 6.8 ns from the EN fall at the pin in the wakeup bench (row drain_and_clamp_time, open against the 5 ns budget), and that is also the shortest EN low pulse that gives a full power-down.
+EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages and the MOS junctions over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_*, junction_at_reenable_* and wake_after_reenable_*). The macro has no power-down hold in this release, so there is no T_hold, and an EN rise during the drain turns the header back on at once. Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop the simulator in the beta helper at slow and read 1.524 V in the converter's cascode at tt, and a 12 or 52 ns pulse rising 0.25 ns before an impulse stops it at slow, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. Three hold cells were tried and are described in `doc/design-notes.md`: a latch, which left the small-signal benches without an operating point, a one-shot, which let the muted impulse after the controller's EN fall through at up to a third of a passed one, and a one-shot with a minimum on time after each wake, whose small-signal bench lost its operating point in mismatch samples at fast. The leak came from the old threshold switch, and with the one-tail switch of this release the first one-shot's leak fell to 0.0010 of a passed impulse at tt, but the controller bench then lost its operating point at fast. Without a hold, a power-down is complete only once EN has stayed low for the drain and clamp time, 6.1 to 6.8 ns from the EN fall at the pin in the wakeup bench (row drain_and_clamp_time, open against the 5 ns budget), and that is also the shortest EN low pulse that gives a full power-down.
 
 EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply, and when VDDD is lost while the macro is active it powers down on its own within 25 ns (row vddd_loss_to_powerdown). The powerup bench ramps both supplies in both orders with EN low and high, holds EN high from a driver on its own supply while VDDD falls and while VDDA ramps up without VDDD, and judges the supply current, the state reached, the time to power-down and the device stress over every ramp (rows powerup_*, vddd_loss_to_powerdown*, vce_at_powerup and veb_at_powerup).
 
@@ -94,7 +94,7 @@ Each figure below is the worst over tt, slow and fast and every temperature, sup
 | drain_and_clamp_time (project) | at most 5 ns | 6.79 ns | slow | missed by 1.79 ns | T |
 | junction_at_powerup (project) | at most 0.4 V | 0.453 V | tt, 2.625 V | missed by 0.053 V | T |
 
-The open rows are drain_and_clamp_time and junction_at_powerup (above), and vce_at_reenable_window, veb_at_reenable_window, junction_at_reenable_window, wake_after_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and junction_at_reenable_long_near, whose runs stop with 'Timestep too small' in the beta helper at slow, because the macro has no power-down hold. Every other corner of those benches ran and met its rows.
+The open rows are drain_and_clamp_time and junction_at_powerup (above), and vce_at_reenable_window, veb_at_reenable_window, junction_at_reenable_window, wake_after_reenable_window, vce_at_reenable_long_near, veb_at_reenable_long_near and junction_at_reenable_long_near, whose runs stop with 'Timestep too small' in the beta helper at slow, because the macro has no power-down hold. At tt reenable_window completes, but the converter's cascode reads 1.524 V after an EN rise during the drain, so that row would miss even where the simulator runs through. Every other corner of those benches met its rows.
 
 The datasheet (`doc/datasheet.md`) lists every row of that run as min, typ and max over the corners, with its limit, whether it is met and whether it comes from the transistors, a drawn block alone, the model or the controller. It also gives the POL setup and hold window from `make pol-window` and the model's 1,000-impulse record from `make model-record`.
 
@@ -225,7 +225,7 @@ The pair row holds Q7, Qb and Q8 between two npn13G2 dummies whose terminals are
 
 `signoff/pending` lists everything that is not met, and CI prints it. In this release these are:
 
-- the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns) and a long pulse rising 0.25 ns before an impulse, whose runs stop the simulator in the beta helper at slow, because the macro has no power-down hold;
+- the EN pulses whose rise falls while the rail drains (4.5 to 5.5 ns) and a long pulse rising 0.25 ns before an impulse, whose runs stop the simulator in the beta helper at slow, and the 1.524 V that the converter's cascode reaches at tt after such a rise, because the macro has no power-down hold;
 - the hold itself, with what depends on it (T_hold, the hold margin figure, a second EN fall as the hold ends, a controller minimum power-down of at least the longest hold), after three recorded cells (`doc/design-notes.md`);
 - the drain and clamp time, 6.79 ns at slow and 8.32 ns at slow_hot_low (`make crossings`) against the 5 ns budget;
 - the junction of the threshold switch's MUTE inverter, which is dragged 0.45 V below VSSA when VDDD is lost while active;

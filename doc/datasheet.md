@@ -199,7 +199,7 @@ The polarity drive itself, from the sign-off run:
 
 ## Wake-up and power-down
 
-EN high turns on the bias and the header that makes the switched rail. Keep MUTE asserted until the gain has settled, because the output follows the rising bias. EN low turns the header off and drains the switched rail while the tails still run, and only then clamps every base, bias line and emitter node to VSSA. In power-down the analog supply draws only leakage. The rows below judge EN low pulses of 0.25, 3.5, 4, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop the simulator at tt and slow and are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged by this run. The macro has no power-down hold in this release, so a power-down is complete only if EN stays low for the drain and clamp time (drain_and_clamp_time below), and the controller keeps EN low for longer than that.
+EN high turns on the bias and the header that makes the switched rail. Keep MUTE asserted until the gain has settled, because the output follows the rising bias. EN low turns the header off and drains the switched rail while the tails still run, and only then clamps every base, bias line and emitter node to VSSA. In power-down the analog supply draws only leakage. The rows below judge EN low pulses of 0.25, 3.5, 4, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, are judged too, but their rows and some of the long pulses' rows are open (`signoff/pending`), because an EN rise during the drain stresses the macro or stops the simulator, and widths between 5.5 and 12 ns are not judged by this run. The macro has no power-down hold in this release, so a power-down is complete only if EN stays low for the drain and clamp time (drain_and_clamp_time below), and the controller keeps EN low for longer than that.
 
 EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply. When VDDD is lost while the macro is active it powers down on its own within the time of the vddd_loss_to_powerdown row below, and the powerup bench judges the collector-emitter and reverse base-emitter voltages over every supply ramp.
 
