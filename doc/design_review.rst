@@ -516,9 +516,11 @@ The states below are those of this tree.
        T9's emitter and the lift's gate to VSSA while the header is off, so
        no junction of the converter exceeds 0.354 V (0.81 to 0.92 V
        before) and the lift's well stays on the rail. A committed generator
-       lists every MOS device, and the junction rows of the powerdown,
-       reenable and powerup benches are open because of the threshold
-       switch's POL shifter and MUTE inverter (up to 0.65 V).
+       lists every MOS device. The threshold switch's POL shifter, which
+       reached 0.65 V, now has holds on pd and followers during the flip,
+       so the powerdown, reenable_short and reenable_long_gap rows are met
+       (0.391 V worst). junction_at_powerup stays open at 0.453 V in the
+       switch's MUTE inverter when VDDD is lost while active.
      - powerdown, reenable_*, powerup (junction_at_*)
    * - Z3
      - serious
@@ -538,7 +540,8 @@ The states below are those of this tree.
        shortest with bcs passives, corners that CI does not run.
      - In part. ``crossings/biphase_crossings.toml`` has slow_hot_low and
        passives_low_hot_low, where an earlier one-shot cell drained in
-       5.63 ns and held 7.77 ns.
+       5.63 ns and held 7.77 ns. The cell of this tree, which has no hold,
+       drains and clamps in 8.32 ns at slow_hot_low (``make crossings``).
      - ``doc/design-notes.md``
    * - Z5
      - moderate
