@@ -7,8 +7,8 @@ import json
 import os
 import sys
 
-from npn_probes import GROUND, KIT, read_cells
-from waveforms import ToolError, read_text, run
+from npn_probes import GROUND, KIT, publish, read_cells
+from waveforms import ToolError, run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -95,28 +95,8 @@ def main():
     devices = resolve(read_cells(paths), args.top.lower(), args.instance.lower())
     probes, include = render(devices)
 
-    # compare with the committed lists
-    if args.check:
-        try:
-            committed = json.loads(read_text(args.json))
-            names = {device["device"] for device in committed}
-        except (ValueError, TypeError, KeyError):
-            raise ToolError(f"{args.json} is not a probe list") from None
-        current = {device["device"] for device in devices}
-        stale = [path for path, text in ((args.json, probes), (args.inc, include)) if read_text(path) != text]
-        if stale:
-            changes = [f"not listed: {name}" for name in sorted(current - names)]
-            changes += [f"listed but gone from the cells: {name}" for name in sorted(names - current)]
-            detail = f" ({'; '.join(changes)})" if changes else " (nodes or models changed)"
-            raise ToolError(f"{' and '.join(stale)} differ from the cells{detail}, rerun tools/mos_probes.py")
-        print(f"{len(devices)} MOS probes up to date", file=sys.stderr)
-        return
-
-    for path, text in ((args.json, probes), (args.inc, include)):
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-        with open(path, "w") as handle:
-            handle.write(text)
-    print(f"{len(devices)} MOS devices written to {args.json} and {args.inc}", file=sys.stderr)
+    publish(args, devices, probes, include, listed="MOS probes", written="MOS devices",
+            changed="nodes or models", tool="tools/mos_probes.py")
 
 
 if __name__ == "__main__":

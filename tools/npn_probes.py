@@ -129,6 +129,31 @@ def render(devices):
     return probes, "\n".join(lines) + "\n"
 
 
+def publish(args, devices, probes, include, listed, written, changed, tool):
+    # compare with the committed lists
+    if args.check:
+        try:
+            committed = json.loads(read_text(args.json))
+            names = {device["device"] for device in committed}
+        except (ValueError, TypeError, KeyError):
+            raise ToolError(f"{args.json} is not a probe list") from None
+        current = {device["device"] for device in devices}
+        stale = [path for path, text in ((args.json, probes), (args.inc, include)) if read_text(path) != text]
+        if stale:
+            changes = [f"not listed: {name}" for name in sorted(current - names)]
+            changes += [f"listed but gone from the cells: {name}" for name in sorted(names - current)]
+            detail = f" ({'; '.join(changes)})" if changes else f" ({changed} changed)"
+            raise ToolError(f"{' and '.join(stale)} differ from the cells{detail}, rerun {tool}")
+        print(f"{len(devices)} {listed} up to date", file=sys.stderr)
+        return
+
+    for path, text in ((args.json, probes), (args.inc, include)):
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(text)
+    print(f"{len(devices)} {written} written to {args.json} and {args.inc}", file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser(description="write .save probes and a JSON list for every npn13G2")
     parser.add_argument("--cells", nargs="+", help="cell netlists (default: cells/*.spice)")
@@ -145,28 +170,8 @@ def main():
     devices = resolve(read_cells(paths), args.top.lower(), args.instance.lower())
     probes, include = render(devices)
 
-    # compare with the committed lists
-    if args.check:
-        try:
-            committed = json.loads(read_text(args.json))
-            names = {device["device"] for device in committed}
-        except (ValueError, TypeError, KeyError):
-            raise ToolError(f"{args.json} is not a probe list") from None
-        current = {device["device"] for device in devices}
-        stale = [path for path, text in ((args.json, probes), (args.inc, include)) if read_text(path) != text]
-        if stale:
-            changes = [f"not listed: {name}" for name in sorted(current - names)]
-            changes += [f"listed but gone from the cells: {name}" for name in sorted(names - current)]
-            detail = f" ({'; '.join(changes)})" if changes else " (nodes or Nx changed)"
-            raise ToolError(f"{' and '.join(stale)} differ from the cells{detail}, rerun tools/npn_probes.py")
-        print(f"{len(devices)} npn13G2 probes up to date", file=sys.stderr)
-        return
-
-    for path, text in ((args.json, probes), (args.inc, include)):
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-        with open(path, "w") as handle:
-            handle.write(text)
-    print(f"{len(devices)} npn13G2 written to {args.json} and {args.inc}", file=sys.stderr)
+    publish(args, devices, probes, include, listed="npn13G2 probes", written="npn13G2",
+            changed="nodes or Nx", tool="tools/npn_probes.py")
 
 
 if __name__ == "__main__":
