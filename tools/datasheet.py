@@ -48,6 +48,11 @@ FIGURE_GROUPS = {
     "quad_drive_min_mv": "Polarity drive",
     "state_gain_difference_db": "Polarity drive",
 }
+# the stimulus that a row's figure holds for, where the row's places do not show it
+STIMULUS = {
+    "wake_up": "6.5 GHz tone; lower frequencies of the band settle later",
+    "vce_at_powerup": "VDDA and VDDD ramped over 0.2 µs",
+}
 PLOTS = ("sds21.png", "phase.png", "s11.png", "burst.png", "wakeup.png")
 SPARAM_COLUMNS = ["frequency"] + [f"{name}_{part}" for name in ("s11", "s21", "s12", "s22") for part in ("re", "im")]
 BAND = (3.1e9, 10.6e9)
@@ -275,6 +280,12 @@ def conditions(entries, corners):
     return text
 
 
+def row_conditions(spec, entries, corners):
+    # the places of one row, and its stimulus where the places do not show it
+    text = conditions(entries, corners)
+    return f"{text}, {STIMULUS[spec['name']]}" if spec["name"] in STIMULUS else text
+
+
 def typical(entries):
     # the tt value at the row's own conditions, at 27 C where the row sweeps temperature
     for wanted in ("tt", "tt temp=27"):
@@ -322,7 +333,7 @@ def characteristics(specs, values, corners, source, pending=()):
         if status == "missed":
             missed.append(spec["name"])
         tables[group_of(spec)].append(
-            f"| {cell_text(spec['about'])} (`{spec['name']}`) | {conditions(entries, corners)} | {fmt(min(numbers))} "
+            f"| {cell_text(spec['about'])} (`{spec['name']}`) | {row_conditions(spec, entries, corners)} | {fmt(min(numbers))} "
             f"| {fmt(typical(entries))} | {fmt(max(numbers))} | {spec.get('unit', '')} | {limit_text(spec)} "
             f"| {status} | {source(entries)} |")
     return tables, missed
@@ -623,7 +634,8 @@ def main():
         numbers = [value for _, _, value in entries]
         status = "met" if met(spec, numbers) else "missed at " + ", ".join(
             where for where, value in ((where, value) for _, where, value in entries) if not met(spec, [value]))
-        add(f"| `{name}` | {fmt(min(numbers))} | {fmt(max(numbers))} | {spec.get('unit', '')} | {limit_text(spec)} | {status} |")
+        label = f"`{name}` ({STIMULUS[name]})" if name in STIMULUS else f"`{name}`"
+        add(f"| {label} | {fmt(min(numbers))} | {fmt(max(numbers))} | {spec.get('unit', '')} | {limit_text(spec)} | {status} |")
     add("")
     if crossing_failures:
         add(f"These crossing runs gave no value: {', '.join(crossing_failures)}.")
@@ -677,7 +689,9 @@ def main():
     add("EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down "
         "whatever level EN has, so EN may be driven from another supply. When VDDD is lost while the macro is "
         "active it powers down on its own within the time of the vddd_loss_to_powerdown row below, and the "
-        "powerup bench judges the collector-emitter and reverse base-emitter voltages over every supply ramp.")
+        "powerup bench judges the collector-emitter and reverse base-emitter voltages over every supply ramp, with "
+        "VDDA and VDDD ramped over 0.2 µs. A VDDA ramp of 10 ns with VDDD up and EN high overstresses the input "
+        "converter at slow. Ramp VDDA over 0.2 µs or more, or hold EN low until VDDA is up.")
     add("")
     lines.extend(header)
     lines.extend(tables["Power, wake-up and power-down"])

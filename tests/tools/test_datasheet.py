@@ -143,6 +143,14 @@ def test_crossings_least_greatest_and_misses(tmp_path):
     assert "These crossing runs gave no value: slow_hot_high wakeup." in text
 
 
+def test_wake_up_names_its_tone(tmp_path):
+    text = write(tmp_path)
+    assert row(text, "wake_up")[1] == "tt, slow, fast, 6.5 GHz tone; lower frequencies of the band settle later"
+    assert ("| `wake_up` (6.5 GHz tone; lower frequencies of the band settle later) | 2.1 | 2.1 | ns |"
+            in text)
+    assert row(text, "sds21_min")[1] == "tt, slow, fast at -40, 27, 85 °C"
+
+
 @pytest.mark.parametrize("option, name", [
     ("--pol-window", "pol_window.md"),
     ("--crossings", "crossings_table.md"),

@@ -44,7 +44,7 @@ Change POL only in the gap between impulses. A POL edge at the pin must come at 
 
 EN may fall at any time. When EN falls, the header opens and the switched rail is drained while the tails still run, and the clamps close only once the rail is below about 0.5 V. The sign-off benches lower EN for 0.25, 3.5, 4, 4.5, 5, 5.5, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse, and judge the collector-emitter and reverse base-emitter voltages and the MOS junctions over every pulse and the wake-up from each rise (rows vce_at_reenable_*, veb_at_reenable_*, junction_at_reenable_* and wake_after_reenable_*). The macro has no power-down hold in this release, so there is no T_hold, and an EN rise during the drain turns the header back on at once. Pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, stop the simulator in the beta helper at slow and read 1.524 V in the converter's cascode at tt, and a 12 or 52 ns pulse rising 0.25 ns before an impulse stops it at slow, so those rows are open (`signoff/pending`), and widths between 5.5 and 12 ns are not judged. The controller keeps EN low for at least 10 ns. Three hold cells were tried and are described in `doc/design-notes.md`: a latch, which left the small-signal benches without an operating point, a one-shot, which let the muted impulse after the controller's EN fall through at up to a third of a passed one, and a one-shot with a minimum on time after each wake, whose small-signal bench lost its operating point in mismatch samples at fast. The leak came from the old threshold switch, and with the one-tail switch of this release the first one-shot's leak fell to 0.0010 of a passed impulse at tt, but the controller bench then lost its operating point at fast. Without a hold, a power-down is complete only once EN has stayed low for the drain and clamp time, 6.1 to 6.8 ns from the EN fall at the pin in the wakeup bench (row drain_and_clamp_time, open against the 5 ns budget), and that is also the shortest EN low pulse that gives a full power-down.
 
-EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply, and when VDDD is lost while the macro is active it powers down on its own within 25 ns (row vddd_loss_to_powerdown). The powerup bench ramps both supplies in both orders with EN low and high, holds EN high from a driver on its own supply while VDDD falls and while VDDA ramps up without VDDD, and judges the supply current, the state reached, the time to power-down and the device stress over every ramp (rows powerup_*, vddd_loss_to_powerdown*, vce_at_powerup and veb_at_powerup).
+EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply, and when VDDD is lost while the macro is active it powers down on its own within 25 ns (row vddd_loss_to_powerdown). The powerup bench ramps both supplies over 0.2 µs in both orders with EN low and high, holds EN high from a driver on its own supply while VDDD falls in 10 ns and while VDDA ramps up without VDDD, and judges the supply current, the state reached, the time to power-down and the device stress over every ramp (rows powerup_*, vddd_loss_to_powerdown*, vce_at_powerup and veb_at_powerup).
 
 MUTE high balances the quad drive, so the output carries no signal. The polarity pair and a balance device share one tail current, which is never switched. MUTE only moves the balance device's base from below both pair bases to above them, so every tail keeps a steady collector-emitter voltage across a MUTE edge, and the tail current then flows past both loads alike. The controller asserts MUTE at the end of every burst and releases it at the start, each time in a gap. The mute bench asserts and releases MUTE during a burst, once in a gap and once 0.25 ns before an impulse, at 2.625 V (rows vce_at_mute and veb_at_mute), and a lost VDDD mutes the switch too.
 
@@ -66,7 +66,7 @@ Each figure below is the worst over tt, slow and fast and every temperature, sup
 | stability (mu) | at least 1 | 1.53 | fast, -40 °C | 0.53 | T |
 | function, function_typical | 20 pulses | 20 | every corner | met | T |
 | pulse_correlation | at least 0.9 | 0.990 | fast | 0.090 | T |
-| wake_up | at most 20 ns | 4.04 ns | slow | 16.0 ns | T |
+| wake_up (6.5 GHz tone; lower frequencies of the band settle later) | at most 20 ns | 4.04 ns | slow | 16.0 ns | T |
 | powerdown_current | at most 1 µA | 0.041 µA | fast | 0.96 µA | T |
 | vce_limit | at most 1.5 V | 1.328 V | slow, 2.625 V | 0.172 V | T |
 | active_power | at most 100 mW | 59.9 mW | tt | 40.1 mW | T |
@@ -79,7 +79,7 @@ Each figure below is the worst over tt, slow and fast and every temperature, sup
 | powerup_current and its mismatch row (project) | at most 1 µA | 0.042 µA | fast | 0.96 µA | T |
 | powerup_wrong_state and its mismatch row (project) | 0 | 0 | every corner and sample | met | T |
 | vddd_loss_to_powerdown and its mismatch row (project) | at most 25 ns | 12.0 ns | fast | 13.0 ns | T |
-| vce_at_powerup (project) | at most 1.5 V | 1.400 V | fast | 0.100 V | T |
+| vce_at_powerup (project, VDDA and VDDD ramped over 0.2 µs) | at most 1.5 V | 1.400 V | fast | 0.100 V | T |
 | veb_at_powerup (project) | at most 0.5 V | 0.288 V | fast | 0.212 V | T |
 | vce_at_wakeup (project) | at most 1.5 V | 1.410 V | slow, 2.625 V | 0.090 V | T |
 | vce_at_compression (project) | at most 1.5 V | 1.441 V | slow, 2.625 V | 0.059 V | T |

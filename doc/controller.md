@@ -35,7 +35,7 @@ The table gives what changes at a rising clk edge in each state. Reset acts at o
 
 pol changes only at strobe-marked edges. The minimum power-down time is 4 cycles (10 ns) from the EN fall to the next EN rise. A reset loads the same full count, so a reset in mid-burst cannot shorten it, and a request that drops for a clock or two gives no short EN pulse. After a reset release the controller waits two cycles for its synchroniser and then the full power-down count, so the first EN rise comes at least 15 ns after the release.
 
-Set wake_count to at least 4. The macro's gain and phase settle within 3.4 ns of EN at every corner (row wake_up), but its output's DC level settles for longer. In the ctrl_burst bench at slow (`signoff sim signoff/biphase.toml ctrl_burst --corner slow`), the first impulse after the release correlated 0.902 with its input when it came 8.75 ns after EN (wake count 2), and 0.989 when it came 13.75 ns after EN (wake count 4).
+Set wake_count to at least 4. The macro's gain and phase at 6.5 GHz settle within 4.04 ns of EN at the sign-off corners (slow) and within 4.815 ns over the crossings (slow_hot_low), in the wakeup bench of `bash .ci/run` on a clean clone, 2026-12-24, and of `make crossings` on the same tree (row wake_up, `doc/crossings.md`). Lower frequencies of the band settle later, and the output's DC level settles for longer. In the ctrl_burst bench at slow (`signoff sim signoff/biphase.toml ctrl_burst --corner slow`), the first impulse after the release correlated 0.902 with its input when it came 8.75 ns after EN (wake count 2), and 0.989 when it came 13.75 ns after EN (wake count 4).
 
 The request is read only at strobe-marked edges and at the edge that finds a strobe lost. A request that drops for one clock at a strobe-marked edge mutes the macro for one slot, and one that drops at another edge is not seen. One slot without a strobe lets the next impulse pass with the polarity latched before, and the second slot without one asserts MUTE.
 

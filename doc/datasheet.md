@@ -120,7 +120,7 @@ Min and max are taken over every place that a row names (corners, temperatures, 
 | largest reverse base-emitter voltage of any npn13G2 from the first EN edge, over EN low pulses of 12 and 52 ns rising in the gap between impulses (`veb_at_reenable_long_gap`) | tt, slow, fast at 2.625 V | 0.2375 | 0.2509 | 0.262 | V | ≤ 0.5 V, project | met | T |
 | highest collector-emitter voltage of any conducting npn13G2 from the first EN edge, over EN low pulses of 12 and 52 ns rising 0.25 ns before an impulse (`vce_at_reenable_long_near`) | open in `signoff/pending` | – | – | – | V | ≤ 1.5 V, project | open | T |
 | largest reverse base-emitter voltage of any npn13G2 from the first EN edge, over EN low pulses of 12 and 52 ns rising 0.25 ns before an impulse (`veb_at_reenable_long_near`) | open in `signoff/pending` | – | – | – | V | ≤ 0.5 V, project | open | T |
-| highest collector-emitter voltage of any conducting npn13G2 over every supply ramp of the powerup bench, VDDD lost while active included (`vce_at_powerup`) | tt, slow, fast | 1.286 | 1.366 | 1.4 | V | ≤ 1.5 V, project | met | T |
+| highest collector-emitter voltage of any conducting npn13G2 over every supply ramp of the powerup bench, VDDD lost while active included (`vce_at_powerup`) | tt, slow, fast, VDDA and VDDD ramped over 0.2 µs | 1.286 | 1.366 | 1.4 | V | ≤ 1.5 V, project | met | T |
 | largest reverse base-emitter voltage of any npn13G2 over every supply ramp of the powerup bench, both supplies collapsing while active included (`veb_at_powerup`) | tt, slow, fast | 0.1921 | 0.1921 | 0.2883 | V | ≤ 0.5 V, project | met | T |
 
 The plots show the tt, slow and fast corners, each at its own supply and temperature.
@@ -166,7 +166,7 @@ The two passives crossings, slow transistors with low-sheet resistors and small 
 | `quad_drive_min_mv` | 381.1 | 730.1 | mV | ≥ 250 mV, project | met |
 | `state_gain_difference_db` | 0.03405 | 0.09277 | dB | ≤ 0.5 dB, project | met |
 | `psrr_min_db` | 39.88 | 41.62 | dB | ≥ 26 dB, project | met |
-| `wake_up` | 3.459 | 4.815 | ns | ≤ 20 ns, specification | met |
+| `wake_up` (6.5 GHz tone; lower frequencies of the band settle later) | 3.459 | 4.815 | ns | ≤ 20 ns, specification | met |
 | `vce_at_wakeup` | 1.309 | 1.409 | V | ≤ 1.5 V, project | met |
 | `wakeup_rail_drained` | 0.02004 | 0.4261 | mV | ≤ 5 mV, project | met |
 | `wakeup_clamps_closed` | 0.334 | 0.483 | mV | ≤ 10 mV, project | met |
@@ -201,11 +201,11 @@ The polarity drive itself, from the sign-off run:
 
 EN high turns on the bias and the header that makes the switched rail. Keep MUTE asserted until the gain has settled, because the output follows the rising bias. EN low turns the header off and drains the switched rail while the tails still run, and only then clamps every base, bias line and emitter node to VSSA. In power-down the analog supply draws only leakage. The rows below judge EN low pulses of 0.25, 3.5, 4, 12 and 52 ns, each rising once in a gap and once 0.25 ns before an impulse. EN low pulses of 4.5 to 5.5 ns, whose rise falls while the rail drains, are judged too, but their rows and some of the long pulses' rows are open (`signoff/pending`), because an EN rise during the drain stresses the macro or stops the simulator, and widths between 5.5 and 12 ns are not judged by this run. The macro has no power-down hold in this release, so a power-down is complete only if EN stays low for the drain and clamp time (drain_and_clamp_time below), and the controller keeps EN low for longer than that.
 
-EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply. When VDDD is lost while the macro is active it powers down on its own within the time of the vddd_loss_to_powerdown row below, and the powerup bench judges the collector-emitter and reverse base-emitter voltages over every supply ramp.
+EN, POL and MUTE reach the macro through gates on VDDD. With VDDD absent the macro rests in power-down whatever level EN has, so EN may be driven from another supply. When VDDD is lost while the macro is active it powers down on its own within the time of the vddd_loss_to_powerdown row below, and the powerup bench judges the collector-emitter and reverse base-emitter voltages over every supply ramp, with VDDA and VDDD ramped over 0.2 µs. A VDDA ramp of 10 ns with VDDD up and EN high overstresses the input converter at slow. Ramp VDDA over 0.2 µs or more, or hold EN low until VDDA is up.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| from enable until gain is within 1 dB and phase within 10 degrees of final (`wake_up`) | tt, slow, fast | 3.477 | 3.773 | 4.04 | ns | ≤ 20 ns, specification | met | T |
+| from enable until gain is within 1 dB and phase within 10 degrees of final (`wake_up`) | tt, slow, fast, 6.5 GHz tone; lower frequencies of the band settle later | 3.477 | 3.773 | 4.04 | ns | ≤ 20 ns, specification | met | T |
 | analog supply current in power-down (`powerdown_current`) | fast (2.625 V, 85 °C) | 0.04146 | – | 0.04146 | uA | ≤ 1 uA, specification | met | T |
 | analog supply power while active (`active_power`) | tt (2.5 V, 27 °C) | 59.93 | 59.93 | 59.93 | mW | ≤ 100 mW, specification | met | T |
 | switched rail as EN rises in the wakeup bench, magnitude (`wakeup_rail_drained`) | tt, slow, fast | 0.001398 | 0.05688 | 0.1449 | mV | ≤ 5 mV, project | met | T |
