@@ -50,7 +50,7 @@ MUTE high balances the quad drive, so the output carries no signal. The polarity
 
 ## Results
 
-The figures come from `bash .ci/run` on a clean clone of this tree with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-24 in 19.6 minutes on 8 cores, after 287 unit tests had passed. It ended in biphase SIGNOFF OPEN, with only the rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
+The figures come from `bash .ci/run` on a clean clone with an empty HOME, which ran `signoff run` on the four configurations in `signoff/` on 2026-12-24 in 19.6 minutes on 8 cores, after 287 unit tests had passed. On a clean clone of this tree, which adds one unit test of the datasheet generator, the same command passed 288 unit tests, ended in the same verdicts after 38.8 minutes, and `tools/datasheet.py` wrote from that run a datasheet identical to `doc/datasheet.md`. It ended in biphase SIGNOFF OPEN, with only the rows of `signoff/pending` open, and crossings, gilbert_core and threshold_switch SIGNOFF PASS. Only SIGNOFF PASS is signed off. In the biphase runs gilbert_core and threshold_switch are their extracted netlists and the other three blocks are schematics with estimated wire loads between the blocks. signoff marks such mixed runs "met on the schematic", and the extracted netlists are in each run's `cells.spice`.
 
 Each figure below is the worst over tt, slow and fast and every temperature, supply or mismatch sample that its row names, from that run. Source T is the whole modulator on transistors with gilbert_core and threshold_switch extracted and the other blocks schematic, M the model against those transistors, C the controller's logic simulation or flow, and T+C the synthesised controller on transistors driving the modulator.
 
